@@ -1,0 +1,76 @@
+system: start-up calibration and one full-scale biphasic pulse
+* VDD ramps in 10 us; reset is released as VDD enters its range (3.0 V).
+* The logic runs in d_cosim; the IP sees it through 500 Ohm and 1 ns edges.
+.include benches/harness.inc
+
+* electrode: Randles model, Vsense is the ammeter
+Vsense elec e0 0
+Rs e0 e1 1k
+Cdl e1 vmid 10n
+Rct e1 vmid 10Meg
+
+.option method=gear reltol=1e-4
+.tran 20n 185u
+
+.control
+save i(vsense) v(rst_n) v(cal_done) v(el) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.caln) v(vddl)
+run
+
+* search cycles: clock edges from reset release up to cal_done
+meas tran vl find v(vddl) at=100u
+let half = vl / 2
+meas tran t_release when v(rst_n)=$&half rise=1
+meas tran t_done when v(cal_done)=$&half rise=1
+let first_edge = 0.5u + ceil((t_release - 0.5u) / 1u) * 1u
+let search_cycles = floor((t_done - first_edge) / 1u + 1e-3) + 1
+
+* trim code the search kept
+let trim_code = 0
+let weight = 1
+let b = 0
+while b lt 5
+  unlet tb
+  meas tran tb find v(trim$&b) at=184u
+  if tb gt half
+    let trim_code = trim_code + weight
+  end
+  let weight = weight * 2
+  let b = b + 1
+end
+
+* phases from the electrode switch control
+meas tran t_cat_on when v(el)=$&half rise=1
+meas tran t_cat_off when v(el)=$&half fall=1
+meas tran t_an_on when v(el)=$&half rise=2
+meas tran t_an_off when v(el)=$&half fall=2
+let c0 = t_cat_on - 0.2u
+let c1 = t_cat_off + 0.8u
+let a0 = t_an_on - 0.2u
+let a1 = t_an_off + 0.8u
+meas tran q_cat integ i(vsense) from=$&c0 to=$&c1
+meas tran q_an integ i(vsense) from=$&a0 to=$&a1
+let charge_error_pct = abs(q_an + q_cat) / abs(q_cat) * 100
+
+* settled currents in each phase, and each charge against them x 20 us
+let s0 = t_cat_on + 10u
+let s1 = t_cat_off - 1u
+meas tran i_cat avg i(vsense) from=$&s0 to=$&s1
+let s0 = t_an_on + 10u
+let s1 = t_an_off - 1u
+meas tran i_an avg i(vsense) from=$&s0 to=$&s1
+let settled_imbalance_pct = (abs(i_an) - abs(i_cat)) / abs(i_cat) * 100
+let q_cat_vs_settled_pct = (q_cat / (i_cat * 20u) - 1) * 100
+let q_an_vs_settled_pct = (q_an / (i_an * 20u) - 1) * 100
+let i_cat_ua = abs(i_cat) * 1e6
+let i_an_ua = abs(i_an) * 1e6
+
+echo "search_cycles = $&search_cycles"
+echo "trim_code = $&trim_code"
+echo "charge_error_pct = $&charge_error_pct"
+echo "settled_imbalance_pct = $&settled_imbalance_pct"
+echo "i_cat_ua = $&i_cat_ua"
+echo "i_an_ua = $&i_an_ua"
+echo "q_cat_vs_settled_pct = $&q_cat_vs_settled_pct"
+echo "q_an_vs_settled_pct = $&q_an_vs_settled_pct"
+.endc
+.end
