@@ -10,7 +10,7 @@ XMNSH ELEC SH VMID VSS sg13_hv_nmos w=2u l=0.45u ng=1        $ 1.7 kOhm at ss_co
 XMPSH ELEC SHB VMID VDD sg13_hv_pmos w=4u l=0.4u ng=1
 
 * calibration switch
-XMNCAL OUT CAL CALN VSS sg13_hv_nmos w=8u l=0.45u ng=1       $ 600 Ohm at ss_cold, whole DAC current in the dump path
+XMNCAL OUT CAL CALN VSS sg13_hv_nmos w=8u l=0.45u ng=1       $ 580 Ohm at ss_cold, whole DAC current in the dump path
 XMPCAL OUT CALB CALN VDD sg13_hv_pmos w=16u l=0.4u ng=2
 
 * reset switches, equal on CALN and REFN

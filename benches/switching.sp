@@ -1,4 +1,4 @@
-level shifter and switches, development bench
+switching: level shifter edges and power-up, switch on-resistances
 
 * measure levels
 VHALF half 0 {vdd/2}
@@ -114,6 +114,11 @@ echo "ls_fall_ns = $&ls_fall_ns"
 echo "ls_skew_ns = $&ls_skew_ns"
 echo "ls_outb_fall_ns = $&ls_outb_fall_ns"
 echo "ls_outb_rise_ns = $&ls_outb_rise_ns"
+
+* EL on and CAL off at one edge: last 50% crossing of the gate pair turning
+* off minus the first of the pair turning on, positive for make-before-break
+let ls_overlap_ns = max(ls_fall_ns, ls_outb_rise_ns) - min(ls_rise_ns, ls_outb_fall_ns)
+echo "ls_overlap_ns = $&ls_overlap_ns"
 
 * shifter idle current, IN low then high
 meas tran ivdd_low avg i(VDDA) from=2.5u to=2.95u > /dev/null

@@ -1,0 +1,60 @@
+# Design failures
+
+Each failure met while building benstim, with its cause and the fix that
+stands in the sources now.
+
+## Circuits
+
+**Dead bias.** The first bias netlist never started: every rail sat at 0 V
+with the reference pin at VDD. The IREF port had been left unconnected from
+the reference's gate node VBN, so the reference current had nowhere to go.
+Fix: IREF drives the cascode's drain and the mirror gate directly, and VBN
+is taken from it through a 20 kOhm rhigh resistor that, with VBN's
+decoupling, keeps the pin's noise off the rail.
+
+**Source 5.7% strong before trim.** The plan fed the PMOS reference from a
+plain NMOS copy of VBN so that no state without current is stable (DR5). That
+copy works at 2.4 V of VDS while the reference works at its 0.3 V floor, and
+the hv NMOS finger carries 5.7% more current there (1.548 uA against
+1.465 uA, tt), which would have used half of the trim range and moved with
+VDD. Fix: the feeder is cascoded like the reference, and a start-up device
+(gate VBN, source VCN, drain VBP) breaks the zero-current state instead. It
+conducts only while VCN is below VBN, and its VGS is -0.18 V or less in
+operation at every corner. The VCP and VCN legs stay plain copies, because
+their currents only set levels.
+
+**Comparator threshold moved with its last decision.** An SR latch of NOR
+gates straight on the StrongARM outputs loaded the two latch nodes
+differently in each SR state, and the threshold moved between -1.0 mV and
++1.4 mV with the previous decision. Fix: an inverter on each latch output,
+both in the same state at every reset, then a NAND SR latch with EN on its
+QB gate. The threshold now stays within 0.2 mV of zero.
+
+## Logic
+
+**Search ended at cycle 81 under d_cosim.** An adc_bridge input inside its
+threshold band reads unknown, and 0 -> x -> 1 on clk is two rising edges to
+Icarus. Fix: the d_cosim wrapper takes each input as 1 only when it is a
+known 1.
+
+**62 flip-flops after synthesis.** Yosys re-encoded both phase registers as
+one-hot. Fix: `fsm_encoding = "none"` on the phase registers, 56 flip-flops.
+
+**Icarus 13 has no `inside`.** Fix: the outputs are decoded with a `case` on
+the next phase.
+
+## Benches
+
+**Trim step 0 to 1 read 3.1 uA.** The first trim code was read 1.8 us after
+the whole source DAC turned on, before VCP had recovered from the gate lines'
+charge. Fix: the source settles 4 us before the trim count starts.
+
+**Compliance read zero deviation.** In ngspice's control language `&` is a
+logical and, not a concatenation, so `vecmax(a & b)` never held a maximum.
+Fix: compare and keep.
+
+**Comparisons inside `let`.** ngspice reads `<` and `>` in a `.control` line
+as redirection. Fix: `lt`, `gt`, `le` and `ge`.
+
+**d_cosim could not open the logic.** A path relative to the project root
+does not hold in the run folder. Fix: the decks name `$ROOT/build/rtl/...`.
