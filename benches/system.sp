@@ -64,6 +64,9 @@ let q_an_vs_settled_pct = (q_an / (i_an * 20u) - 1) * 100
 let i_cat_ua = abs(i_cat) * 1e6
 let i_an_ua = abs(i_an) * 1e6
 
+* waveforms for the datasheet plot (tools/plot_system.py), in the run folder
+wrdata system_waves.txt v(xdut.caln) v(el) i(vsense) v(cal_done)
+
 echo "search_cycles = $&search_cycles"
 echo "trim_code = $&trim_code"
 echo "charge_error_pct = $&charge_error_pct"
