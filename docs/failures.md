@@ -30,6 +30,31 @@ differently in each SR state, and the threshold moved between -1.0 mV and
 both in the same state at every reset, then a NAND SR latch with EN on its
 QB gate. The threshold now stays within 0.2 mV of zero.
 
+**Level shifter too slow.** The first shifter took 149 ns to rise at
+ss_cold with VDDL at 1.08 V: its pull-down barely won against the
+cross-coupled PMOS load. Fix: a long, weak load (1 um / 1 um and
+0.5 um / 2 um) against wider hv pull-downs; the pull-down on XB was widened
+once more to 5 um after the margin at ss with VDD at 3.6 V came out thin.
+
+**Shifter outputs random at power-up.** With VDDL absent both pull-downs
+are off and the cross-coupled pair decided during the VDD ramp by chance,
+so a switch could come up closed. Fix: gate capacitors tie XB to VDD and X
+to VSS, so XB follows VDD and the output stays low.
+
+**Floating latch node.** Once the gate capacitors set the power-up state,
+X was held by nothing while XB was high, and drifted. Fix: a small NMOS
+keeper from X to VSS, gated by XB, which fights no edge.
+
+**Electrode switch drop 53 mV.** A drop read at three output voltages
+passed; a continuous sweep of ELEC found 53 mV where the NMOS loses
+overdrive in the upper half. Fix: the PMOS half of the switch widened to
+64 um, so it carries the upper half.
+
+**Calibration and reset switches too weak.** The first calibration and
+reset switches were too small for the whole DAC current that passes through
+them at ss_cold. Fix: 8 um NMOS and 16 um PMOS halves, equal on CALN and
+REFN (the reset_switch row reads 520 Ohm at ss_cold now).
+
 ## Logic
 
 **Search ended at cycle 81 under d_cosim.** An adc_bridge input inside its
