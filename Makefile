@@ -4,7 +4,7 @@ RTL := rtl/cal_sar.sv rtl/pulse_seq.sv rtl/benstim_ctrl.sv
 COSIM := build/rtl/benstim_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl arrays system test test-rtl test-generated signoff clean
+.PHONY: all rtl arrays system test test-rtl test-generated test-tools signoff clean
 
 all: rtl
 
@@ -22,7 +22,7 @@ arrays:
 system: rtl
 	signoff sim signoff/benstim.toml system --corner tt
 
-test: rtl test-generated test-rtl signoff
+test: rtl test-generated test-rtl test-tools signoff
 
 test-generated:
 	python3 ip/gen_arrays.py --check
@@ -31,6 +31,9 @@ test-rtl:
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/tb.vvp -s benstim_ctrl_tb $(RTL) tests/rtl/benstim_ctrl_tb.sv
 	vvp -n build/rtl/tb.vvp
+
+test-tools:
+	python3 tests/tools/test_tools.py
 
 signoff: rtl
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done

@@ -60,7 +60,7 @@ departure from square law near moderate inversion. The square-law overdrive
 VDSsat (0.21 V and 0.19 V), as expected in moderate inversion, so the floor is
 set against the model's VDSsat, not against the square-law figure. Source:
 `signoff sim signoff/benstim.toml unit --schematic --corner <corner>` at commit
-COMMIT.
+17e60f5.
 
 ## Level devices
 
@@ -77,4 +77,4 @@ for VCP. The resulting floors, from `benches/bias.sp`:
 | ff_hot | 1.42 | 1.33 |
 
 Source: `signoff sim signoff/benstim.toml bias --schematic --corner <corner>`
-at commit COMMIT.
+at commit 17e60f5.
