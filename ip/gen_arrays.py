@@ -30,10 +30,8 @@ def ndac():
         if name == "0":
             lines.append("* mirror unit 4 x 3u/4u: 1.5 uA a finger, sigma 1.7% a finger, 0.85% a unit")
             lines.append("* cascode unit 4 x 6u/1u: VDSsat 0.11 V at ss_cold")
-        for unit in range(units):
-            lines.append(f"XMN{name}_{unit}  MN{name} VBN VSS VSS sg13_hv_nmos w=12u l=4u ng=4")
-        for unit in range(units):
-            lines.append(f"XMC{name}_{unit}  OUT GN{name} MN{name} VSS sg13_hv_nmos w=24u l=1u ng=4")
+        lines += stacks(units, f"XMN{name}_{{i}}  MN{name} VBN VSS VSS sg13_hv_nmos w=12u l=4u ng=4",
+                        f"XMC{name}_{{i}}  OUT GN{name} MN{name} VSS sg13_hv_nmos w=24u l=1u ng=4")
         lines.append("")
     lines.append(".ends ndac")
     return "\n".join(lines) + "\n"
@@ -48,20 +46,16 @@ def pdac_array():
         if bit == 0:
             lines.append("* mirror unit 4 x 4u/2u: 1.5 uA a finger, sigma 1.3% a finger")
             lines.append("* cascode unit 4 x 8u/1u: VDSsat 0.12 V at ss_cold")
-        for unit in range(units):
-            lines.append(f"XMP{bit}_{unit}  MP{bit} VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=4")
-        for unit in range(units):
-            lines.append(f"XMC{bit}_{unit}  OUT G{bit} MP{bit} VDD sg13_hv_pmos w=32u l=1u ng=4")
+        lines += stacks(units, f"XMP{bit}_{{i}}  MP{bit} VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=4",
+                        f"XMC{bit}_{{i}}  OUT G{bit} MP{bit} VDD sg13_hv_pmos w=32u l=1u ng=4")
         lines.append("")
     for bit in range(5):
         fingers = 2 ** bit
         lines.append(f"* trim bit {bit}: {fingers} finger{'s' if fingers > 1 else ''}")
         if bit == 0:
             lines.append("* the DAC's own finger, so a trim step is 1/124 of full scale")
-        for finger in range(fingers):
-            lines.append(f"XMT{bit}_{finger}  MT{bit} VBP VDD VDD sg13_hv_pmos w=4u l=2u ng=1")
-        for finger in range(fingers):
-            lines.append(f"XMTC{bit}_{finger} OUT T{bit} MT{bit} VDD sg13_hv_pmos w=8u l=1u ng=1")
+        lines += stacks(fingers, f"XMT{bit}_{{i}}  MT{bit} VBP VDD VDD sg13_hv_pmos w=4u l=2u ng=1",
+                        f"XMTC{bit}_{{i}} OUT T{bit} MT{bit} VDD sg13_hv_pmos w=8u l=1u ng=1")
         lines.append("")
     lines.append("* edge dummies, shorted")
     for dummy in range(4):
@@ -69,6 +63,12 @@ def pdac_array():
     lines.append("")
     lines.append(".ends pdac_array")
     return "\n".join(lines) + "\n"
+
+
+def stacks(count, mirror, cascode):
+    """count mirror devices, then their count cascodes; {i} in each line is the copy's index,
+    so every copy is its own instance with its own mismatch draw"""
+    return [mirror.format(i=i) for i in range(count)] + [cascode.format(i=i) for i in range(count)]
 
 
 def main():
