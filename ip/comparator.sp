@@ -2,11 +2,13 @@
 .subckt comparator VDD VSS VBP INP INN CLK EN OUT
 
 * enable inverter
+* EN changes once a search: minimum hv sizes
 XMNE ENB EN VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 XMPE ENB EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 
 * latch clock, CLKB = not (CLK and EN)
 * EN low holds the latch in reset whatever CLK does
+* stacked pull-down at twice one pull-up's width: edges about equal both ways
 XMNC1 CLKB CLK NCLK VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XMNC2 NCLK EN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 * drives the latch tail and its four resets
@@ -37,6 +39,8 @@ XMO1 PREP ENB VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 XMO2 PREN ENB VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 
 * strongarm latch, pmos input, outputs reset low
+* It has half a 1 us clock to decide, so its devices are set for
+* symmetry, not speed: near-minimum lengths, inputs 2x the cross pair
 * LP rises when PREP is the lower input, that is when INP > INN
 XMT STAIL CLKB VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1
 XMS1 XP PREP STAIL VDD sg13_hv_pmos w=4u l=0.4u ng=1
@@ -45,7 +49,7 @@ XMS3 LP LN XP VDD sg13_hv_pmos w=2u l=0.4u ng=1
 XMS4 LN LP XN VDD sg13_hv_pmos w=2u l=0.4u ng=1
 XMS5 LP LN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMS6 LN LP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-* resets
+* resets: minimum hv nmos, each only empties one node in half a clock
 XMR1 XP CLKB VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 XMR2 XN CLKB VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 XMR3 LP CLKB VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
@@ -60,12 +64,14 @@ XMSNN RB LN VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 XMSNP RB LN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 
 * sr latch, nand, inputs active low
+* 1u devices: each gate drives only the next gates
 * Q = nand(SB, QB)
 XMQN1 Q SB Q1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMQN2 Q1 QB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMQP1 Q SB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 XMQP2 Q QB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 * QB = nand(RB, Q, EN): EN low forces QB high and OUT low
+* three nmos in series at 1.5u to keep the pull-down near the two-input one
 XMBN1 QB RB B1 VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
 XMBN2 B1 Q B2 VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
 XMBN3 B2 EN VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
@@ -73,7 +79,7 @@ XMBP1 QB RB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 XMBP2 QB Q VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 XMBP3 QB EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 
-* output inverter
+* output inverter: drives lshift_dn's input and the wire to it
 XMON OUT QB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMOP OUT QB VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 .ends
