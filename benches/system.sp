@@ -13,7 +13,7 @@ Rct e1 vmid 10Meg
 .tran 20n 185u
 
 .control
-save i(vsense) v(rst_n) v(cal_done) v(el) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.caln) v(vddl)
+save i(vsense) v(rst_n) v(cal_done) v(el) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.caln) v(vddl) v(cmpclk) v(vdd)
 run
 
 * search cycles: clock edges from reset release up to cal_done
@@ -23,6 +23,14 @@ meas tran t_release when v(rst_n)=$&half rise=1
 meas tran t_done when v(cal_done)=$&half rise=1
 let first_edge = 0.5u + ceil((t_release - 0.5u) / 1u) * 1u
 let search_cycles = floor((t_done - first_edge) / 1u + 1e-3) + 1
+
+* first decision, from VDD reaching 90%: it must come after the bias rails
+* have settled, which the startup row allows 10 us from that moment
+meas tran vdd_end find v(vdd) at=100u
+let v90 = 0.9 * vdd_end
+meas tran t90 when v(vdd)=$&v90 rise=1
+meas tran t_dec1 when v(cmpclk)=$&half rise=1
+let first_decision_us = (t_dec1 - t90) * 1e6
 
 * trim code the search kept
 let trim_code = 0
@@ -69,6 +77,7 @@ wrdata system_waves.txt v(xdut.caln) v(el) i(vsense) v(cal_done)
 
 echo "search_cycles = $&search_cycles"
 echo "trim_code = $&trim_code"
+echo "first_decision_us = $&first_decision_us"
 echo "charge_error_pct = $&charge_error_pct"
 echo "settled_imbalance_pct = $&settled_imbalance_pct"
 echo "i_cat_ua = $&i_cat_ua"

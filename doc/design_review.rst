@@ -106,9 +106,12 @@ the circuit as described in its row.
      - The search waits 64 cycles after reset release before its first
        trial (97 of 120 cycles); reset may be released as soon as VDD is in
        range, and the system bench releases it at 3.0 V.
-     - Row search_cycles; startup shows the rails settle in 5.8 us (1 us
-       ramp) and 9.4 us (100 us ramp) after VDD reaches 90%, both inside the
-       66-cycle wait.
+     - Row first_decision (system bench): from VDD reaching 90% to the
+       first decision at least the 10 us that the startup row allows the
+       rails; it reads 69.5 us at ff_hot. Without the wait (a scratch copy
+       with a 2-cycle settle) it read 5.5 us at ff_hot and missed. Row
+       search_cycles; startup shows the rails settle in 5.8 us (1 us ramp)
+       and 9.4 us (100 us ramp) after VDD reaches 90%.
    * - DR12
      - The plan fed the PMOS reference from a plain NMOS copy of VBN (DR5).
        That copy works at 2.4 V of VDS against the reference's 0.3 V floor and
