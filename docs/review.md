@@ -4,7 +4,9 @@ One row for each finding on the plan (doc/design_review.rst gives each
 failing case and its fix), with the test or run that shows it and its status
 today. The figures come from the CI run `bash .ci/run` on a clean clone at
 commit 17e60f5 (report build/signoff/benstim/report.json), on the
-schematic at the corners tt, ss_cold and ff_hot.
+schematic at the corners tt, ss_cold and ff_hot. The same run on clean
+clones at 6a9a66d and at 13b0744 gave the same figures; 13b0744 adds the
+row first_decision, whose figures come from that run.
 
 | # | finding | shown by | status today |
 |---|---|---|---|
@@ -18,7 +20,7 @@ schematic at the corners tt, ss_cold and ff_hot.
 | DR8 | the main row's budget had no line for output resistance, edges or parasitic charge | system bench (trim code, settled imbalance, charge error) | met: trim code 15, settled imbalance -0.55% to -0.69%, charge error 0.52% to 0.67% over the corners, inside the 1.5% budget |
 | DR9 | whole-circuit runs with d_cosim take CI past its aim | times below | met: 4.0 CPU minutes (system) and 3.9 (balance) at tt, against 6; the whole CI run took 10 min 40 s of wall time and 70.6 CPU minutes on 8 cores |
 | DR10 | the fixed trim offset reverses the anodic phase at low amplitudes | trim bench (low_codes); tests/rtl (TRM against the formula for every trim and amplitude) | fixed: anodic against cathodic at codes 1, 2 and 4 within 0.10 uA worst (limit 1.5 uA, one finger); tests/rtl check TRM against the formula for every trim and amplitude and that amplitude 0 starts no pulse |
-| DR11 | the search can decide its first bit before the bias has settled | system bench (first_decision, search_cycles); startup bench | fixed: the search waits 66 cycles (2 + 64) after reset release and ends at cycle 97 at every corner; reset is released at VDD = 3.0 V in the system bench; the first decision comes FIRSTDEC after VDD reaches 90% (row first_decision, at least 10 us). With the wait cut to 2 cycles in a scratch copy (`signoff sim signoff/benstim.toml system --corner ff_hot`, not committed) it came 5.5 us after and the row missed |
+| DR11 | the search can decide its first bit before the bias has settled | system bench (first_decision, search_cycles); startup bench | fixed: the search waits 66 cycles (2 + 64) after reset release and ends at cycle 97 at every corner; reset is released at VDD = 3.0 V in the system bench; the first decision comes 69.5 to 71.5 us after VDD reaches 90% (row first_decision, at least 10 us). With the wait cut to 2 cycles in a scratch copy (`signoff sim signoff/benstim.toml system --corner ff_hot`, not committed) it came 5.5 us after and the row missed |
 | DR12 | a plain NMOS feeder of the PMOS reference makes the source 5.7% strong | trim bench (imbalance_pre, mc_pretrim); startup bench | met: pre-trim imbalance 0.08% to 0.25% over the corners (nominal) and 2.73% worst over 20 seeds at tt, against ±10% |
 
 ## DR9: time of each bench at one corner
@@ -48,4 +50,5 @@ the system and balance benches take 4.0 and 3.9 CPU minutes. The whole CI
 run (`bash .ci/run`, every bench at three corners, the mismatch seeds and the
 planted fault) took 10 min 40 s of wall time and 70.6 CPU minutes. A second
 CI run on a clean clone at commit 6a9a66d, after changes to docs, tools and
-tests only, gave the same figures in 10 min 45 s.
+tests only, gave the same figures in 10 min 45 s, and the run at 13b0744
+took 9 min 29 s and 61.4 CPU minutes.
