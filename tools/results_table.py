@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Writes the results table of README.md from a signoff report.
+"""Puts signoff's own results table into README.md.
 
-Usage: python3 tools/results_table.py REPORT.json COMMIT [README.md]
-REPORT.json is build/signoff/benstim/report.json of a whole `signoff run`;
-COMMIT names the commit that run was made at. Without README.md the table is
-printed; with it, the part between the two marker lines is replaced.
+Usage: python3 tools/results_table.py RUN_FOLDER COMMIT [README.md]
+RUN_FOLDER is the folder of a whole `signoff run`, build/signoff/benstim,
+which holds report.json (the verdict) and spec/table.md (signoff's table of
+rows); COMMIT names the commit that run was made at. Without README.md the
+text is printed; with it, the part between the two marker lines is replaced.
 """
 import json
 import sys
@@ -18,65 +19,27 @@ def fail(message):
     sys.exit(f"results_table: {message}")
 
 
-def row(*cells):
-    """One table row; a bar inside a cell is escaped."""
-    return "| " + " | ".join(cell.replace("|", "\\|") for cell in cells) + " |"
-
-
-def table(report, commit):
+def results(folder, commit):
+    report, table = folder / "report.json", folder / "spec" / "table.md"
+    for path in (report, table):
+        if not path.is_file():
+            fail(f"{path} is missing: run signoff first")
     try:
-        verdict = report["verdict"]
-        items = report["checks"]["spec"]["items"]
-    except (KeyError, TypeError):
-        fail("the report has no verdict or no spec check")
-    if not items:
-        fail("the report's spec check has no items")
-    lines = [
-        f"Run: `bash .ci/run` (`signoff run signoff/benstim.toml`) at commit {commit}, "
-        f"verdict SIGNOFF {verdict}. Corners tt, ss_cold and ff_hot; each figure is the "
-        "worst over the corners the row holds, with the corner that gave it.",
-        "",
-        "| row | status | figure |",
-        "|---|---|---|",
-    ]
-    for item in items:
-        try:
-            name, status, text = item["name"], item["status"], item["text"]
-        except (KeyError, TypeError):
-            fail(f"an item of the spec check lacks name, status or text: {item!r}")
-        if status == "pass":
-            shown = "met"
-        elif status == "fail" and item.get("pending"):
-            shown = "open: " + item["pending"]
-        elif status == "fail":
-            shown = "FAILED"
-        else:
-            shown = status
-        lines.append(row(name, shown, text))
-    # stretch rows and rows with no limit are notes of the spec check
-    for note in report["checks"]["spec"].get("notes", []):
-        if not note.startswith("stretch row "):
-            continue
-        try:
-            head, text = note[len("stretch row "):].split(": ", 1)
-            name, status = head.split(", ", 1)
-        except ValueError:
-            fail(f"unread stretch note: {note!r}")
-        lines.append(row(f"{name} (stretch)", status, text))
-    return "\n".join(lines) + "\n"
+        verdict = json.loads(report.read_text())["verdict"]
+    except (json.JSONDecodeError, KeyError, TypeError):
+        fail(f"{report} has no verdict")
+    rows = table.read_text().strip().splitlines()
+    if len(rows) < 3 or not all(row.startswith("|") for row in rows):
+        fail(f"{table} is not a table with rows")
+    return (f"Run: `bash .ci/run` (`signoff run signoff/benstim.toml`) at commit {commit}, "
+            f"verdict SIGNOFF {verdict}; the table is signoff's own (spec/table.md of that run).\n\n"
+            + "\n".join(rows) + "\n")
 
 
 def main():
     if len(sys.argv) not in (3, 4):
-        fail(__doc__.strip().splitlines()[2])
-    path = Path(sys.argv[1])
-    if not path.is_file():
-        fail(f"{path} is missing: run signoff first")
-    try:
-        report = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        fail(f"{path} is not JSON: {error}")
-    text = table(report, sys.argv[2])
+        fail("usage: python3 tools/results_table.py RUN_FOLDER COMMIT [README.md]")
+    text = results(Path(sys.argv[1]), sys.argv[2])
     if len(sys.argv) == 3:
         sys.stdout.write(text)
         return

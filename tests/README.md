@@ -4,5 +4,5 @@
 - faults/: planted faults; signoff applies each patch to a copy of the tree.
 - tools/: tests of the project's report and plot scripts, run by
   `make test-tools`, with their inputs in cases/.
-- cases/: test inputs written for this project (made-up signoff reports and
+- cases/: test inputs written for this project (made-up signoff run folders and
   waveform files).
