@@ -83,7 +83,7 @@ the circuit as described in its row.
      - medium
      - At most 6 CPU minutes per whole-circuit run and corner; the ripple and
        iq benches run without the logic.
-     - CPU times recorded in docs/review.md.
+     - CPU times recorded in doc/review.md.
    * - DR10
      - With the source fingers 5% strong the full-scale trim is 9; at
        amplitude 1 the anodic phase is 1.05 x (4 + 9) - 16 = -2.4 fingers, so

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws docs/system_tt.png from the system bench's waveforms.
+"""Draws doc/system_tt.png from the system bench's waveforms.
 
 Usage: python3 tools/plot_system.py RUN_FOLDER [OUTPUT.png]
 RUN_FOLDER is a system run, e.g. build/signoff/benstim/spec/system/tt.
@@ -33,7 +33,7 @@ def main():
     if len(sys.argv) not in (2, 3):
         sys.exit(__doc__)
     folder = Path(sys.argv[1])
-    output = Path(sys.argv[2]) if len(sys.argv) == 3 else Path("docs/system_tt.png")
+    output = Path(sys.argv[2]) if len(sys.argv) == 3 else Path("doc/system_tt.png")
     waves = folder / "system_waves.txt"
     if not waves.is_file():
         sys.exit(f"plot_system: {waves} is missing: run the system bench first")

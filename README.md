@@ -96,9 +96,9 @@ run (`system` bench, figures from each corner's run.log):
 | ss_cold | 97 | 71.5 us | 15 | 0.671 % | -0.689 % | +0.026 % | +0.043 % |
 | ff_hot | 97 | 69.5 us | 15 | 0.516 % | -0.553 % | -0.002 % | +0.034 % |
 
-![start-up calibration and one pulse at tt](docs/system_tt.png)
+![start-up calibration and one pulse at tt](doc/system_tt.png)
 
-docs/system_tt.png: CALN leaves VMID in each of the five comparison
+doc/system_tt.png: CALN leaves VMID in each of the five comparison
 windows (up in the first, where trial code 16 makes the source the stronger,
 down in the four after), cal_done rises at the end of the search, and the
 pulse follows: cathodic phase, interphase gap, anodic phase. Drawn by
@@ -134,6 +134,5 @@ One bench at one corner, while working:
 | benches/ | ngspice decks: system, balance, trim, compliance, ripple, iq, startup, comparator, switching, bias, unit |
 | signoff/ | benstim.toml (the project's configuration), benstim.limits.toml (an equal copy of the locked limits), pending (open items) |
 | tests/ | rtl/: the logic's own bench; faults/: planted faults that signoff applies to a copy; tools/ and cases/: tests of the scripts under tools/ |
-| tools/ | results_table.py puts signoff's own results table (spec/table.md of a run) into this README; plot_system.py draws docs/system_tt.png |
-| docs/ | sizing.md (unit sizing), review.md (review table and bench times), failures.md, system_tt.png |
-| doc/ | design_review.rst: the findings on the plan |
+| tools/ | results_table.py puts signoff's own results table (spec/table.md of a run) into this README; plot_system.py draws doc/system_tt.png |
+| doc/ | design_review.rst (the findings on the plan), sizing.md (unit sizing), review.md (review table and bench times), failures.md, system_tt.png |
