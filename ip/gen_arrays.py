@@ -39,23 +39,23 @@ def ndac():
 
 def pdac_array():
     lines = [HEADER, "* benstim source DAC core: 124 DAC fingers and 31 trim fingers",
+             "* every finger is a mirror device, its own cascode and its own mid node,",
+             "* drawn the same way, so LVS compares like with like",
              ".subckt pdac_array VDD VBP G0 G1 G2 G3 G4 T0 T1 T2 T3 T4 OUT", ""]
-    for bit in range(5):
-        units = 2 ** bit
-        lines.append(f"* bit {bit}: {units} unit{'s' if units > 1 else ''} of 4 fingers")
-        if bit == 0:
-            lines.append("* mirror unit 4 x 4u/2u: 1.5 uA a finger, sigma 1.3% a finger")
-            lines.append("* cascode unit 4 x 8u/1u: VDSsat 0.12 V at ss_cold")
-        lines += stacks(units, f"XMP{bit}_{{i}}  MP{bit} VBP VDD VDD sg13_hv_pmos w=16u l=2u ng=4",
-                        f"XMC{bit}_{{i}}  OUT G{bit} MP{bit} VDD sg13_hv_pmos w=32u l=1u ng=4")
-        lines.append("")
-    for bit in range(5):
-        fingers = 2 ** bit
-        lines.append(f"* trim bit {bit}: {fingers} finger{'s' if fingers > 1 else ''}")
-        if bit == 0:
+    groups = [(f"G{bit}", f"{bit}", 4 * 2 ** bit, f"bit {bit}: {2 ** bit} unit{'s' if bit else ''} of 4 fingers")
+              for bit in range(5)]
+    groups += [(f"T{bit}", f"T{bit}", 2 ** bit, f"trim bit {bit}: {2 ** bit} finger{'s' if bit else ''}")
+               for bit in range(5)]
+    for gate, name, fingers, what in groups:
+        lines.append(f"* {what}")
+        if name == "0":
+            lines.append("* mirror finger 4u/2u: 1.5 uA, sigma 1.3%")
+            lines.append("* cascode finger 8u/1u: VDSsat 0.12 V at ss_cold")
+        if name == "T0":
             lines.append("* the DAC's own finger, so a trim step is 1/124 of full scale")
-        lines += stacks(fingers, f"XMT{bit}_{{i}}  MT{bit} VBP VDD VDD sg13_hv_pmos w=4u l=2u ng=1",
-                        f"XMTC{bit}_{{i}} OUT T{bit} MT{bit} VDD sg13_hv_pmos w=8u l=1u ng=1")
+        for i in range(fingers):
+            lines += [f"XMP{name}_{i} MP{name}_{i} VBP VDD VDD sg13_hv_pmos w=4u l=2u ng=1",
+                      f"XMC{name}_{i} OUT {gate} MP{name}_{i} VDD sg13_hv_pmos w=8u l=1u ng=1"]
         lines.append("")
     lines.append("* edge dummies, shorted")
     for dummy in range(4):
