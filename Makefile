@@ -1,12 +1,18 @@
-# benstim: build the logic for d_cosim, run the main job and the tests
+# benstim: build the logic for d_cosim and the source array's layout, run the main job and the tests
 
 RTL := rtl/cal_sar.sv rtl/pulse_seq.sv rtl/benstim_ctrl.sv
 COSIM := build/rtl/benstim_cosim.vvp
+GDS := build/layout/pdac_array.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON_EXE ?= python3
+CROSSINGS = $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' benches/crossings.toml)
+CROSSING_BENCHES := unit bias switching comparator compliance trim startup
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl arrays system test test-rtl test-generated test-tools signoff clean
+.PHONY: all rtl arrays layout system crossings mismatch kit-rules test test-rtl test-generated \
+	test-tools test-layout test-kit-rules signoff clean
 
-all: rtl
+all: rtl layout
 
 rtl: $(COSIM)
 
@@ -18,11 +24,32 @@ $(COSIM): $(RTL) rtl/benstim_cosim.sv
 arrays:
 	python3 ip/gen_arrays.py
 
+# the source array, drawn by Magic from the kit's generator in about a second
+layout:
+	mkdir -p build/layout
+	$(MAGIC) layout/pdac_array.tcl </dev/null
+
 # start-up calibration and one full-scale pulse at typical
-system: rtl
+system: rtl layout
 	signoff sim signoff/benstim.toml system --corner tt
 
-test: rtl test-generated test-rtl test-tools signoff
+# each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.md);
+# every run is made, and a stopped run or a missed row fails the target at the end
+crossings: rtl layout
+	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 2 \
+	    --out build/crossings/$${bench}_$$corner || status=1; \
+	done; done; exit $$status
+
+# 20 whole-circuit calibrations under mismatch at typical, outside CI (doc/mismatch.md)
+mismatch: rtl layout
+	signoff sim benches/mismatch.toml balance --corner tt --out build/mismatch
+
+# the project's own measurement of LU.b and the wide-line spaces
+kit-rules: layout
+	$(PYTHON_EXE) tools/kit_rules.py $(GDS)
+
+test: rtl layout test-generated test-rtl test-tools test-layout test-kit-rules kit-rules signoff
 
 test-generated:
 	python3 ip/gen_arrays.py --check
@@ -35,7 +62,14 @@ test-rtl:
 test-tools:
 	python3 tests/tools/test_tools.py
 
-signoff: rtl
+# the placement check and the layout script's refusal of a failing table
+test-layout:
+	python3 tests/layout/test_placement.py
+
+test-kit-rules:
+	$(PYTHON_EXE) tests/tools/test_kit_rules.py
+
+signoff: rtl layout
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 clean:

@@ -19,7 +19,7 @@ XMPRC vbp vcp pr vdd sg13_hv_pmos w=32u l=1u ng=4
 XMPL vcp vcp vdd vdd sg13_hv_pmos w=2u l=1u ng=1
 
 * array under test
-Xarray vdd vbp vcp vcp vcp vcp vcp t0 t1 t2 t3 t4 out pdac_array
+Xarray vdd 0 vbp vcp vcp vcp vcp vcp t0 t1 t2 t3 t4 out pdac_array
 Vout out 0 {vdd/2}
 
 * trim lines from the code: bit k = floor(c / 2^k) - 2 floor(c / 2^(k+1))

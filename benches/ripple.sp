@@ -21,7 +21,8 @@ Xbias vdd vss iref vbn vcn vbp vcp bias_dist
 Xsnk vdd vss vbn vcn sn sn sn sn sn cs out ndac
 Xsrc vdd vss vbp vcp sp sp sp sp sp vss vss vss vss sp out pdac
 Xsw vdd vss out elec vmid caln refn el elb vss vdd vss vdd rs rsb switches
-XwOUT out vss cparasitic c=300f
+* OUT over the sink array and the route; the drawn source array brings its own
+XwOUT out vss cparasitic c=550f
 Velec elec 0 pwl(0 0 10u {vdd/2})
 
 * controls at the rippling VDD level through 1 kOhm: sink 12-72 us,

@@ -9,6 +9,9 @@ Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 Vss vss 0 0
 Vmid vmid 0 pwl(0 0 {ramp} {vdd/2})
 Iref0 bref 0 6u
+* reference pin capacitance: with a bare node the 1 us ramp can stop the
+* simulator while VDD is below the diode's threshold
+Cbref bref vdd 1p
 XMB1 bref bref vdd vdd sg13_hv_pmos w=40u l=4u ng=4
 XMB2 iref bref vdd vdd sg13_hv_pmos w=40u l=4u ng=4
 

@@ -41,12 +41,14 @@ Xlsrst VDDL VDD VSS RST RSTH RSTB lshift
 Xlscmpclk VDDL VDD VSS CMPCLK CMPCLKH CMPCLKB lshift
 Xlscmpen VDDL VDD VSS CMPEN CMPENH CMPENB lshift
 
-* estimated wire loads
-* OUT runs the length of both arrays to the switches
-XwOUT OUT VSS cparasitic c=300f
-* bias rails cross both arrays
+* estimated wire loads; the drawn source array brings its own
+* OUT over the sink array, taken as the source array's 0.5 pF, and the route
+XwOUT OUT VSS cparasitic c=550f
+* sink rails cross the sink array
 XwVBN VBN VSS cparasitic c=150f
 XwVCN VCN VSS cparasitic c=150f
-XwVBP VBP VSS cparasitic c=150f
+* VBP from the bias to the source array and the comparator's tail
+XwVBP VBP VSS cparasitic c=75f
+* VCP along the source's cascode-gate switches
 XwVCP VCP VSS cparasitic c=150f
 .ends benstim

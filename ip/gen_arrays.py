@@ -40,8 +40,9 @@ def ndac():
 def pdac_array():
     lines = [HEADER, "* benstim source DAC core: 124 DAC fingers and 31 trim fingers",
              "* every finger is a mirror device, its own cascode and its own mid node,",
-             "* drawn the same way, so LVS compares like with like",
-             ".subckt pdac_array VDD VBP G0 G1 G2 G3 G4 T0 T1 T2 T3 T4 OUT", ""]
+             "* drawn the same way, so LVS compares like with like; VSS is only the",
+             "* substrate tie ring around the array's well",
+             ".subckt pdac_array VDD VSS VBP G0 G1 G2 G3 G4 T0 T1 T2 T3 T4 OUT", ""]
     groups = [(f"G{bit}", f"{bit}", 4 * 2 ** bit, f"bit {bit}: {2 ** bit} unit{'s' if bit else ''} of 4 fingers")
               for bit in range(5)]
     groups += [(f"T{bit}", f"T{bit}", 2 ** bit, f"trim bit {bit}: {2 ** bit} finger{'s' if bit else ''}")

@@ -9,7 +9,7 @@
 # cascode above it in the same column, joined by their own mid node on
 # Metal1. The core's slots come from the placement table; a ring of dummy
 # slots (gate, drain and source at VDD) surrounds it. One N-well holds the
-# whole array; a p-substrate tie ring surrounds the well.
+# whole array; a p-substrate tie ring, the port VSS, surrounds the well.
 #
 # Routes, all straight:
 #   Metal1  VDD rail per row, over an N-well tie stripe (LU.a, DR13);
@@ -238,14 +238,17 @@ proc pdac::draw {table} {
     set inner [list [expr {$x1 - $ring_gap}] [expr {$y1 - $ring_gap}] [expr {$x2 + $ring_gap}] [expr {$y2 + $ring_gap}]]
     lassign $inner x1 y1 x2 y2
     set w $ring_width
-    foreach side [list [list [expr {$x1 - $w}] [expr {$y1 - $w}] [expr {$x2 + $w}] $y1] \
+    set sides [list [list [expr {$x1 - $w}] [expr {$y1 - $w}] [expr {$x2 + $w}] $y1] \
                       [list [expr {$x1 - $w}] $y2 [expr {$x2 + $w}] [expr {$y2 + $w}]] \
                       [list [expr {$x1 - $w}] $y1 $x1 $y2] \
-                      [list $x2 $y1 [expr {$x2 + $w}] $y2]] {
+                      [list $x2 $y1 [expr {$x2 + $w}] $y2]]
+    foreach side $sides {
         lassign $side a b c d
         pdac::paint_box hvpsd $a $b $c $d
         pdac::paint_box m1 $a $b $c $d
     }
+    lassign [lindex $sides 0] a b c d
+    pdac::label_box VSS m1 $a $b $c $d
     foreach side [list [list [expr {$x1 - $w + 0.2}] [expr {$y1 - $w + 0.2}] [expr {$x2 + $w - 0.2}] [expr {$y1 - 0.2}]] \
                       [list [expr {$x1 - $w + 0.2}] [expr {$y2 + 0.2}] [expr {$x2 + $w - 0.2}] [expr {$y2 + $w - 0.2}]] \
                       [list [expr {$x1 - $w + 0.2}] [expr {$y1 - 0.2}] [expr {$x1 - 0.2}] [expr {$y2 + 0.2}]] \
