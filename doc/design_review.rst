@@ -6,7 +6,8 @@ cases worked through it. Each finding below has its failing case, its
 severity, the fix and the test or run that covers it. DR1 to DR9 came from the
 first round. DR10 and DR11 came from a second reading of the plan, and DR12
 was met while the first circuit was built; each of these was checked against
-the circuit as described in its row.
+the circuit as described in its row. DR13 to DR17 came from a reading of the
+layout, model and logic plan against the built first circuit.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +123,53 @@ the circuit as described in its row.
        VBN, source VCN, drain VBP) breaks the zero-current state instead,
        with VGS of -0.18 V or less in operation at every corner.
      - Rows startup and imbalance_pre; mc_pretrim.
+   * - DR13
+     - The kit's generator draws the 4u/2u source finger 3.92 um wide with
+       its well surround, so with N-well ties only around the array the
+       middle of a 14-column core lies about 27 um from a tie, over LU.a's
+       20 um.
+     - high
+     - An N-well tie stripe runs under the VDD rail of every row.
+     - drc of signoff/pdac_array.toml (the kit's deck, LU.a included). A
+       scratch copy with ties only in the bottom and top rows failed LU.a
+       364 times.
+   * - DR14
+     - Two slots of different groups swapped in the placement table keep the
+       netlist graph, so LVS matches, and the centroids move by less than
+       half a pitch; a planted fault of that kind is never caught.
+     - medium
+     - The layout fault puts one G4 slot's via on the T4 track instead,
+       which LVS sees as 63 and 17 fingers. The centroid check has its own
+       test with swapped tables.
+     - Fault pdac_array_wrong_track (lvs); tests/layout/test_placement.py
+       (T0 moved to a corner, two groups off centre in both orders, garbled
+       tables).
+   * - DR15
+     - A circuit fault that the model follows (trim bit 3 with 4 fingers)
+       moves the model's and the transistors' imbalance alike, so the
+       agreement row cannot fail.
+     - medium
+     - The model bench also prints its own post-calibration imbalance and
+       the worst over pre-trim offsets of -10% to +10%, each with a row at
+       1.5%; the circuit fault aims at them.
+     - Not built yet: the model and its bench are on signoff/pending.
+   * - DR16
+     - The smallest distance from N+ to a substrate tie reads 1 um for a
+       0.5 x 40 um strip whose far end is 41 um away, so LU.b would pass.
+     - medium
+     - tools/kit_rules.py measures the largest distance from any point of N+
+       outside NWell to its nearest tie, and says so plainly when a layout
+       has none.
+     - tests/tools/test_kit_rules.py (the long strip in both orientations
+       reads 41 um and fails); `make kit-rules` on the drawn array.
+   * - DR17
+     - Every level shifter powers up low with VDDL absent, so SH and RST are
+       open and the electrode floats at power-up, while the plan has them
+       closed; the plan also gave the search 33 cycles where 97 were built.
+     - medium
+     - The plan now says 97 cycles and that SH and RST power up closed; the
+       start-up bench is to print the electrode's distance from VMID at
+       power-up, with a project row.
+     - The cycle count is row search_cycles. SH and RST powering up closed,
+       and the row on the electrode's distance from VMID, are not built yet
+       (electrode_vmid_powerup on signoff/pending).

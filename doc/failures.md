@@ -68,6 +68,24 @@ one-hot. Fix: `fsm_encoding = "none"` on the phase registers, 56 flip-flops.
 **Icarus 13 has no `inside`.** Fix: the outputs are decoded with a `case` on
 the next phase.
 
+## Layout
+
+**Lone Metal3 pad under minimum area.** The first 2 x 2 trial of the source
+array failed M3.d (0.144 um2) on the 0.3 x 0.3 um Metal3 pad of each OUT
+via stack, which has no Metal3 line of its own. Fix: the pad is 0.3 x 0.6 um.
+
+**OUT carried 0.9 pF of wiring.** With the mirror drawn as the generator
+gives it, the OUT strap of every column ran 0.3 um from the VDD strap, and
+the extraction gave OUT 897 fF, 657 fF of it to VDD. Fix: the mirror finger
+is turned so that the two straps lie 1.68 um apart with the gate stub
+between them, and OUT runs only over the core's columns, not over the ring
+of dummies. OUT now carries 501 fF, 254 fF of it to VDD.
+
+**LU.a with tie rings alone.** A scratch copy with N-well ties only in the
+bottom and top rows failed LU.a 364 times, since the middle of the 13-row
+array lies far over 20 um from either. This is why every row has its own tie
+stripe under its VDD rail (DR13).
+
 ## Benches
 
 **Trim step 0 to 1 read 3.1 uA.** The first trim code was read 1.8 us after
@@ -83,3 +101,9 @@ as redirection. Fix: `lt`, `gt`, `le` and `ge`.
 
 **d_cosim could not open the logic.** A path relative to the project root
 does not hold in the run folder. Fix: the decks name `$ROOT/build/rtl/...`.
+
+**Start-up bench stopped at a crossing.** With the 1 us ramp at tt devices
+and slow passives, ngspice stopped at 0.21 us on the bench's reference node,
+which an ideal 6 uA source pulls below ground while VDD is under the
+diode's threshold. Fix: 1 pF from that node to VDD, the pin's own
+capacitance (doc/crossings.md).
