@@ -9,7 +9,7 @@ CROSSINGS = $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' benche
 CROSSING_BENCHES := unit bias switching comparator compliance trim startup
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl arrays layout system crossings mismatch kit-rules test test-rtl test-generated \
+.PHONY: all rtl arrays layout system crossings mc-balance kit-rules test test-rtl test-generated \
 	test-tools test-layout test-kit-rules signoff clean
 
 all: rtl layout
@@ -41,9 +41,12 @@ crossings: rtl layout
 	    --out build/crossings/$${bench}_$$corner || status=1; \
 	done; done; exit $$status
 
-# 20 whole-circuit calibrations under mismatch at typical, outside CI (doc/mismatch.md)
-mismatch: rtl layout
-	signoff sim benches/mismatch.toml balance --corner tt --out build/mismatch
+# 20 whole-circuit calibrations under mismatch at typical, outside CI, and
+# their seed-by-seed table (doc/mismatch.md); misses are in the table too
+mc-balance: rtl layout
+	@status=0; signoff sim benches/mc_balance.toml balance --corner tt --out build/mc-balance || status=$$?; \
+	python3 tools/mc_table.py build/mc-balance/spec/values.csv "$$(git rev-parse --short HEAD)" || status=$$?; \
+	exit $$status
 
 # the project's own measurement of LU.b and the wide-line spaces
 kit-rules: layout
@@ -61,6 +64,7 @@ test-rtl:
 
 test-tools:
 	python3 tests/tools/test_tools.py
+	python3 tests/tools/test_mc_table.py
 
 # the placement check and the layout script's refusal of a failing table
 test-layout:

@@ -37,7 +37,18 @@ Rinn sinn inn 10k
 Cinn inn 0 2p
 
 * clock and enable, as from the level shifters
-Vclk sclk 0 pulse(0 {vdd} 11u 2n 2n 1u 2.5u)
+* The clock is written out edge by edge: ngspice's pulse source puts two
+* breakpoints about 1e-20 s apart at some period starts, and runs stopped
+* there with the time step too small (one mismatch seed in 20 at tt)
+Vclk sclk 0 pwl(0 0 11u 0 11.002u {vdd} 12.002u {vdd} 12.004u 0 13.5u 0 13.502u {vdd}
++ 14.502u {vdd} 14.504u 0 16u 0 16.002u {vdd} 17.002u {vdd} 17.004u 0 18.5u 0 18.502u
++ {vdd} 19.502u {vdd} 19.504u 0 21u 0 21.002u {vdd} 22.002u {vdd} 22.004u 0 23.5u 0
++ 23.502u {vdd} 24.502u {vdd} 24.504u 0 26u 0 26.002u {vdd} 27.002u {vdd} 27.004u 0 28.5u
++ 0 28.502u {vdd} 29.502u {vdd} 29.504u 0 31u 0 31.002u {vdd} 32.002u {vdd} 32.004u 0
++ 33.5u 0 33.502u {vdd} 34.502u {vdd} 34.504u 0 36u 0 36.002u {vdd} 37.002u {vdd} 37.004u
++ 0 38.5u 0 38.502u {vdd} 39.502u {vdd} 39.504u 0 41u 0 41.002u {vdd} 42.002u {vdd}
++ 42.004u 0 43.5u 0 43.502u {vdd} 44.502u {vdd} 44.504u 0 46u 0 46.002u {vdd} 47.002u
++ {vdd} 47.004u 0)
 Rclk sclk clk 2k
 Ven sen 0 pwl(0 0 14.6u 0 14.602u {vdd})
 Ren sen en 2k

@@ -15,9 +15,13 @@ Xdut vdd vddl vss iref vmid elec snk0 snk1 snk2 snk3 snk4 src0 src1 src2 src3 sr
 + trm0 trm1 trm2 trm3 trm4 ctr el sh cal rst cmpclk cmpen cmpo benstim
 
 * bench inputs: clock, reset, stim and amplitude 31, through 1 kOhm
+* stim rises 2.7 us after cal_done at VDD = 3.0 V (search ends 71 cycles
+* after release); a bench that sets tstim2 gets a second edge there
+.param tstim2=1
 Vclk clks 0 pulse(0 {vddl} 0.5u 2n 2n 498n 1u)
 Vrst rsts 0 pwl(0 0 {10u * 3.0 / vdd} 0 {10u * 3.0 / vdd + 2n} {vddl})
-Vstim stims 0 pwl(0 0 110.2u 0 {110.2u + 2n} {vddl})
+Vstim stims 0 pwl(0 0 84.2u 0 {84.2u + 2n} {vddl} {tstim2 - 10u} {vddl} {tstim2 - 10u + 2n} 0
++ {tstim2} 0 {tstim2 + 2n} {vddl})
 Rclk clks clk 1k
 Rrst rsts rst_n 1k
 Rstim stims stim 1k

@@ -1,8 +1,13 @@
 startup: bias rails after a VDD ramp, and the electrode with VDDL absent
 * VDD ramps from 0 in {ramp}; VDDL stays at 0 and every logic input is low,
-* as before the logic supply comes up.
+* as before the logic supply comes up. A second run starts with the double
+* layer charged by one full-scale cathodic phase (186 uA x 20 us into 10 nF,
+* 0.372 V below VMID), as a supply loss in mid-pulse leaves it: the shorting
+* switch, closed at power-up (DR17), must bring the electrode back to VMID.
 .include ip/benstim.sp
 .param ramp=1u
+.param vres=0
+.csparam ramp_cs = {ramp}
 
 * supplies
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
@@ -26,12 +31,14 @@ Vsense elec e0 0
 Rs e0 e1 1k
 Cdl e1 vmid 10n
 Rct e1 vmid 10Meg
+.ic v(e1)={vres}
 
 .option method=gear reltol=1e-4
 .tran 20n {ramp + 40u}
 
 .control
-save v(vdd) v(xdut.vbn) v(xdut.vcn) v(xdut.vbp) v(xdut.vcp) i(vsense)
+save v(vdd) v(xdut.vbn) v(xdut.vcn) v(xdut.vbp) v(xdut.vcp) i(vsense) v(elec) v(vmid)
++ v(xdut.caln) v(xdut.refn)
 run
 
 * time of VDD at 90%
@@ -59,7 +66,32 @@ let e0 = t90 + 10u
 meas tran i_elec avg i(vsense) from=$&e0 to=$&tlast
 let elec_vddl_off_na = abs(i_elec) * 1e9
 
+* the calibration nodes, held at VMID by the reset switches (DR17)
+meas tran vmid_last find v(vmid) at=$&tlast
+meas tran caln_last find v(xdut.caln) at=$&tlast
+meas tran refn_last find v(xdut.refn) at=$&tlast
+let caln_vmid_mv = abs(caln_last - vmid_last) * 1e3
+let refn_vmid_mv = abs(refn_last - vmid_last) * 1e3
+
 echo "settle_us = $&settle_us"
 echo "elec_vddl_off_na = $&elec_vddl_off_na"
+echo "caln_vmid_mv = $&caln_vmid_mv"
+echo "refn_vmid_mv = $&refn_vmid_mv"
+
+* electrode's distance from VMID at the end, starting from the residual
+* charge (VMID is 0 at t = 0, so v(e1) is the charge's voltage). Run with
+* the 1 us ramp alone: with the 100 us ramp the switch closes while VDD is
+* still low and the electrode has 100 us more to settle.
+if $&ramp_cs lt 10u
+  alterparam vres = -0.372
+  reset
+  run
+  let tend = time[length(time) - 1]
+  let tlast = tend - 0.1u
+  meas tran elec_end find v(elec) at=$&tlast
+  meas tran vmid_end find v(vmid) at=$&tlast
+  let elec_vmid_mv = abs(elec_end - vmid_end) * 1e3
+  echo "elec_vmid_mv = $&elec_vmid_mv"
+end
 .endc
 .end

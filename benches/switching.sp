@@ -1,4 +1,5 @@
 switching: level shifter edges and power-up, switch on-resistances
+.include ip/lshift_on.sp
 
 * measure levels
 VHALF half 0 {vdd/2}
@@ -27,6 +28,13 @@ RINC inc 0 2k
 XLC 0 vddc 0 inc outc outbc lshift
 CLC outc 0 150f
 CLBC outbc 0 150f
+
+* the SH and RST shifter: powers up high with VDDL absent, 1 us ramp, VDDL
+* late at 20 us with IN low, so OUT then falls
+RIND ind 0 2k
+XLD vddlb vddb 0 ind outd outbd lshift_on
+CLD outd 0 150f
+CLBD outbd 0 150f
 
 * switch supplies and controls
 VDDS vdds 0 pwl(0 0 1u {vdd})
@@ -91,7 +99,7 @@ XS4B vdds 0 lev4b lev4b lev4b caln4b refn4b el4b elb4b off offb cal4b calb4b rst
 
 .option method=gear reltol=1e-4
 .control
-save v(half) v(halfl) v(ina) v(outa) v(outba) i(VDDA) i(VDDLA) v(outb) v(outbb) v(outc) v(outbc)
+save v(half) v(halfl) v(ina) v(outa) v(outba) i(VDDA) i(VDDLA) v(outb) v(outbb) v(outc) v(outbc) v(outd)
 + i(VEL4A) i(VELB4A) i(VCAL4A) i(VCALB4A) i(VEL4B) i(VELB4B) i(VCAL4B) i(VCALB4B) v(out1) v(elec1) v(caln1) v(refn1) v(vmid) i(VELEC2) v(elec3)
 tran 0.1n 110u 0 20n
 let half = v(half)[0]
@@ -159,6 +167,14 @@ echo "ls_off_100us_out_max_v = $&ls_off_100us_out_max_v"
 echo "ls_vddl_off_out_v = $&ls_vddl_off_out_v"
 echo "ls_vddl_late_out_max_v = $&ls_vddl_late_out_max_v"
 echo "ls_idle_out_v = $&ls_idle_out_v"
+
+* the SH and RST shifter with VDDL absent, then with VDDL and IN low
+meas tran on_min min v(outd) from=2u to=19u > /dev/null
+meas tran on_late find v(outd) at=30u > /dev/null
+let ls_on_vddl_off_out_min_v = on_min
+let ls_on_vddl_late_out_v = on_late
+echo "ls_on_vddl_off_out_min_v = $&ls_on_vddl_off_out_min_v"
+echo "ls_on_vddl_late_out_v = $&ls_on_vddl_late_out_v"
 
 * EL drop at 186 uA, source then sink
 let el_drop = v(out1) - v(elec1)

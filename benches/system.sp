@@ -10,7 +10,7 @@ Cdl e1 vmid 10n
 Rct e1 vmid 10Meg
 
 .option method=gear reltol=1e-4
-.tran 20n 185u
+.tran 20n 159u
 
 .control
 save i(vsense) v(rst_n) v(cal_done) v(el) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.caln) v(vddl) v(cmpclk) v(vdd)
@@ -38,7 +38,7 @@ let weight = 1
 let b = 0
 while b lt 5
   unlet tb
-  meas tran tb find v(trim$&b) at=184u
+  meas tran tb find v(trim$&b) at=158u
   if tb gt half
     let trim_code = trim_code + weight
   end

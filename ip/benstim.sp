@@ -1,5 +1,6 @@
 * benstim top: one stimulator channel with its calibration front end
 .include ip/pdac.sp
+.include ip/lshift_on.sp
 .subckt benstim VDD VDDL VSS IREF VMID ELEC SNK0 SNK1 SNK2 SNK3 SNK4 SRC0 SRC1 SRC2 SRC3 SRC4
 + TRM0 TRM1 TRM2 TRM3 TRM4 CTR EL SH CAL RST CMPCLK CMPEN CMPO
 
@@ -35,9 +36,9 @@ Xlstrm3 VDDL VDD VSS TRM3 TRMH3 TRMB3 lshift
 Xlstrm4 VDDL VDD VSS TRM4 TRMH4 TRMB4 lshift
 Xlsctr VDDL VDD VSS CTR CTRH CTRB lshift
 Xlsel VDDL VDD VSS EL ELH ELB lshift
-Xlssh VDDL VDD VSS SH SHH SHB lshift
+Xlssh VDDL VDD VSS SH SHH SHB lshift_on
 Xlscal VDDL VDD VSS CAL CALH CALB lshift
-Xlsrst VDDL VDD VSS RST RSTH RSTB lshift
+Xlsrst VDDL VDD VSS RST RSTH RSTB lshift_on
 Xlscmpclk VDDL VDD VSS CMPCLK CMPCLKH CMPCLKB lshift
 Xlscmpen VDDL VDD VSS CMPEN CMPENH CMPENB lshift
 

@@ -6,8 +6,10 @@ XMNEL OUT EL ELEC VSS sg13_hv_nmos w=20u l=0.45u ng=2        $ 50 mV at 186 uA: 
 XMPEL OUT ELB ELEC VDD sg13_hv_pmos w=64u l=0.4u ng=8        $ carries the upper half, where the NMOS loses overdrive
 
 * shorting switch
-XMNSH ELEC SH VMID VSS sg13_hv_nmos w=2u l=0.45u ng=1        $ 1.7 kOhm at ss_cold near VMID
-XMPSH ELEC SHB VMID VDD sg13_hv_pmos w=4u l=0.4u ng=1
+* closed at power-up (DR17): one phase's charge left on Cdl (0.37 V) must
+* fall to a few mV through Rs (1 kOhm) within 40 us, so Ron << Rs
+XMNSH ELEC SH VMID VSS sg13_hv_nmos w=8u l=0.45u ng=1        $ 430 Ohm at ss_cold near VMID
+XMPSH ELEC SHB VMID VDD sg13_hv_pmos w=16u l=0.4u ng=2
 
 * calibration switch
 XMNCAL OUT CAL CALN VSS sg13_hv_nmos w=8u l=0.45u ng=1       $ 580 Ohm at ss_cold, whole DAC current in the dump path

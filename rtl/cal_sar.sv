@@ -9,7 +9,7 @@
 // source is stronger. The control outputs are next-cycle values, registered in
 // benstim_ctrl, so every control lines up with the state that produces it.
 module cal_sar #(
-  parameter int SETTLE_CYCLES = 66,  // 2 comparator and switches + 64 bias
+  parameter int SETTLE_CYCLES = 40,  // 2 comparator and switches + 38 bias (DR11)
   parameter int RESET_CYCLES  = 3,   // DACs settle, mid nodes recover
   parameter int WINDOW_CYCLES = 2    // node integrates I_src - I_snk
 ) (

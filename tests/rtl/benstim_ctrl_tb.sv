@@ -5,11 +5,18 @@ module benstim_ctrl_tb;
 
   localparam realtime PERIOD = 1000.0;  // 1 MHz
 
-  // expected timeline
-  localparam int SETTLE      = 66;
-  localparam int BIT         = 6;
-  localparam int SEARCH_END  = SETTLE + 5 * BIT;  // edge that ends the search
-  localparam int DONE_EDGE   = SEARCH_END + 1;    // 97
+  // expected timeline: the search's lengths are read from the RTL's own
+  // parameters at time 0 (a hierarchical name is not a constant)
+  int SETTLE;
+  int BIT;
+  int SEARCH_END;                                 // edge that ends the search
+  int DONE_EDGE;
+  initial begin
+    SETTLE     = dut.search.SETTLE_CYCLES;
+    BIT        = dut.search.BIT_CYCLES;
+    SEARCH_END = SETTLE + 5 * BIT;
+    DONE_EDGE  = SEARCH_END + 1;
+  end
   localparam int DUMP        = 2;
   localparam int CATHODIC    = 20;
   localparam int INTERPHASE  = 5;
@@ -219,8 +226,8 @@ module benstim_ctrl_tb;
       // stim edges during settle, during the search and just before cal_done
       if (busy_stim) begin
         amp = 5'd20;
-        if (n == 10 || n == 70 || n == DONE_EDGE - 2) stim = 1'b1;
-        if (n == 20 || n == 75) stim = 1'b0;
+        if (n == 10 || n == SETTLE + 4 || n == DONE_EDGE - 2) stim = 1'b1;
+        if (n == 20 || n == SETTLE + 9) stim = 1'b0;
       end
     end
     check(bad == 0, $sformatf("search sequence, target %0d: %0d bad cycles, first after edge %0d:%s",
@@ -319,10 +326,11 @@ module benstim_ctrl_tb;
   endtask
 
   int pulse_aborts[6]  = '{1, 10, 24, 28, 35, 55};
-  int search_aborts[2] = '{30, 80};
+  int search_aborts[2];  // one in the settle wait, one in the search's third bit
 
   initial begin
     $timeformat(-6, 3, " us", 1);
+    #0 search_aborts = '{SETTLE - 10, SETTLE + 2 * BIT + 2};
 
     // the reference against the worked example and full scale
     check(trm_reference(9, 1) == 15, "trm reference: trim 9, amp 1 gives 15");

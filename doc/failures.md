@@ -55,6 +55,20 @@ reset switches were too small for the whole DAC current that passes through
 them at ss_cold. Fix: 8 um NMOS and 16 um PMOS halves, equal on CALN and
 REFN (the reset_switch row reads 520 Ohm at ss_cold now).
 
+**Electrode floating at power-up.** Every level shifter powered up low with
+VDDL absent, so the shorting and reset switches came up open and the
+electrode floated, while the safe state has them closed (DR17). Fix: SH and
+RST go through lshift_on, an inverter on VDDL ahead of the same latch with
+its outputs crossed; with VDDL absent the latch comes up in its low state,
+so the crossed output is high and the switch closed.
+
+**Shorting switch too weak for a residual charge.** With SH closed at
+power-up, one full-scale phase's charge left on the double layer (0.37 V)
+still held the electrode 37 mV from VMID 40 us after a 1 us ramp at tt: the
+2 um / 4 um switch (1.7 kOhm at ss_cold) was of the order of Rs. Fix: 8 um
+NMOS and 16 um PMOS halves; the electrode is then 4.7 mV from VMID at tt
+(row electrode_vmid_powerup, at most 50 mV).
+
 ## Logic
 
 **Search ended at cycle 81 under d_cosim.** An adc_bridge input inside its
@@ -107,3 +121,12 @@ and slow passives, ngspice stopped at 0.21 us on the bench's reference node,
 which an ideal 6 uA source pulls below ground while VDD is under the
 diode's threshold. Fix: 1 pF from that node to VDD, the pin's own
 capacitance (doc/crossings.md).
+
+**Comparator bench stopped on some mismatch seeds.** With the clock from a
+pulse source, one seed in 20 at tt (and other seeds with other tolerance
+settings) stopped with the time step at 1.25e-20 s exactly at a clock
+period's start, with a different "trouble" node each time. Tighter
+tolerances, rshunt, a smaller maximum step and other integration settings
+moved the failure to other seeds; a clock with its start moved by 1 ns
+failed at the same point of another period. Fix: the clock is a PWL written
+out edge by edge, and all 20 seeds and the three corners run.
