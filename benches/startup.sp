@@ -13,9 +13,12 @@ startup: bias rails after a VDD ramp, and the electrode with VDDL absent
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 Vss vss 0 0
 Vmid vmid 0 pwl(0 0 {ramp} {vdd/2})
-Iref0 bref 0 6u
-* reference pin capacitance: with a bare node the 1 us ramp can stop the
-* simulator while VDD is below the diode's threshold
+* reference: 6 uA with the compliance of a real current sink. An ideal
+* source pulled bref below ground while VDD was under the diode's threshold
+* and stopped the 1 us ramp at some crossings (doc/crossings.md); this one
+* gives its full 6 uA from 0.2 V up (bref sits near 2 V in operation)
+Bref bref 0 I = 6u * 0.5 * (1 + tanh((v(bref) - 0.1) / 0.025))
+* reference pin capacitance
 Cbref bref vdd 1p
 XMB1 bref bref vdd vdd sg13_hv_pmos w=40u l=4u ng=4
 XMB2 iref bref vdd vdd sg13_hv_pmos w=40u l=4u ng=4
