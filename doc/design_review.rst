@@ -25,15 +25,18 @@ layout, model and logic plan against the built first circuit.
      - high
      - The node is a current comparison: 3-cycle reset, 2-cycle window, a
        comparator that decides right with its input at either rail.
-     - Rows comparator_rails and comparator_offset; search_cycles.
+     - Rows comparator_rails and comparator_offset, and both over 20
+       mismatch seeds (comparator_rails_mc, comparator_offset_mc);
+       search_cycles.
    * - DR2
      - A resistor floor of 6 uA x rhigh is 0.33 V at ss_cold and 0.16 V at
        ff_hot, over the compliance stack in one and under VDSsat in the other.
      - high
      - The cascode rails come from level devices of the cascode's type, so the
        floor tracks threshold and VDSsat.
-     - Rows floor_n and floor_p (1.2 to 1.5 x VDSsat at every corner);
-       compliance rows.
+     - Rows floor_n and floor_p (1.2 to 1.5 x VDSsat at every corner), and
+       both over 20 mismatch seeds (floor_n_mc, floor_p_mc); compliance
+       rows.
    * - DR3
      - Switching 124 cascode gates on at a phase edge draws about 1.2 pC from
        VCN and loses about 1% of the cathodic charge.
@@ -60,10 +63,11 @@ layout, model and logic plan against the built first circuit.
      - A stim during the search, a reset mid-pulse or a level shifter with
        VDDL absent can drive current into the electrode.
      - high
-     - Safe state in reset, stim ignored before cal_done, shifters power up
-       low with VDDL absent.
-     - Row electrode_powerup (at most 25 nA); tests/rtl (stim before
-       cal_done, reset in every pulse phase).
+     - Safe state in reset, stim ignored before cal_done; with VDDL absent
+       every shifter powers up low except those of SH and RST, which power
+       up closed (DR17).
+     - Rows electrode_powerup (at most 25 nA) and electrode_vmid_powerup;
+       tests/rtl (stim before cal_done, reset in every pulse phase).
    * - DR7
      - Benches that do not fix which cells are on read +12.9% pre-trim or a
        210 uA sink; an inverted comparator sense runs the search to a rail.
@@ -84,7 +88,7 @@ layout, model and logic plan against the built first circuit.
      - medium
      - At most 6 CPU minutes per whole-circuit run and corner; the ripple and
        iq benches run without the logic.
-     - CPU times recorded in doc/review.md.
+     - CPU times under "Bench times" below.
    * - DR10
      - With the source fingers 5% strong the full-scale trim is 9; at
        amplitude 1 the anodic phase is 1.05 x (4 + 9) - 16 = -2.4 fingers, so
@@ -104,15 +108,20 @@ layout, model and logic plan against the built first circuit.
        bias may take up to 10 us to settle to 1%; a wrong first bit cannot be
        undone and leaves the source up to 4% low.
      - high
-     - The search waits 64 cycles after reset release before its first
-       trial (97 of 120 cycles); reset may be released as soon as VDD is in
-       range, and the system bench releases it at 3.0 V.
+     - The search waits 40 cycles (2 + 38) after reset release before its
+       first trial, so it ends at cycle 71 of 120; reset may be released as
+       soon as VDD is in range, and the system bench releases it at 3.0 V.
+       The first circuit waited 66 cycles (2 + 64) and ended at cycle 97,
+       a 19% margin on search_cycles against 6.9 times the first_decision
+       limit; 40 cycles keeps at least 30% on both (41% on the cycles, the
+       first decision about 4.4 times its 10 us), and 38 us of wait is
+       still four times the 9.4 us that the slowest start-up took.
      - Row first_decision (system bench): from VDD reaching 90% to the
        first decision at least the 10 us that the startup row allows the
-       rails; it reads 69.5 us at ff_hot. Without the wait (a scratch copy
-       with a 2-cycle settle) it read 5.5 us at ff_hot and missed. Row
-       search_cycles; startup shows the rails settle in 5.8 us (1 us ramp)
-       and 9.4 us (100 us ramp) after VDD reaches 90%.
+       rails. Without the wait (a scratch copy with a 2-cycle settle) it
+       read 5.5 us at ff_hot and missed. Row search_cycles; startup shows
+       the rails settle in 5.8 us (1 us ramp) and 9.4 us (100 us ramp)
+       after VDD reaches 90%. Figures under "Status today".
    * - DR12
      - The plan fed the PMOS reference from a plain NMOS copy of VBN (DR5).
        That copy works at 2.4 V of VDS against the reference's 0.3 V floor and
@@ -163,13 +172,195 @@ layout, model and logic plan against the built first circuit.
      - tests/tools/test_kit_rules.py (the long strip in both orientations
        reads 41 um and fails); `make kit-rules` on the drawn array.
    * - DR17
-     - Every level shifter powers up low with VDDL absent, so SH and RST are
-       open and the electrode floats at power-up, while the plan has them
-       closed; the plan also gave the search 33 cycles where 97 were built.
+     - Every level shifter powered up low with VDDL absent, so SH and RST
+       were open and the electrode floated at power-up, while the plan has
+       them closed; the plan also gave the search 33 cycles where 97 were
+       built.
      - medium
-     - The plan now says 97 cycles and that SH and RST power up closed; the
-       start-up bench is to print the electrode's distance from VMID at
-       power-up, with a project row.
-     - The cycle count is row search_cycles. SH and RST powering up closed,
-       and the row on the electrode's distance from VMID, are not built yet
-       (electrode_vmid_powerup on signoff/pending).
+     - SH and RST go through lshift_on, which powers up high: an inverter
+       on VDDL ahead of the lshift latch, outputs crossed. The shorting
+       switch is 8 um / 16 um, so that one full-scale phase's charge left on
+       the double layer (0.37 V) is gone within 40 us of power-up. The
+       search now ends at cycle 71 (DR11), and the logic's unit bench takes
+       its lengths from the RTL's parameters.
+     - Row electrode_vmid_powerup (start-up bench, at most 50 mV, from the
+       0.37 V residue); the start-up bench also prints CALN's and REFN's
+       distance from VMID; the switching bench prints lshift_on's output
+       with VDDL absent and after VDDL comes; row search_cycles.
+
+Status today
+------------
+
+Figures from the CI run ``bash .ci/run`` on a clean clone at commit 021fca4
+(``signoff run signoff/benstim.toml`` and ``signoff/pdac_array.toml``), at
+the corners tt, ss_cold and ff_hot, with the extracted source array in
+every bench; the mismatch rows at tt over signoff's 20 fixed seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 64
+
+   * - #
+     - Shown by
+     - Status
+   * - DR1
+     - comparator bench (comparator_rails, comparator_offset and both over
+       20 seeds); system bench (search_cycles)
+     - Met: no wrong decision with CALN at either rail or near VMID, at
+       every corner and in every seed; threshold -0.15 mV worst over the
+       corners and -8.5 to +7.1 mV over the seeds (limit 20 mV); the search
+       ends at cycle 71 at every corner.
+   * - DR2
+     - bias bench (floor_n, floor_p and both over 20 seeds); compliance
+       bench
+     - Met: sink floor 1.28 to 1.42 x VDSsat and source floor 1.33 to 1.38
+       over the corners, 1.30 to 1.41 and 1.32 to 1.38 over the seeds
+       (window 1.2 to 1.5); source within 0.056% and sink within 0.31% of
+       their mid-rail currents from 0.6 V to VDD - 0.6 V.
+   * - DR3
+     - system bench (charge_error_pct, each phase's charge against its
+       settled current x 20 us); switching bench (phase_edge_overlap)
+     - Met: charge error 0.50% to 0.65%; each phase's charge within 0.07%
+       of its settled current x 20 us; EL makes before CAL breaks by
+       1.41 ns at least (ff_hot).
+   * - DR4
+     - trim bench over 20 seeds (mc_step_min, mc_step_max); array bench of
+       signoff/pdac_array.toml
+     - Met on the extracted array: steps 0.68% to 0.95% of the sink's full
+       scale over the seeds.
+   * - DR5
+     - startup bench, 1 us and 100 us ramps (row startup)
+     - Met: the rails settle within 9.38 us of VDD reaching 90% (100 us
+       ramp, ss_cold), 5.2 us at best with the 1 us ramp; no zero-current
+       state was met.
+   * - DR6
+     - startup bench (electrode_powerup, electrode_vmid_powerup);
+       tests/rtl
+     - Met: electrode current with VDDL absent 0.22 nA worst (ss_cold,
+       limit 25 nA), now the closed shorting switch's own; tests/rtl pass
+       (3893 checks).
+   * - DR7
+     - trim, compliance and comparator benches; tests/rtl
+     - Met: the benches fix the cell states; the comparator bench and the
+       search agree on the sense (code 15 at every corner).
+   * - DR8
+     - system bench (trim code, settled imbalance, charge error)
+     - Met: code 15, settled imbalance -0.56% to -0.70%, charge error 0.50%
+       to 0.65%, inside the 1.5% budget.
+   * - DR9
+     - bench times below
+     - Not met for the whole-circuit runs: with the extracted array (420
+       PSP devices, 110 of them dummies, where the first circuit's schematic
+       had 128 four-finger devices) a system or balance run takes 7.2 to 8.9 CPU minutes at one
+       corner, against the 6 of the budget. The whole CI run stays inside
+       its aim (figures below). The dummies, all four terminals on VDD,
+       are evaluated like the rest.
+   * - DR10
+     - trim bench (low_codes); tests/rtl
+     - Met: anodic against cathodic at codes 1, 2 and 4 within 0.11 uA
+       worst (limit 1.5 uA).
+   * - DR11
+     - system bench (first_decision, search_cycles); startup bench
+     - Met with the 40-cycle wait: the search ends at cycle 71 of 120 (41%
+       margin) and the first decision comes 43.5 to 45.5 us after VDD
+       reaches 90% (limit at least 10 us).
+   * - DR12
+     - trim bench (imbalance_pre, mc_pretrim)
+     - Met: pre-trim imbalance 0.08% to 0.25% over the corners and 2.48%
+       worst over the seeds, against 10%.
+   * - DR13
+     - drc of signoff/pdac_array.toml
+     - Met: the kit's deck finds no violation.
+   * - DR14
+     - fault pdac_array_wrong_track; tests/layout/test_placement.py
+     - Met: the fault fails lvs; the placement check's tests pass.
+   * - DR15
+     - the model bench's own rows
+     - Open: the model is not built (model on signoff/pending).
+   * - DR16
+     - tests/tools/test_kit_rules.py; ``make kit-rules``
+     - Met: the 41 um strip reads 41 um in both orientations and fails; the
+       drawn array has no N+ outside its well, and kit_rules.py says so.
+   * - DR17
+     - startup bench (electrode_vmid_powerup, CALN and REFN printed);
+       switching bench (lshift_on with VDDL absent); search_cycles
+     - Met: from 0.372 V of residual charge the electrode is 3.8 to 8.0 mV
+       from VMID 40 us after a 1 us ramp (limit 50 mV); CALN and REFN sit
+       at VMID; lshift_on's output stays at VDD until VDDL comes.
+
+Bench times
+-----------
+
+Each run's time in the CI run at commit 021fca4, from its folder under
+build/signoff/benstim/spec (the deck's and the log's file times), on the
+8-core machine with one ngspice thread a run and every core busy; a run's
+wall time is its CPU time within a few seconds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 12 12 12
+
+   * - bench
+     - what it runs
+     - runs
+     - minutes a run
+     - minutes in all
+   * - system
+     - whole circuit with d_cosim: ramp, reset, 40-cycle wait, search, one
+       full-scale pulse and the shorting phase (159 us)
+     - 3
+     - 7.8 to 8.9
+     - 24.8
+   * - balance
+     - whole circuit with d_cosim: calibration, then the settled currents
+       of one pulse at mid-supply (140 us)
+     - 3
+     - 7.2 to 8.9
+     - 23.7
+   * - ripple
+     - bias, DACs and switches, 20 us phase averages with and without the
+       10 MHz ripple
+     - 3
+     - 10.0 to 10.8
+     - 30.9
+   * - trim
+     - source staircase and sink full scale; at tt also 20 seeds
+     - 23
+     - 1.4 to 1.9
+     - 38.4
+   * - startup
+     - 1 us ramp (twice: with and without the residual charge) and 100 us
+       ramp
+     - 6
+     - 1.2 to 3.2
+     - 11.9
+   * - comparator
+     - decisions at the rails and the offset search; at tt also 20 seeds
+     - 23
+     - 0.3 to 0.6
+     - 9.4
+   * - compliance
+     - output swept across the supply, each DAC alone
+     - 3
+     - 1.4 to 1.5
+     - 4.3
+   * - switching, bias, iq
+     - shifters and switches; floors (and 20 seeds at tt); supply current
+     - 27
+     - 0.3 at most
+     - 0.9
+
+The budget was at most 6 CPU minutes for a whole-circuit run at one corner
+(DR9); with the extracted array the system and balance runs take 7.2 to
+8.9, so that budget is not met. The whole CI run on a clean clone at
+021fca4 (``time bash .ci/run``, HOME unset) took 23 min 46 s of wall time
+and 150 CPU minutes, inside the 25-minute aim of this stage; signoff's spec
+check took 1301 s of it, the planted fault 85 s, and
+signoff/pdac_array.toml (drc, lvs, extraction, 21 array runs and its fault)
+about half a minute. The record ``make mc-balance`` (doc/mismatch.md), 21
+whole-circuit runs of 213 us, took 35 min 32 s and 240 CPU minutes alone on
+the machine.
+
+The first circuit, with a source array of 128 four-finger devices on the schematic,
+took 4.0 CPU minutes for a system run and 3.9 for a balance run at tt
+(commit b731479), and its CI run 10 min 40 s.

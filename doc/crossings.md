@@ -130,10 +130,55 @@ benches/crossings.toml, and `make crossings` fails if any of its runs stops.
 - Slow devices hot and fast devices cold were not run, nor VDDL at 1.32 V
   with slow devices. The skewed processes ran at one supply and temperature
   each, and the tt crossings at 3.3 V and 27 C only.
-- Every figure comes from the schematic, at commit 7f4efe7. The drawn
-  source array was not part of these runs; since commit 290aef8 its
-  extraction takes the schematic's place in every bench, `make crossings`
-  included, and the crossings have not been run again on it.
+- The first set of figures comes from the schematic, at commit 7f4efe7.
+  Of the benches on the extracted source array (since commit 290aef8),
+  only switching, startup and system were run again at the crossings (at
+  021fca4, above); bias, unit, comparator, trim and compliance were not.
+
+## Power-up and the search, again at 021fca4
+
+Since the runs above, SH and RST power up closed through lshift_on, the
+shorting switch is four times wider, the search waits 40 cycles instead of
+66, and the start-up bench has a compliant reference and a second 1 us run
+that starts with one full-scale phase's charge (0.372 V) on the double
+layer. The benches these change were run again at every crossing, on a
+clean clone at commit 021fca4 with the extracted source array:
+
+    signoff sim benches/crossings.toml switching --corner CROSSING --samples 0 -j 1 --out build/crossings/switching_CROSSING
+    signoff sim benches/crossings.toml startup --corner CROSSING --samples 0 -j 2 --out build/crossings/startup_CROSSING
+    signoff sim benches/crossings.toml system --corner CROSSING --samples 0 -j 1 --out build/crossings/system_CROSSING
+
+the last at slow_nmos_cold_high and slow_cold_fast_passives, as before.
+Every row was met at every crossing. The figures, read from each run's log:
+
+| crossing | rails settled, 1 us ramp | rails settled, 100 us ramp | electrode current, VDDL absent | electrode from VMID after the residual charge | shorting switch on-resistance | lshift_on OUT with VDDL absent, lowest | make-before-break |
+|---|---|---|---|---|---|---|---|
+| slow_cold_high | 6.91 us | 9.31 us | 0.215 nA | 4.09 mV | 313 Ohm | 3.60 V | 1.20 ns |
+| fast_hot_low | 5.26 us | 9.33 us | 0.172 nA | 6.05 mV | 406 Ohm | 3.00 V | 1.78 ns |
+| slow_cold_fast_passives | 5.56 us | 9.38 us | 0.218 nA | 7.95 mV | 486 Ohm | 3.00 V | 1.84 ns |
+| fast_hot_slow_passives | 6.48 us | 9.27 us | 0.172 nA | 3.80 mV | 299 Ohm | 3.60 V | 1.41 ns |
+| typical_slow_passives | 6.76 us | 9.32 us | 0.193 nA | 4.68 mV | 343 Ohm | 3.30 V | 1.48 ns |
+| typical_fast_passives | 5.36 us | 9.32 us | 0.194 nA | 4.68 mV | 343 Ohm | 3.30 V | 1.48 ns |
+| slow_nmos_cold_high | 6.76 us | 9.28 us | 0.173 nA | 3.36 mV | 274 Ohm | 3.60 V | 0.88 ns |
+| slow_pmos_cold_low | 6.77 us | 9.37 us | 0.207 nA | 5.36 mV | 376 Ohm | 3.00 V | 1.65 ns |
+
+Limits: 10 us for the rails, 25 nA for the electrode current, 50 mV for
+the electrode's distance from VMID, at least 0 for make-before-break; the
+shorting switch's on-resistance and lshift_on's output are printed figures
+without a row. lshift_on's output stays at VDD until VDDL comes, at every
+crossing.
+
+The whole circuit at the two crossings:
+
+| crossing | search cycles | trim code | first decision after VDD 90% | charge error (main) | settled imbalance |
+|---|---|---|---|---|---|
+| slow_nmos_cold_high | 71 | 15 | 43.5 us | 0.485 % | -0.518 % |
+| slow_cold_fast_passives | 71 | 15 | 45.5 us | 0.643 % | -0.696 % |
+
+Before the compliant reference, the start-up bench's 1 us ramp stopped at
+0.24 us at slow_cold_high (time step too small on the bench's reference
+node), at commit 4f81d19; doc/failures.md has the case. The tables of each
+crossing below keep the figures of commit 7f4efe7, before these changes.
 
 ## Each crossing
 

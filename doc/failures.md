@@ -122,6 +122,20 @@ which an ideal 6 uA source pulls below ground while VDD is under the
 diode's threshold. Fix: 1 pF from that node to VDD, the pin's own
 capacitance (doc/crossings.md).
 
+**Start-up bench stopped again at a crossing.** After the shorting switch
+changed and the bench gained its residual-charge run, the 1 us ramp stopped
+at 0.24 us at slow_cold_high, again on the reference node. The 1 pF had
+only moved the case. Fix: the bench's reference is a current sink with
+compliance, 6 uA from 0.2 V up and falling to zero at ground, so the node
+no longer goes below ground while VDD is under the diode's threshold.
+
+**Mismatch record timed out.** The first `make mc-balance` ran while two
+whole-circuit crossing runs shared the 8 cores, and every balance run with
+its second pulse passed the bench's 15 minutes, as did both crossing runs.
+Fix: the record runs alone on the machine, the second pulse follows the
+first 6 us after it ends (213 us of simulation in all), and the balance
+bench may take 30 minutes a run.
+
 **Comparator bench stopped on some mismatch seeds.** With the clock from a
 pulse source, one seed in 20 at tt (and other seeds with other tolerance
 settings) stopped with the time step at 1.25e-20 s exactly at a clock
