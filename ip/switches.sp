@@ -8,7 +8,7 @@ XMPEL OUT ELB ELEC VDD sg13_hv_pmos w=64u l=0.4u ng=8        $ carries the upper
 * shorting switch
 * closed at power-up (DR17): one phase's charge left on Cdl (0.37 V) must
 * fall to a few mV through Rs (1 kOhm) within 40 us, so Ron << Rs
-XMNSH ELEC SH VMID VSS sg13_hv_nmos w=8u l=0.45u ng=1        $ 430 Ohm at ss_cold near VMID
+XMNSH ELEC SH VMID VSS sg13_hv_nmos w=8u l=0.45u ng=1        $ with the PMOS, 486 Ohm at ss_cold near VMID (sh_ron)
 XMPSH ELEC SHB VMID VDD sg13_hv_pmos w=16u l=0.4u ng=2
 
 * calibration switch
