@@ -357,7 +357,9 @@ The budget was at most 6 CPU minutes for a whole-circuit run at one corner
 and 150 CPU minutes, inside the 25-minute aim of this stage; signoff's spec
 check took 1301 s of it, the planted fault 85 s, and
 signoff/pdac_array.toml (drc, lvs, extraction, 21 array runs and its fault)
-about half a minute. The record ``make mc-balance`` (doc/mismatch.md), 21
+about half a minute. The same run at 44b6729 (comments and documents
+changed only) gave the same table in 21 min 8 s and 132 CPU minutes. The
+record ``make mc-balance`` (doc/mismatch.md), 21
 whole-circuit runs of 213 us, took 35 min 32 s and 240 CPU minutes alone on
 the machine.
 

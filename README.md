@@ -119,7 +119,10 @@ after calibration, from pre-trim imbalances of -1.67% to +2.47%
 (doc/mismatch.md, the seed-by-seed table).
 
 The CI run above took 23 min 46 s of wall time and 150 CPU minutes on the
-8-core machine (`time bash .ci/run` on a clean clone, HOME unset).
+8-core machine (`time bash .ci/run` on a clean clone, HOME unset). The same
+run at commit 44b6729, which changes only comments and documents, gave the
+same table, signoff/pdac_array.toml passing again, in 21 min 8 s and 132
+CPU minutes.
 
 ![start-up calibration and one pulse at tt](doc/system_tt.png)
 
