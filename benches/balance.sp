@@ -26,7 +26,7 @@ Strm0 trm0 0 force 0 hold
 .tran 20n {tstim2 < 0.5 ? tstim2 + 55u : 140u}
 
 .control
-save i(velec) v(el) v(vddl) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trm4) v(trm0)
+save i(velec) v(el) v(vddl) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 run
 
 meas tran vl find v(vddl) at=100u

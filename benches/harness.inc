@@ -15,7 +15,7 @@ Xdut vdd vddl vss iref vmid elec snk0 snk1 snk2 snk3 snk4 src0 src1 src2 src3 sr
 + trm0 trm1 trm2 trm3 trm4 ctr el sh cal rst cmpclk cmpen cmpo benstim
 
 * bench inputs: clock, reset, stim and amplitude 31, through 1 kOhm
-* stim rises 2.7 us after cal_done at VDD = 3.0 V (search ends 71 cycles
+* stim rises 3.7 us after cal_done at VDD = 3.0 V (search ends 71 cycles
 * after release); a bench that sets tstim2 gets a second edge there
 .param tstim2=1
 Vclk clks 0 pulse(0 {vddl} 0.5u 2n 2n 498n 1u)

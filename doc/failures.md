@@ -64,10 +64,11 @@ so the crossed output is high and the switch closed.
 
 **Shorting switch too weak for a residual charge.** With SH closed at
 power-up, one full-scale phase's charge left on the double layer (0.37 V)
-still held the electrode 37 mV from VMID 40 us after a 1 us ramp at tt: the
+still held the electrode 37 mV from VMID 40 us after a 1 us ramp at tt (a
+copy of the start-up deck run with ngspice, not kept): the
 2 um / 4 um switch (1.7 kOhm at ss_cold) was of the order of Rs. Fix: 8 um
 NMOS and 16 um PMOS halves; the electrode is then 4.7 mV from VMID at tt
-(row electrode_vmid_powerup, at most 50 mV).
+(row electrode_vmid_powerup, at most 50 mV, in the CI run at 021fca4).
 
 ## Logic
 
@@ -124,7 +125,8 @@ capacitance (doc/crossings.md).
 
 **Start-up bench stopped again at a crossing.** After the shorting switch
 changed and the bench gained its residual-charge run, the 1 us ramp stopped
-at 0.24 us at slow_cold_high, again on the reference node. The 1 pF had
+at 0.24 us at slow_cold_high, again on the reference node (`signoff sim
+benches/crossings.toml startup --corner slow_cold_high` at commit 4f81d19). The 1 pF had
 only moved the case. Fix: the bench's reference is a current sink with
 compliance, 6 uA from 0.2 V up and falling to zero at ground, so the node
 no longer goes below ground while VDD is under the diode's threshold.
