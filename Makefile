@@ -9,8 +9,8 @@ CROSSINGS = $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' benche
 CROSSING_BENCHES := unit bias switching comparator compliance trim startup
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl arrays layout system crossings mc-balance kit-rules test test-rtl test-generated \
-	test-tools test-layout test-kit-rules signoff clean
+.PHONY: all rtl arrays layout system model logic flow crossings mc-balance model-mc kit-rules test \
+	test-rtl test-generated test-tools test-layout test-kit-rules test-flow signoff clean
 
 all: rtl layout
 
@@ -33,6 +33,18 @@ layout:
 system: rtl layout
 	signoff sim signoff/benstim.toml system --corner tt
 
+# the real-number model against the transistors at typical (benches/model.py)
+model: rtl layout
+	signoff sim signoff/benstim.toml model --corner tt
+
+# the logic's self-checking bench around the model and its reset test
+logic:
+	signoff sim signoff/benstim.toml logic --corner tt
+
+# the logic through the stock OpenROAD flow, about 2 minutes on one thread (build/flow/)
+flow:
+	bash flow/run_flow.sh
+
 # each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.md);
 # every run is made, and a stopped run or a missed row fails the target at the end
 crossings: rtl layout
@@ -52,7 +64,7 @@ mc-balance: rtl layout
 kit-rules: layout
 	$(PYTHON_EXE) tools/kit_rules.py $(GDS)
 
-test: rtl layout test-generated test-rtl test-tools test-layout test-kit-rules kit-rules signoff
+test: rtl layout test-generated test-rtl test-tools test-layout test-kit-rules test-flow kit-rules signoff
 
 test-generated:
 	python3 ip/gen_arrays.py --check
@@ -65,6 +77,11 @@ test-rtl:
 test-tools:
 	python3 tests/tools/test_tools.py
 	python3 tests/tools/test_mc_table.py
+	python3 tests/tools/test_model_bench.py
+
+# the flow bench's report reader
+test-flow:
+	python3 tests/flow/test_figures.py
 
 # the placement check and the layout script's refusal of a failing table
 test-layout:

@@ -1,0 +1,80 @@
+#!/usr/bin/env bash
+# logic: benstim_ctrl around the real-number model, and its reset test, in Icarus
+#
+# Compiles and runs tests/logic/ctrl_model_tb.sv (the search for every trim
+# code, the safe state, stim before cal_done, amplitude 0, the anodic trim) and
+# tests/logic/ctrl_reset_tb.sv (outputs known after reset from an all-X start)
+# in $SIGNOFF_DIR, or build/logic by hand. Prints, on stdout and nothing else:
+#   failures = N       failed checks of both benches
+#   checks = N         checks both benches made
+#   x_after_reset = N  output bits X or Z in reset
+# Each FAIL line goes to stderr. Exits non-zero when a compile or a run fails,
+# times out, or leaves a figure missing, doubled or garbled.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+out=${SIGNOFF_DIR:-build/logic}
+mkdir -p "$out"
+out=$(cd "$out" && pwd)
+RTL=(rtl/cal_sar.sv rtl/pulse_seq.sv rtl/benstim_ctrl.sv)
+RUN_SECONDS=240  # a run takes about 20 s
+
+stop() {
+  echo "logic.sh: $*" >&2
+  exit 1
+}
+
+# compile TOP FILES...: into $out/TOP.vvp, its messages in $out/TOP.compile.log
+compile() {
+  local top=$1
+  shift
+  if ! iverilog -g2012 -Wall -I tests/logic -o "$out/$top.vvp" -s "$top" "$@" >"$out/$top.compile.log" 2>&1; then
+    tail -n 20 "$out/$top.compile.log" >&2
+    stop "$top did not compile; see $out/$top.compile.log"
+  fi
+}
+
+# run TOP: its output in $out/TOP.log; a \$fatal or a time-out is a failed run
+run() {
+  local top=$1 code=0
+  timeout "$RUN_SECONDS" vvp -n "$out/$top.vvp" +run_dir="$out" >"$out/$top.log" 2>&1 || code=$?
+  if [ "$code" -ne 0 ]; then
+    tail -n 20 "$out/$top.log" >&2
+    [ "$code" -eq 124 ] && stop "$top did not finish within $RUN_SECONDS s; see $out/$top.log"
+    stop "$top stopped with exit code $code; see $out/$top.log"
+  fi
+}
+
+# figure TOP NAME: the one value of the line 'NAME = N' in TOP's log
+figure() {
+  local log=$out/$1.log name=$2 lines
+  lines=$(grep -E "^[[:space:]]*$name[[:space:]]*=" "$log" || true)
+  [ -n "$lines" ] || stop "$1 printed no '$name = N'; see $log"
+  [ "$(printf '%s\n' "$lines" | wc -l)" -eq 1 ] || stop "$1 printed '$name' more than once; see $log"
+  [[ $lines =~ ^$name\ =\ ([0-9]+)$ ]] || stop "$1 printed a garbled figure: '$lines'; see $log"
+  echo "${BASH_REMATCH[1]}"
+}
+
+compile ctrl_model_tb "${RTL[@]}" model/benstim_rnm.sv tests/logic/ctrl_model_tb.sv
+compile ctrl_reset_tb "${RTL[@]}" tests/logic/ctrl_reset_tb.sv
+
+failures=0
+checks=0
+for top in ctrl_model_tb ctrl_reset_tb; do
+  run "$top"
+  made=$(figure "$top" checks)
+  missed=$(figure "$top" failures)
+  [ "$made" -gt 0 ] || stop "$top made no check; see $out/$top.log"
+  [ "$missed" -le "$made" ] || stop "$top counts $missed failures in $made checks; see $out/$top.log"
+  fails=$(grep -c '^FAIL' "$out/$top.log" || true)
+  [ "$fails" -eq "$missed" ] || stop "$top counts $missed failures but printed $fails FAIL lines; see $out/$top.log"
+  grep '^FAIL' "$out/$top.log" | head -n 50 >&2 || true
+  [ "$fails" -le 50 ] || echo "logic.sh: $top: $((fails - 50)) more FAIL lines in $out/$top.log" >&2
+  failures=$((failures + missed))
+  checks=$((checks + made))
+done
+x_after_reset=$(figure ctrl_reset_tb x_after_reset)
+
+echo "failures = $failures"
+echo "checks = $checks"
+echo "x_after_reset = $x_after_reset"

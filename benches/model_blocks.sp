@@ -1,0 +1,193 @@
+model_blocks: the real-number model's figures from the blocks
+* One transient of the bias, both DACs, the switches and the comparator,
+* the output through the closed electrode switch to Velec, the ammeter.
+* Each state holds 5 us (after a full-scale switch the bias rails settle by
+* about a decade a microsecond, to 0.001% in 5 us) and is read
+* 50 ns before it ends, with ELEC at VMID:
+*   s = 0-4    each sink bit group alone
+*   s = 5      the centring cell alone
+*   s = 6-10   each source bit group alone
+*   s = 11-15  each trim group alone
+*   s = 16     the sink at full scale
+*   s = 17     the source at full scale, CTR on, trim 10000
+*   s = 18     the same at trim tcode, the code that the transistors' search
+*              kept (the model bench sets it)
+* Then ELEC is swept for each side at full scale (the sink alone; the source
+* alone, trim 10000, no CTR): from VMID out to one end, across to the other
+* in 20 us, read on the way across, and back to VMID. Then the shorting
+* switch alone, with ELEC at VMID + 0.1 V and VMID - 0.1 V. Last, both DACs
+* at full scale (trim 10000, CTR) into CALN through the calibration switch,
+* the comparator enabled, while the reset switches open for 1 us and then
+* again until the run ends, with
+* a bench current Itest of +20 uA, then -20 uA, into CALN; each window's
+* slope is read from VMID + 0.1 V to VMID + 0.5 V (and the mirror image), so
+* the DACs' own imbalance and output conductance cancel:
+*   C_caln = 40 uA / (slope+ - slope-)
+.include ip/pdac.sp
+.param tcode=16
+
+* supplies
+Vdd vdd 0 pwl(0 0 10u {vdd})
+Vss vss 0 0
+Vmid vmid 0 pwl(0 0 10u {vdd/2})
+
+* reference current: bench pmos mirror with real compliance
+Iref0 bref 0 6u
+XMB1 bref bref vdd vdd sg13_hv_pmos w=40u l=4u ng=4
+XMB2 iref bref vdd vdd sg13_hv_pmos w=40u l=4u ng=4
+
+* circuit
+Xbias vdd vss iref vbn vcn vbp vcp bias_dist
+Xsnk vdd vss vbn vcn n0 n1 n2 n3 n4 c out ndac
+Xsrc vdd vss vbp vcp p0 p1 p2 p3 p4 q0 q1 q2 q3 q4 out pdac
+Xsw vdd vss out elec vmid caln refn el elb sh shb cal calb rst rstb switches
+Xcmp vdd vss vbp caln refn vss cmpen cmpo comparator
+
+* timeline (us): states from t0, 3 us each; sweeps from tsw, 20 us across
+* and 5 us out and back; shorting switch from tsh; CALN windows from tcal
+.param t0=12u ts=5u tsw={t0 + 19 * ts + 2u} tout=5u tacross=20u
+.param tside={2 * tout + tacross + 3u}
+.param tsh={tsw + 2 * tside} tcal={tsh + 2u}
+Vstate st 0 0
+.func bit(code, k) {floor(code / pwr(2, k)) - 2 * floor(code / pwr(2, k + 1))}
+.func state(t) {t < t0 ? -1 : min(floor((t - t0) / ts), 99)}
+* phase: 0 states, 1 sink sweep, 2 source sweep, 3 shorting switch, 4 CALN
+.func phase(t) {t < tsw ? 0 : (t < tsw + tside ? 1 : (t < tsh ? 2 : (t < tcal ? 3 : 4)))}
+.func ncode(s, p) {p == 1 || p == 4 ? 31 : (p == 0 && s > -0.5 && s < 4.5 ? pwr(2, s) : (p == 0 && abs(s - 16) < 0.5 ? 31 : 0))}
+.func ccode(s, p) {p == 4 || (p == 0 && (abs(s - 5) < 0.5 || abs(s - 17) < 0.5 || abs(s - 18) < 0.5)) ? 1 : 0}
+.func pcode(s, p) {p == 2 || p == 4 ? 31 : (p == 0 && s > 5.5 && s < 10.5 ? pwr(2, s - 6) : (p == 0 && s > 16.5 && s < 18.5 ? 31 : 0))}
+.func qcode(s, p) {p == 2 || p == 4 ? 16 : (p == 0 && s > 10.5 && s < 15.5 ? pwr(2, s - 11) : (p == 0 && abs(s - 17) < 0.5 ? 16 : (p == 0 && abs(s - 18) < 0.5 ? tcode : 0)))}
+* controls at 3.3 V levels through 1 kOhm, each a function of time
+Bn0 n0s 0 v = v(vdd) * bit(ncode(state(time), phase(time)), 0)
+Bn1 n1s 0 v = v(vdd) * bit(ncode(state(time), phase(time)), 1)
+Bn2 n2s 0 v = v(vdd) * bit(ncode(state(time), phase(time)), 2)
+Bn3 n3s 0 v = v(vdd) * bit(ncode(state(time), phase(time)), 3)
+Bn4 n4s 0 v = v(vdd) * bit(ncode(state(time), phase(time)), 4)
+Bc cs 0 v = v(vdd) * ccode(state(time), phase(time))
+Bp0 p0s 0 v = v(vdd) * bit(pcode(state(time), phase(time)), 0)
+Bp1 p1s 0 v = v(vdd) * bit(pcode(state(time), phase(time)), 1)
+Bp2 p2s 0 v = v(vdd) * bit(pcode(state(time), phase(time)), 2)
+Bp3 p3s 0 v = v(vdd) * bit(pcode(state(time), phase(time)), 3)
+Bp4 p4s 0 v = v(vdd) * bit(pcode(state(time), phase(time)), 4)
+Bq0 q0s 0 v = v(vdd) * bit(qcode(state(time), phase(time)), 0)
+Bq1 q1s 0 v = v(vdd) * bit(qcode(state(time), phase(time)), 1)
+Bq2 q2s 0 v = v(vdd) * bit(qcode(state(time), phase(time)), 2)
+Bq3 q3s 0 v = v(vdd) * bit(qcode(state(time), phase(time)), 3)
+Bq4 q4s 0 v = v(vdd) * bit(qcode(state(time), phase(time)), 4)
+Bel els 0 v = v(vdd) * (phase(time) < 3 ? 1 : 0)
+Bsh shs 0 v = v(vdd) * (abs(phase(time) - 3) < 0.5 ? 1 : 0)
+Bcal cals 0 v = v(vdd) * (phase(time) > 3.5 ? 1 : 0)
+* reset closed through phase 4 but for the two windows from tcal + 4 us and
+* + 7 us; the run ends in the second, once CALN has crossed VMID - 0.5 V
+Brst rsts 0 v = v(vdd) * (phase(time) < 3.5 || (time < tcal + 4u) || (time > tcal + 5u && time < tcal + 7u) ? 1 : 0)
+Ben cmpens 0 v = v(vdd) * (phase(time) > 3.5 ? 1 : 0)
+Rn0 n0s n0 1k
+Rn1 n1s n1 1k
+Rn2 n2s n2 1k
+Rn3 n3s n3 1k
+Rn4 n4s n4 1k
+Rc cs c 1k
+Rp0 p0s p0 1k
+Rp1 p1s p1 1k
+Rp2 p2s p2 1k
+Rp3 p3s p3 1k
+Rp4 p4s p4 1k
+Rq0 q0s q0 1k
+Rq1 q1s q1 1k
+Rq2 q2s q2 1k
+Rq3 q3s q3 1k
+Rq4 q4s q4 1k
+Rel els el 1k
+Relb elbs elb 1k
+Eelb elbs 0 vdd els 1
+Rsh shs sh 1k
+Rshb shbs shb 1k
+Eshb shbs 0 vdd shs 1
+Rcal cals cal 1k
+Rcalb calbs calb 1k
+Ecalb calbs 0 vdd cals 1
+Rrst rsts rst 1k
+Rrstb rstbs rstb 1k
+Erstb rstbs 0 vdd rsts 1
+Ren cmpens cmpen 1k
+Itest 0 caln pwl(0 0 {tcal + 3u} 0 {tcal + 3.02u} 20u {tcal + 6u} 20u {tcal + 6.02u} -20u)
+
+* electrode: VMID through the states; each sweep out to one end, across,
+* and back; VMID +- 0.1 V for the shorting switch; VMID through the windows
+Velec elec 0 pwl(0 0 10u {vdd/2} {tsw} {vdd/2}
++ {tsw + tout} 0.05 {tsw + tout + 1u} 0.05 {tsw + tout + 1u + tacross} {vdd - 0.05}
++ {tsw + 2 * tout + 2u + tacross} {vdd/2} {tsw + tside} {vdd/2}
++ {tsw + tside + tout} {vdd - 0.05} {tsw + tside + tout + 1u} {vdd - 0.05}
++ {tsw + tside + tout + 1u + tacross} 0.05 {tsw + tside + 2 * tout + 2u + tacross} {vdd/2}
++ {tsh} {vdd/2} {tsh + 0.02u} {vdd/2 + 0.1} {tsh + 1u} {vdd/2 + 0.1} {tsh + 1.02u} {vdd/2 - 0.1}
++ {tcal} {vdd/2 - 0.1} {tcal + 0.02u} {vdd/2})
+
+.option method=gear reltol=1e-4
+.tran 50n {tcal + 7.5u}
+
+.control
+save i(velec) v(elec) v(vdd) v(vmid) v(caln)
+run
+* times as the deck sets them
+let t0 = 12u
+let ts = 5u
+let tsw = t0 + 19 * ts + 2u
+let tside = 2 * 5u + 20u + 3u
+let tsh = tsw + 2 * tside
+let tcal = tsh + 2u
+
+* states: "state: s i", i = i(velec), positive out of the IP into ELEC
+let s = 0
+while s lt 19
+  let tm = t0 + ts * (s + 1) - 50n
+  unlet mi
+  meas tran mi find i(velec) at=$&tm
+  let tm = tm - 1u
+  unlet mj
+  meas tran mj find i(velec) at=$&tm
+  echo "state: $&s $&mi $&mj"
+  let s = s + 1
+end
+
+* sweeps: "sweep: v i_sink i_source" every 10 mV of ELEC across
+meas tran vdd_v find v(vdd) at=11u
+let vv = 0.05
+while vv le vdd_v - 0.05 + 1e-6
+  let tm = tsw + 6u + (vv - 0.05) / (vdd_v - 0.1) * 20u
+  unlet mi
+  meas tran mi find i(velec) at=$&tm
+  let tm = tsw + tside + 6u + (vdd_v - 0.05 - vv) / (vdd_v - 0.1) * 20u
+  unlet mj
+  meas tran mj find i(velec) at=$&tm
+  echo "sweep: $&vv $&mi $&mj"
+  let vv = vv + 0.01
+end
+
+* shorting switch: current out of ELEC at VMID + 0.1 V and VMID - 0.1 V
+let tm = tsh + 0.95u
+meas tran ish_hi find i(velec) at=$&tm
+let tm = tsh + 1.95u
+meas tran ish_lo find i(velec) at=$&tm
+let r_sh = 0.2 / (ish_lo - ish_hi)
+echo "r_sh = $&r_sh"
+
+* calibration node
+meas tran vm find v(vmid) at=$&tcal
+let a = vm + 0.1
+let b = vm + 0.5
+let tw = tcal + 4u
+meas tran tu1 when v(caln)=$&a rise=1 td=$&tw
+meas tran tu2 when v(caln)=$&b rise=1 td=$&tw
+let a = vm - 0.1
+let b = vm - 0.5
+let tw = tcal + 7u
+meas tran td1 when v(caln)=$&a fall=1 td=$&tw
+meas tran td2 when v(caln)=$&b fall=1 td=$&tw
+let slope_up = 0.4 / (tu2 - tu1)
+let slope_down = -0.4 / (td2 - td1)
+let c_caln = 40u / (slope_up - slope_down)
+echo "slope_up = $&slope_up"
+echo "slope_down = $&slope_down"
+echo "c_caln = $&c_caln"
+.endc
+.end

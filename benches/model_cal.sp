@@ -1,0 +1,32 @@
+model_cal: the transistors' start-up calibration, for the model's agreement
+* The harness of the system bench with ELEC held at VMID; the run ends two
+* cycles after the search at VDD = 3.0 V would end (release at 10 us, 71
+* cycles), and prints the code that the search kept and when it ended.
+.include benches/harness.inc
+
+Velec elec 0 pwl(0 0 10u {vdd/2})
+
+.option method=gear reltol=1e-4
+.tran 20n 83u
+
+.control
+save v(cal_done) v(vddl) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+run
+meas tran vl find v(vddl) at=80u
+let half = vl / 2
+meas tran t_done when v(cal_done)=$&half rise=1
+let t_done_us = t_done * 1e6
+echo "cal_done_us = $&t_done_us"
+let trim_code = 0
+let k = 0
+while k lt 5
+  unlet bit
+  meas tran bit find v(trim$&k) at=82.9u
+  if bit gt half
+    let trim_code = trim_code + 2 ^ k
+  end
+  let k = k + 1
+end
+echo "trim_code = $&trim_code"
+.endc
+.end

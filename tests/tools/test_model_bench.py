@@ -1,0 +1,146 @@
+#!/usr/bin/env python3
+"""Tests of benches/model.py, the model bench's reading and fitting.
+
+Run from the project's root: python3 tests/tools/test_model_bench.py
+Each case prints 'ok' or 'FAIL'; the exit status is the count of failures.
+Inputs: tests/cases/model_bench/ (typed out by its make_cases.py) and
+sweeps drawn here from the model's own equations with known g and knees.
+"""
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases" / "model_bench"
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+failures = 0
+
+
+def check(name, condition, detail=""):
+    global failures
+    print(("ok   " if condition else "FAIL ") + name + ("" if condition else f": {detail}"))
+    failures += 0 if condition else 1
+
+
+def fails(name, call, words):
+    """the call must raise BenchError naming `words`"""
+    try:
+        result = call()
+    except bench.BenchError as problem:
+        check(name, words in str(problem), f"raised '{problem}'")
+        return
+    check(name, False, f"returned {result!r}")
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+# ---- figures: echoed lines once each; ngspice's padded measure lines are not figures ----
+text = case("blocks_good.log")
+found = bench.figures(text, ["r_sh", "c_caln"], "blocks_good")
+check("figures: r_sh", found["r_sh"] == 350, found)
+check("figures: c_caln", found["c_caln"] == 2.5e-12, found)
+fails("figures: a measure line is not a figure", lambda: bench.figures(text, ["mi"], "good"), "no mi")
+fails("figures: printed twice fails", lambda: bench.figures(case("blocks_twice.log"), ["c_caln"],
+      "twice"), "printed twice")
+fails("figures: missing fails", lambda: bench.figures(text, ["v_os"], "good"), "no v_os")
+fails("figures: not a number fails", lambda: bench.figures("r_sh = 3x5", ["r_sh"], "x"),
+      "not a number")
+fails("figures: nan fails", lambda: bench.figures("r_sh = nan", ["r_sh"], "x"), "not finite")
+
+# ---- states and groups ----
+states = bench.rows(text, "state", 3, "blocks_good")
+g = bench.groups(states, "blocks_good")
+check("groups: sink bit 4 is 96 uA, positive", abs(g["i_n"][4] - 96e-6) < 1e-12, g["i_n"])
+check("groups: sink bit 0 is 6 uA", abs(g["i_n"][0] - 6e-6) < 1e-12, g["i_n"])
+check("groups: centring cell 24 uA", abs(g["i_ctr"] - 24e-6) < 1e-12, g["i_ctr"])
+check("groups: source bit 3 is 48.8 uA", abs(g["i_p"][3] - 48.8e-6) < 1e-12, g["i_p"])
+check("groups: trim bit 1 is 3 uA", abs(g["i_t"][1] - 3e-6) < 1e-12, g["i_t"])
+check("groups: sink full scale 186 uA, positive", abs(g["isnk_fs"] - 186e-6) < 1e-12, g["isnk_fs"])
+check("groups: source at the code 187.6 uA", abs(g["isrc_fs_code"] - 187.6e-6) < 1e-12, g)
+check("groups: source at 10000 189.1 uA", abs(g["isrc_fs_mid"] - 189.1e-6) < 1e-12, g)
+check("groups: settle is the largest change, 0.01%", abs(g["settle_pct"] - 0.01) < 1e-6,
+      g["settle_pct"])
+reordered = [list(row) for row in states]
+reordered[16][1], reordered[16][2] = reordered[16][2], reordered[16][1]
+check("groups: settle with the two readings the other way round",
+      abs(bench.groups(reordered, "x")["settle_pct"] - 0.01) < 1e-4, "")
+fails("rows: a short row fails", lambda: bench.rows(case("blocks_short_row.log"), "state", 3,
+      "short"), "2 numbers")
+fails("rows: a garbled row fails", lambda: bench.rows(case("blocks_garbled.log"), "state", 3,
+      "garbled"), "not numbers")
+fails("groups: a missing state fails", lambda: bench.groups(
+      bench.rows(case("blocks_missing_state.log"), "state", 3, "m"), "missing"), "states 0 to 18")
+fails("groups: a source group that sinks fails", lambda: bench.groups(
+      bench.rows(case("blocks_wrong_sign.log"), "state", 3, "w"), "sign"), "state 8")
+
+# ---- the swing: g and the knees from a sweep drawn with the model's equations ----
+def knee(x):
+    return 1.0 if x >= 1 else (0.0 if x <= 0 else 1 - (1 - x) ** 2)
+
+
+def sweep(vdd, g_snk, vk_snk, g_src, vk_src):
+    table = []
+    vmid = vdd / 2
+    v = 0.05
+    while v <= vdd - 0.05 + 1e-9:
+        i_snk = 187e-6 * (1 + g_snk * (v - vmid)) * knee(v / vk_snk)
+        i_src = 211e-6 * (1 + g_src * (v - vmid)) * knee((vdd - v) / vk_src)
+        table.append([v, -i_snk, i_src])
+        v += 0.01
+    return table
+
+
+table = sweep(3.3, 0.002, 0.30, -0.001, 0.50)
+g_snk, vk_snk = bench.swing(table, 3.3, 1, "sink")
+g_src, vk_src = bench.swing(table, 3.3, 2, "source")
+check("swing: sink g 0.2%/V, sign kept", abs(g_snk - 0.002) < 2e-5, g_snk)
+check("swing: source g -0.1%/V, sign kept", abs(g_src + 0.001) < 2e-5, g_src)
+check("swing: sink knee 0.30 V above VSS", abs(vk_snk - 0.30) < 0.01, vk_snk)
+check("swing: source knee 0.50 V below VDD", abs(vk_src - 0.50) < 0.01, vk_src)
+table = sweep(3.0, 0.001, 0.45, -0.003, 0.25)
+g_snk, vk_snk = bench.swing(table, 3.0, 1, "sink")
+g_src, vk_src = bench.swing(table, 3.0, 2, "source")
+check("swing, the knees the other way: sink 0.45 V", abs(vk_snk - 0.45) < 0.01, vk_snk)
+check("swing, the knees the other way: source 0.25 V", abs(vk_src - 0.25) < 0.01, vk_src)
+check("swing, the slopes the other way", abs(g_snk - 0.001) < 2e-5 and abs(g_src + 0.003) < 2e-5,
+      (g_snk, g_src))
+fails("swing: a sweep that misses VMID +- 0.6 V fails",
+      lambda: bench.swing([row for row in table if row[0] < 1.2], 3.0, 1, "cut"), "does not cover")
+flat = [[row[0], -187e-6, 211e-6] for row in table]
+fails("swing: no knee within the sweep fails", lambda: bench.swing(flat, 3.0, 1, "flat"), "no knee")
+
+# ---- the model's balance run ----
+measured, offsets = bench.balance_runs(case("balance_good.log"), "balance_good")
+check("balance: code 15, -0.5%", measured[0] == 15 and measured[2] == -0.5, measured)
+check("balance: 21 offsets in order", [round(run[3]) for run in offsets] == list(range(-10, 11)), "")
+check("balance: worst magnitude is -1.1 (not +0.9)", bench.worst([run[2] for run in offsets]) == -1.1,
+      "")
+check("worst: the other order", bench.worst([1.1, -0.9]) == 1.1 and bench.worst([-0.9, 1.1]) == 1.1, "")
+fails("balance: a short run fails", lambda: bench.balance_runs(case("balance_short.log"), "short"),
+      "21 offsets")
+fails("balance: nan fails", lambda: bench.balance_runs(case("balance_garbled.log"), "garbled"),
+      "not a finite")
+
+# ---- the decks and the command ----
+fails("deck: a missing tcode line fails", lambda: bench.deck_text(
+      "benches/model_blocks.sp", "h.spice", "n.spice", {".param tcode=99\n": "x"}), "expected one line")
+deck = bench.deck_text("benches/model_cal.sp", "h.spice", "n.spice")
+check("deck: the harness is written in, $ROOT given",
+      ".include benches/harness.inc" not in deck and "$ROOT" not in deck and str(ROOT) in deck, "")
+check("deck: header and netlist follow the title",
+      deck.split("\n")[1:3] == [".include h.spice", ".include n.spice"], deck[:200])
+env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+result = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], cwd=ROOT, env=env,
+                        capture_output=True, text=True, timeout=60)
+check("command: without signoff's variables it fails", result.returncode != 0 and
+      "SIGNOFF_HEADER" in result.stderr, result.stderr)
+check("command: and prints no figure", "=" not in result.stdout, result.stdout)
+
+print(f"{failures} failed")
+sys.exit(failures)
