@@ -60,6 +60,16 @@ mc-balance: rtl layout
 	python3 tools/mc_table.py build/mc-balance/spec/values.csv "$$(git rev-parse --short HEAD)" || status=$$?; \
 	exit $$status
 
+# the model's block runs and search under mismatch, 20 fixed seeds at each
+# corner, outside CI, and the seed-by-seed table against the transistors'
+# own figures of make mc-balance (doc/model_mc.md); misses are in the table
+model-mc: rtl layout
+	@status=0; signoff sim benches/model_mc.toml model_mc --corner tt,ss_cold,ff_hot -j 8 \
+	  --out build/model-mc || status=$$?; \
+	python3 tools/model_mc_table.py build/model-mc/spec/values.csv doc/mismatch.md \
+	  "$$(git rev-parse --short HEAD)" || status=$$?; \
+	exit $$status
+
 # the project's own measurement of LU.b and the wide-line spaces
 kit-rules: layout
 	$(PYTHON_EXE) tools/kit_rules.py $(GDS)
@@ -78,6 +88,8 @@ test-tools:
 	python3 tests/tools/test_tools.py
 	python3 tests/tools/test_mc_table.py
 	python3 tests/tools/test_model_bench.py
+	python3 tests/tools/test_model_mc_table.py
+	python3 tests/tools/test_plots.py
 
 # the flow bench's report reader
 test-flow:

@@ -13,8 +13,11 @@ model_blocks: the real-number model's figures from the blocks
 *   s = 18     the same at trim tcode, the code that the transistors' search
 *              kept (the model bench sets it)
 * Then ELEC is swept for each side at full scale (the sink alone; the source
-* alone, trim 10000, no CTR): from VMID out to one end, across to the other
-* in 20 us, read on the way across, and back to VMID. Then the shorting
+* alone, trim 10000, no CTR): from VMID out to the end where the side has the
+* most headroom, across to the other in 15 us, read on the way across, and
+* back to VMID; so each side reaches its knee from the working side, as an
+* electrode's voltage does in a phase (swept the other way, from a crushed
+* output, the sink read 3% high near 0.25 V while its mid nodes recharged). Then the shorting
 * switch alone, with ELEC at VMID + 0.1 V and VMID - 0.1 V. Last, both DACs
 * at full scale (trim 10000, CTR) into CALN through the calibration switch,
 * the comparator enabled, while the reset switches open for 1 us and then
@@ -43,44 +46,53 @@ Xsrc vdd vss vbp vcp p0 p1 p2 p3 p4 q0 q1 q2 q3 q4 out pdac
 Xsw vdd vss out elec vmid caln refn el elb sh shb cal calb rst rstb switches
 Xcmp vdd vss vbp caln refn vss cmpen cmpo comparator
 
-* timeline (us): states from t0, 3 us each; sweeps from tsw, 20 us across
-* and 5 us out and back; shorting switch from tsh; CALN windows from tcal
-.param t0=12u ts=5u tsw={t0 + 19 * ts + 2u} tout=5u tacross=20u
+* timeline: states from t0, ts each; sweeps from tsw, 15 us across and 3 us
+* out and back; shorting switch from tsh; CALN windows from tcal. Every
+* control moves in a 20 ns linear edge (tr) at the start of a segment.
+.param t0=12u ts=5u tsw={t0 + 19 * ts + 2u} tout=3u tacross=15u tr=20n
 .param tside={2 * tout + tacross + 3u}
 .param tsh={tsw + 2 * tside} tcal={tsh + 2u}
-Vstate st 0 0
+* segments g: 0-18 the states, 19 idle, 20 sink sweep, 21 source sweep,
+* 22 shorting switch, 23 CALN windows; each DAC line goes from its level in
+* segment g - 1 to its level in g over the first tr of g
+.func seg(t) {t < t0 ? -1 : (t < t0 + 19 * ts ? floor((t - t0) / ts) : (t < tsw ? 19 : (t < tsw + tside ? 20 : (t < tsh ? 21 : (t < tcal ? 22 : 23)))))}
+.func segstart(g) {g < 18.5 ? t0 + g * ts : (g < 19.5 ? t0 + 19 * ts : (g < 20.5 ? tsw : (g < 21.5 ? tsw + tside : (g < 22.5 ? tsh : tcal))))}
+.func edge(t) {min(1, max(0, (t - segstart(seg(t))) / tr))}
 .func bit(code, k) {floor(code / pwr(2, k)) - 2 * floor(code / pwr(2, k + 1))}
-.func state(t) {t < t0 ? -1 : min(floor((t - t0) / ts), 99)}
-* phase: 0 states, 1 sink sweep, 2 source sweep, 3 shorting switch, 4 CALN
-.func phase(t) {t < tsw ? 0 : (t < tsw + tside ? 1 : (t < tsh ? 2 : (t < tcal ? 3 : 4)))}
-.func ncode(s, p) {p == 1 || p == 4 ? 31 : (p == 0 && s > -0.5 && s < 4.5 ? pwr(2, s) : (p == 0 && abs(s - 16) < 0.5 ? 31 : 0))}
-.func ccode(s, p) {p == 4 || (p == 0 && (abs(s - 5) < 0.5 || abs(s - 17) < 0.5 || abs(s - 18) < 0.5)) ? 1 : 0}
-.func pcode(s, p) {p == 2 || p == 4 ? 31 : (p == 0 && s > 5.5 && s < 10.5 ? pwr(2, s - 6) : (p == 0 && s > 16.5 && s < 18.5 ? 31 : 0))}
-.func qcode(s, p) {p == 2 || p == 4 ? 16 : (p == 0 && s > 10.5 && s < 15.5 ? pwr(2, s - 11) : (p == 0 && abs(s - 17) < 0.5 ? 16 : (p == 0 && abs(s - 18) < 0.5 ? tcode : 0)))}
-* controls at 3.3 V levels through 1 kOhm, each a function of time
-Bn0 n0s 0 v = v(vdd) * bit(ncode(state(time), phase(time)), 0)
-Bn1 n1s 0 v = v(vdd) * bit(ncode(state(time), phase(time)), 1)
-Bn2 n2s 0 v = v(vdd) * bit(ncode(state(time), phase(time)), 2)
-Bn3 n3s 0 v = v(vdd) * bit(ncode(state(time), phase(time)), 3)
-Bn4 n4s 0 v = v(vdd) * bit(ncode(state(time), phase(time)), 4)
-Bc cs 0 v = v(vdd) * ccode(state(time), phase(time))
-Bp0 p0s 0 v = v(vdd) * bit(pcode(state(time), phase(time)), 0)
-Bp1 p1s 0 v = v(vdd) * bit(pcode(state(time), phase(time)), 1)
-Bp2 p2s 0 v = v(vdd) * bit(pcode(state(time), phase(time)), 2)
-Bp3 p3s 0 v = v(vdd) * bit(pcode(state(time), phase(time)), 3)
-Bp4 p4s 0 v = v(vdd) * bit(pcode(state(time), phase(time)), 4)
-Bq0 q0s 0 v = v(vdd) * bit(qcode(state(time), phase(time)), 0)
-Bq1 q1s 0 v = v(vdd) * bit(qcode(state(time), phase(time)), 1)
-Bq2 q2s 0 v = v(vdd) * bit(qcode(state(time), phase(time)), 2)
-Bq3 q3s 0 v = v(vdd) * bit(qcode(state(time), phase(time)), 3)
-Bq4 q4s 0 v = v(vdd) * bit(qcode(state(time), phase(time)), 4)
-Bel els 0 v = v(vdd) * (phase(time) < 3 ? 1 : 0)
-Bsh shs 0 v = v(vdd) * (abs(phase(time) - 3) < 0.5 ? 1 : 0)
-Bcal cals 0 v = v(vdd) * (phase(time) > 3.5 ? 1 : 0)
-* reset closed through phase 4 but for the two windows from tcal + 4 us and
-* + 7 us; the run ends in the second, once CALN has crossed VMID - 0.5 V
-Brst rsts 0 v = v(vdd) * (phase(time) < 3.5 || (time < tcal + 4u) || (time > tcal + 5u && time < tcal + 7u) ? 1 : 0)
-Ben cmpens 0 v = v(vdd) * (phase(time) > 3.5 ? 1 : 0)
+.func ncode(g) {g > -0.5 && g < 4.5 ? pwr(2, g) : (abs(g - 16) < 0.5 || abs(g - 20) < 0.5 || abs(g - 23) < 0.5 ? 31 : 0)}
+.func ccode(g) {abs(g - 5) < 0.5 || abs(g - 17) < 0.5 || abs(g - 18) < 0.5 || abs(g - 23) < 0.5 ? 1 : 0}
+.func pcode(g) {g > 5.5 && g < 10.5 ? pwr(2, g - 6) : (abs(g - 17) < 0.5 || abs(g - 18) < 0.5 || abs(g - 21) < 0.5 || abs(g - 23) < 0.5 ? 31 : 0)}
+.func qcode(g) {g > 10.5 && g < 15.5 ? pwr(2, g - 11) : (abs(g - 17) < 0.5 || abs(g - 21) < 0.5 || abs(g - 23) < 0.5 ? 16 : (abs(g - 18) < 0.5 ? tcode : 0))}
+.func nline(t, k) {bit(ncode(seg(t) - 1), k) + (bit(ncode(seg(t)), k) - bit(ncode(seg(t) - 1), k)) * edge(t)}
+.func cline(t) {ccode(seg(t) - 1) + (ccode(seg(t)) - ccode(seg(t) - 1)) * edge(t)}
+.func pline(t, k) {bit(pcode(seg(t) - 1), k) + (bit(pcode(seg(t)), k) - bit(pcode(seg(t) - 1), k)) * edge(t)}
+.func qline(t, k) {bit(qcode(seg(t) - 1), k) + (bit(qcode(seg(t)), k) - bit(qcode(seg(t) - 1), k)) * edge(t)}
+* DAC controls at 3.3 V levels through 1 kOhm
+Bn0 n0s 0 v = v(vdd) * nline(time, 0)
+Bn1 n1s 0 v = v(vdd) * nline(time, 1)
+Bn2 n2s 0 v = v(vdd) * nline(time, 2)
+Bn3 n3s 0 v = v(vdd) * nline(time, 3)
+Bn4 n4s 0 v = v(vdd) * nline(time, 4)
+Bc cs 0 v = v(vdd) * cline(time)
+Bp0 p0s 0 v = v(vdd) * pline(time, 0)
+Bp1 p1s 0 v = v(vdd) * pline(time, 1)
+Bp2 p2s 0 v = v(vdd) * pline(time, 2)
+Bp3 p3s 0 v = v(vdd) * pline(time, 3)
+Bp4 p4s 0 v = v(vdd) * pline(time, 4)
+Bq0 q0s 0 v = v(vdd) * qline(time, 0)
+Bq1 q1s 0 v = v(vdd) * qline(time, 1)
+Bq2 q2s 0 v = v(vdd) * qline(time, 2)
+Bq3 q3s 0 v = v(vdd) * qline(time, 3)
+Bq4 q4s 0 v = v(vdd) * qline(time, 4)
+* switch controls: EL on until tsh, SH on from tsh to tcal, CAL and the
+* comparator's enable on from tcal, RST on but for the two CALN windows
+* (tcal + 4 us for 1 us, and from tcal + 7 us to the end)
+Vel els 0 pwl(0 0 10u {vdd} {tsh} {vdd} {tsh + tr} 0)
+Vsh shs 0 pwl(0 0 {tsh} 0 {tsh + tr} {vdd} {tcal} {vdd} {tcal + tr} 0)
+Vcal cals 0 pwl(0 0 {tcal} 0 {tcal + tr} {vdd})
+Ven cmpens 0 pwl(0 0 {tcal} 0 {tcal + tr} {vdd})
+Vrst rsts 0 pwl(0 0 10u {vdd} {tcal + 4u} {vdd} {tcal + 4u + tr} 0 {tcal + 5u} 0 {tcal + 5u + tr} {vdd}
++ {tcal + 7u} {vdd} {tcal + 7u + tr} 0)
 Rn0 n0s n0 1k
 Rn1 n1s n1 1k
 Rn2 n2s n2 1k
@@ -112,13 +124,13 @@ Erstb rstbs 0 vdd rsts 1
 Ren cmpens cmpen 1k
 Itest 0 caln pwl(0 0 {tcal + 3u} 0 {tcal + 3.02u} 20u {tcal + 6u} 20u {tcal + 6.02u} -20u)
 
-* electrode: VMID through the states; each sweep out to one end, across,
-* and back; VMID +- 0.1 V for the shorting switch; VMID through the windows
+* electrode: VMID through the states; each sweep out to the side's easy end,
+* across, and back; VMID +- 0.1 V for the shorting switch; VMID through the windows
 Velec elec 0 pwl(0 0 10u {vdd/2} {tsw} {vdd/2}
-+ {tsw + tout} 0.05 {tsw + tout + 1u} 0.05 {tsw + tout + 1u + tacross} {vdd - 0.05}
++ {tsw + tout} {vdd - 0.05} {tsw + tout + 1u} {vdd - 0.05} {tsw + tout + 1u + tacross} 0.05
 + {tsw + 2 * tout + 2u + tacross} {vdd/2} {tsw + tside} {vdd/2}
-+ {tsw + tside + tout} {vdd - 0.05} {tsw + tside + tout + 1u} {vdd - 0.05}
-+ {tsw + tside + tout + 1u + tacross} 0.05 {tsw + tside + 2 * tout + 2u + tacross} {vdd/2}
++ {tsw + tside + tout} 0.05 {tsw + tside + tout + 1u} 0.05
++ {tsw + tside + tout + 1u + tacross} {vdd - 0.05} {tsw + tside + 2 * tout + 2u + tacross} {vdd/2}
 + {tsh} {vdd/2} {tsh + 0.02u} {vdd/2 + 0.1} {tsh + 1u} {vdd/2 + 0.1} {tsh + 1.02u} {vdd/2 - 0.1}
 + {tcal} {vdd/2 - 0.1} {tcal + 0.02u} {vdd/2})
 
@@ -132,7 +144,9 @@ run
 let t0 = 12u
 let ts = 5u
 let tsw = t0 + 19 * ts + 2u
-let tside = 2 * 5u + 20u + 3u
+let tout = 3u
+let tacross = 15u
+let tside = 2 * tout + tacross + 3u
 let tsh = tsw + 2 * tside
 let tcal = tsh + 2u
 
@@ -153,10 +167,10 @@ end
 meas tran vdd_v find v(vdd) at=11u
 let vv = 0.05
 while vv le vdd_v - 0.05 + 1e-6
-  let tm = tsw + 6u + (vv - 0.05) / (vdd_v - 0.1) * 20u
+  let tm = tsw + tout + 1u + (vdd_v - 0.05 - vv) / (vdd_v - 0.1) * tacross
   unlet mi
   meas tran mi find i(velec) at=$&tm
-  let tm = tsw + tside + 6u + (vdd_v - 0.05 - vv) / (vdd_v - 0.1) * 20u
+  let tm = tsw + tside + tout + 1u + (vv - 0.05) / (vdd_v - 0.1) * tacross
   unlet mj
   meas tran mj find i(velec) at=$&tm
   echo "sweep: $&vv $&mi $&mj"

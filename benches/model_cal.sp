@@ -6,8 +6,10 @@ model_cal: the transistors' start-up calibration, for the model's agreement
 
 Velec elec 0 pwl(0 0 10u {vdd/2})
 
+* a 50 ns step limit, where the system and balance benches take 20 ns: the
+* same code and end of search at ss_cold in 15% less time
 .option method=gear reltol=1e-4
-.tran 20n 83u
+.tran 50n 83u
 
 .control
 save v(cal_done) v(vddl) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)

@@ -151,5 +151,15 @@ echo "step_15_16_pct = $&step_15_16_pct"
 echo "step_23_24_pct = $&step_23_24_pct"
 echo "trim_code = $&code"
 echo "lowcode_err_ua = $&lowcode_err_ua"
+
+* the staircase for tools/plot_trim.py: source full scale (A) at each TRM code,
+* then the sink's full scale (A); rows with a colon, not figures
+let k = 0
+while k lt 32
+  let ik = isrc[k]
+  echo "staircase: $&k $&ik"
+  let k = k + 1
+end
+echo "staircase_sink: $&isnk"
 .endc
 .end

@@ -57,6 +57,26 @@ for case in ("run_no_table", "run_garbled", "run_bad_table", "no_such_run"):
     check(f"table: {case} fails", result.returncode != 0 and "results_table:" in result.stderr,
           result.stdout + result.stderr)
 
+# --config: each row gets what it was measured on, found from its bench
+made_on = CASES / "made_on"
+result = run(table, "--config", made_on / "config.toml", CASES / "run_made_on", "abc1234")
+rows = {line.split(" | ")[0]: line.rstrip().split(" | ")[-1] for line in result.stdout.splitlines()
+        if line.startswith("| ")}
+check("made on: exits 0", result.returncode == 0, result.stderr)
+check("made on: a deck with the DAC through a bench include", rows.get(
+      "| Main function at typical: \\|Q_a - Q_c\\|") == "transistors, extracted array |", rows)
+check("made on: a deck without it", rows.get("| Comparator threshold") == "transistors, schematic |",
+      rows)
+check("made on: the model's agreement", rows.get("| Model against the transistors")
+      == "model against transistors |", rows)
+check("made on: the model alone", rows.get("| Model alone") == "model |", rows)
+result = run(table, "--config", made_on / "config_no_bench.toml", CASES / "run_made_on", "abc1234")
+check("made on: a figure of a bench not configured fails",
+      result.returncode != 0 and "no bench comparator" in result.stderr, result.stderr)
+result = run(table, "--config", made_on / "config.toml", CASES / "run_open", "abc1234")
+check("made on: a row not in the configuration fails",
+      result.returncode != 0 and "is not in" in result.stderr, result.stderr)
+
 # waveforms: missing, garbled and short files fail before anything is drawn
 with tempfile.TemporaryDirectory() as folder:
     result = run(plot, folder, Path(folder) / "out.png")

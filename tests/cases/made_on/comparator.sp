@@ -1,0 +1,3 @@
+comparator: a deck written for the tests of tools/results_table.py
+.include ip/lshift.sp
+.end

@@ -1,0 +1,27 @@
+# written for the project's tests of tools/results_table.py
+include = "tests/cases/made_on/limits.toml"
+
+[[bench]]
+name = "system"
+deck = "tests/cases/made_on/system.sp"
+
+[[bench]]
+name = "comparator"
+deck = "tests/cases/made_on/comparator.sp"
+
+[[bench]]
+name = "model"
+command = "python3 benches/model.py"
+
+[[spec]]
+name = "comparator_offset"
+figure = "comparator.offset_mv"
+min = -20
+max = 20
+about = "Comparator threshold"
+
+[[spec]]
+name = "model_post"
+figure = "model.post_model_pct"
+max = 1.5
+about = "Model alone"

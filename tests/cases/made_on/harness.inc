@@ -1,0 +1,2 @@
+* harness written for the tests of tools/results_table.py
+.include ip/benstim.sp

@@ -1,0 +1,165 @@
+#!/usr/bin/env python3
+"""Seed-by-seed table of the real-number model under mismatch.
+
+Usage: tools/model_mc_table.py VALUES_CSV MISMATCH_MD COMMIT
+
+VALUES_CSV is spec/values.csv of a signoff run of benches/model_mc.toml: for
+each corner and sample the rows model_post_mc (the model's post-calibration
+imbalance, signed), model_code_mc (its trim code) and model_pretrim_mc (its
+imbalance at the centre code). MISMATCH_MD is doc/mismatch.md, whose table
+(written by tools/mc_table.py from `make mc-balance`) holds the transistors'
+trim code, post-calibration and pre-trim imbalance for the same seeds at tt.
+
+Prints a markdown table for each corner; at tt each seed also carries the
+transistors' figures and the distance |model - transistors| of the
+post-calibration imbalance. Then the worst of each corner, and every miss:
+a model imbalance beyond 1.5%, and at tt a distance above 0.5 pp. Misses are
+listed, never dropped; they do not change the exit status, which is 2 only
+for an input that can't be read (a missing file, column, sample or number).
+"""
+import csv
+import re
+import sys
+
+LIMIT_PCT = 1.5     # the post-calibration imbalance row
+AGREE_PP = 0.5      # the model's agreement row
+ROWS = {"model_post_mc": "post", "model_code_mc": "code", "model_pretrim_mc": "pre"}
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+
+class TableError(Exception):
+    pass
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise TableError(f"{where}: '{text}' is not a number") from None
+    if value != value or value in (float("inf"), float("-inf")):
+        raise TableError(f"{where}: '{text}' is not finite")
+    return value
+
+
+def read_values(path):
+    """{corner: {sample: {"post", "code", "pre"}}}"""
+    try:
+        with open(path, newline="") as handle:
+            lines = list(csv.DictReader(handle))
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error.strerror}") from None
+    if not lines or not {"row", "where", "value"} <= set(lines[0]):
+        raise TableError(f"{path}: no row, where and value columns")
+    table = {}
+    for count, line in enumerate(lines, start=2):
+        if line["row"] not in ROWS:
+            continue
+        found = re.fullmatch(r"(\S+) sample (\d+)", line["where"] or "")
+        if not found:
+            raise TableError(f"{path}:{count}: no corner and sample in '{line['where']}'")
+        corner, sample = found.group(1), int(found.group(2))
+        value = number(line["value"], f"{path}:{count}")
+        table.setdefault(corner, {}).setdefault(sample, {})[ROWS[line["row"]]] = value
+    missing = [corner for corner in CORNERS if corner not in table]
+    if missing:
+        raise TableError(f"{path}: no samples at {', '.join(missing)}")
+    for corner, samples in table.items():
+        if set(samples) != set(table["tt"]):
+            raise TableError(f"{path}: {corner} has samples {sorted(samples)}, tt has "
+                             f"{sorted(table['tt'])}")
+        for sample, figures in samples.items():
+            absent = [name for name in ROWS.values() if name not in figures]
+            if absent:
+                raise TableError(f"{path}: {corner} sample {sample} has no {', '.join(absent)}")
+    return table
+
+
+def read_transistors(path):
+    """{sample: {"code", "post", "pre"}} from the seed table of doc/mismatch.md"""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error.strerror}") from None
+    header = "| sample | trim code | post-calibration imbalance (%) | pre-trim imbalance (%) |"
+    if header not in text:
+        raise TableError(f"{path}: no seed table")
+    samples = {}
+    body = text.split(header, 1)[1].splitlines()[2:]
+    for line in body:
+        if not line.startswith("|"):
+            break
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 4:
+            raise TableError(f"{path}: garbled table line '{line}'")
+        where = f"{path}: sample {cells[0]}"
+        sample = int(number(cells[0], where))
+        samples[sample] = {"code": number(cells[1], where), "post": number(cells[2], where),
+                           "pre": number(cells[3], where)}
+    if not samples:
+        raise TableError(f"{path}: the seed table has no lines")
+    return samples
+
+
+def worst(samples, name):
+    """sample and value of the largest magnitude (the lowest sample on a tie)"""
+    sample = max(sorted(samples), key=lambda s: abs(samples[s][name]))
+    return sample, samples[sample][name]
+
+
+def render(table, transistors, values_path, commit):
+    out = [f"From {values_path}, commit {commit}; transistors at tt from the seed table of "
+           "doc/mismatch.md.", ""]
+    misses = []
+    for corner in CORNERS:
+        samples = table[corner]
+        out.append(f"### {corner}")
+        out.append("")
+        if corner == "tt":
+            out.append("| sample | model code | model post (%) | model pre-trim (%) | "
+                       "transistors' code | transistors' post (%) | transistors' pre-trim (%) | "
+                       "distance (pp) |")
+            out.append("|---|---|---|---|---|---|---|---|")
+        else:
+            out.append("| sample | model code | model post (%) | model pre-trim (%) |")
+            out.append("|---|---|---|---|")
+        for sample, model in sorted(samples.items()):
+            line = f"| {sample} | {model['code']:.0f} | {model['post']:+.3f} | {model['pre']:+.3f} |"
+            if abs(model["post"]) > LIMIT_PCT:
+                misses.append(f"{corner} sample {sample}: model post-calibration imbalance "
+                              f"{model['post']:+.3f}% beyond {LIMIT_PCT}%")
+            if corner == "tt":
+                ref = transistors.get(sample)
+                if ref is None:
+                    line += " no figure | | | |"
+                    misses.append(f"tt sample {sample}: no transistors' figure to compare with")
+                else:
+                    distance = abs(model["post"] - ref["post"])
+                    line += (f" {ref['code']:.0f} | {ref['post']:+.3f} | {ref['pre']:+.3f} | "
+                             f"{distance:.3f} |")
+                    if distance > AGREE_PP:
+                        misses.append(f"tt sample {sample}: model {model['post']:+.3f}% against "
+                                      f"the transistors' {ref['post']:+.3f}%, {distance:.3f} pp "
+                                      f"apart (at most {AGREE_PP})")
+            out.append(line)
+        sample, value = worst(samples, "post")
+        out += ["", f"worst model post-calibration imbalance at {corner}: {value:+.3f} % "
+                f"(sample {sample})", ""]
+    out.append(f"misses: {len(misses)}")
+    out += [f"- {miss}" for miss in misses]
+    return "\n".join(out)
+
+
+def main(argv):
+    if len(argv) != 4:
+        raise TableError("usage: model_mc_table.py VALUES_CSV MISMATCH_MD COMMIT")
+    table = read_values(argv[1])
+    transistors = read_transistors(argv[2])
+    print(render(table, transistors, argv[1], argv[3]))
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except TableError as problem:
+        print(f"model_mc_table: {problem}", file=sys.stderr)
+        sys.exit(2)

@@ -146,3 +146,57 @@ tolerances, rshunt, a smaller maximum step and other integration settings
 moved the failure to other seeds; a clock with its start moved by 1 ns
 failed at the same point of another period. Fix: the clock is a PWL written
 out edge by edge, and all 20 seeds and the three corners run.
+
+**Model's group currents from operating points were wrong.** The first
+block deck of the model bench took each group's current from an operating
+point, one `op` a state after `alter`ing the controls. Each took about 2 s
+of gmin stepping, and the source at full scale with trim 10000 read
+185.58 uA against 187.08 uA in a transient: a wrong solution one finger
+off, with the floating mid nodes of the fingers that are off. A `.dc`
+sweep of the state took 7 minutes with every point failing gmin and
+source stepping. Fix: one transient from the supply ramp, the controls a
+function of time (benches/model_blocks.sp), as the trim bench does.
+
+**Model's group currents not settled.** With 1.5 us and then 3 us a
+state, the sink and source at full scale still moved by 0.4% and 0.7% over
+the state's last microsecond: after a full-scale switch the bias rails
+settle by about a decade a microsecond. Fix: 5 us a state (0.001% over the
+last microsecond), measured by printing each state's current 1 us before
+its end (the bench's settle_pct, 0.012% at tt).
+
+**Model's block deck stopped at its last edge.** At tt the block deck
+stopped with the time step too small ("trouble with node bref") where the
+reset switches closed again after the second CALN window, at 185 us
+(`signoff sim signoff/benstim.toml model --corner tt` at commit b9b9532's
+parent tree). Fix: the run ends inside the second window, 0.5 us after its
+slope is read, so that edge is no longer simulated.
+
+**Offset deck with a pulse clock stopped.** A short comparator deck for
+the model's offset stopped with the time step too small at a clock edge,
+with a pulse source and again with a smooth tanh clock ("trouble with node
+vbp"). Fix: the model bench runs the comparator bench's own deck
+(benches/comparator.sp, its PWL clock, 20 s), whose bisection gives the
+offset to 0.1 mV.
+
+**Logic bench: the reset helper waited a cycle.** In the first draft of
+tests/logic/ctrl_model_tb.sv the helper that asserts reset in a pulse phase
+waited for the next falling edge itself, which would have put each reset a
+cycle late and missed the 2-cycle dump phases. Fix: the helper is called at
+the falling edge and stops the bench with $fatal otherwise.
+
+**Logic bench: Icarus and the bench's own code.** Icarus rejected a
+ternary with a string operand in a message, and a variable initialised in
+its declaration inside a loop of an initial block was set only once, at
+time 0. Fix: the string is set before the call; the variable is declared
+plainly and assigned in the loop.
+
+**Flow: too many cells for 55 flip-flops.** The stock synthesis script
+for speed mapped the logic to 707 cells. At 1 MHz every path has hundreds
+of ns to spare. Fix: ABC_AREA = 1 (559 cells after synthesis, 610 after the
+flow, 7,500 um2 of cells).
+
+**Flow: CPU time read zero, and a handle used before it was set.** The
+flow script's CPU figure read 0 because bash's `times` ran in a subshell
+with no children; flow/sta.tcl stopped with "can't read block" because the
+database handle was read before it was set. Fix: `times` in the script's
+own shell; the handle set right after read_spef.

@@ -1,0 +1,2 @@
+# Calibration under mismatch (cut-down, written for the project's tests)
+
