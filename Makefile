@@ -64,7 +64,7 @@ mc-balance: rtl layout
 # corner, outside CI, and the seed-by-seed table against the transistors'
 # own figures of make mc-balance (doc/model_mc.md); misses are in the table
 model-mc: rtl layout
-	@status=0; signoff sim benches/model_mc.toml model_mc --corner tt,ss_cold,ff_hot -j 8 \
+	@status=0; signoff sim benches/model_mc.toml model_alone --corner tt,ss_cold,ff_hot -j 8 \
 	  --out build/model-mc || status=$$?; \
 	python3 tools/model_mc_table.py build/model-mc/spec/values.csv doc/mismatch.md \
 	  "$$(git rev-parse --short HEAD)" || status=$$?; \

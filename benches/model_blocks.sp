@@ -67,6 +67,20 @@ Xcmp vdd vss vbp caln refn vss cmpen cmpo comparator
 .func cline(t) {ccode(seg(t) - 1) + (ccode(seg(t)) - ccode(seg(t) - 1)) * edge(t)}
 .func pline(t, k) {bit(pcode(seg(t) - 1), k) + (bit(pcode(seg(t)), k) - bit(pcode(seg(t) - 1), k)) * edge(t)}
 .func qline(t, k) {bit(qcode(seg(t) - 1), k) + (bit(qcode(seg(t)), k) - bit(qcode(seg(t) - 1), k)) * edge(t)}
+* breakpoints at the start and end of every DAC edge: the lines are functions
+* of time, which ngspice steps over blindly; from a step across an edge some
+* mismatch samples stopped with the time step too small
+Vbrk brk 0 pwl(0 0 {t0} 0 {t0 + tr} 1 {t0 + 1 * ts} 1 {t0 + 1 * ts + tr} 0 {t0 + 2 * ts} 0
++ {t0 + 2 * ts + tr} 1 {t0 + 3 * ts} 1 {t0 + 3 * ts + tr} 0 {t0 + 4 * ts} 0 {t0 + 4 * ts + tr} 1
++ {t0 + 5 * ts} 1 {t0 + 5 * ts + tr} 0 {t0 + 6 * ts} 0 {t0 + 6 * ts + tr} 1 {t0 + 7 * ts} 1
++ {t0 + 7 * ts + tr} 0 {t0 + 8 * ts} 0 {t0 + 8 * ts + tr} 1 {t0 + 9 * ts} 1 {t0 + 9 * ts + tr} 0
++ {t0 + 10 * ts} 0 {t0 + 10 * ts + tr} 1 {t0 + 11 * ts} 1 {t0 + 11 * ts + tr} 0 {t0 + 12 * ts} 0
++ {t0 + 12 * ts + tr} 1 {t0 + 13 * ts} 1 {t0 + 13 * ts + tr} 0 {t0 + 14 * ts} 0
++ {t0 + 14 * ts + tr} 1 {t0 + 15 * ts} 1 {t0 + 15 * ts + tr} 0 {t0 + 16 * ts} 0
++ {t0 + 16 * ts + tr} 1 {t0 + 17 * ts} 1 {t0 + 17 * ts + tr} 0 {t0 + 18 * ts} 0
++ {t0 + 18 * ts + tr} 1 {t0 + 19 * ts} 1 {t0 + 19 * ts + tr} 0 {tsw} 0 {tsw + tr} 1 {tsw + tside} 1
++ {tsw + tside + tr} 0 {tsh} 0 {tsh + tr} 1 {tcal} 1 {tcal + tr} 0)
+Rbrk brk 0 1Meg
 * DAC controls at 3.3 V levels through 1 kOhm
 Bn0 n0s 0 v = v(vdd) * nline(time, 0)
 Bn1 n1s 0 v = v(vdd) * nline(time, 1)

@@ -161,7 +161,9 @@ layout, model and logic plan against the built first circuit.
      - The model bench also prints its own post-calibration imbalance and
        the worst over pre-trim offsets of -10% to +10%, each with a row at
        1.5%; the circuit fault aims at them.
-     - Not built yet: the model and its bench are on signoff/pending.
+     - Rows model_post and model_sweep (model bench); fault
+       trim_lines_swapped (trim bits 3 and 4 drive each other's gate line,
+       so TRM4 switches 8 fingers and TRM3 16), caught by model_sweep.
    * - DR16
      - The smallest distance from N+ to a substrate tie reads 1 um for a
        0.5 x 40 um strip whose far end is 41 um away, so LU.b would pass.
@@ -186,7 +188,9 @@ layout, model and logic plan against the built first circuit.
      - Row electrode_vmid_powerup (start-up bench, at most 50 mV, from the
        0.37 V residue); the start-up bench also prints CALN's and REFN's
        distance from VMID; the switching bench prints lshift_on's output
-       with VDDL absent and after VDDL comes; row search_cycles.
+       with VDDL absent and after VDDL comes; row search_cycles; the logic
+       bench (tests/logic) reads the expected count from the RTL's
+       parameters; the datasheet gives the sequences as built.
 
 Status today
 ------------

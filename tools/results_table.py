@@ -59,7 +59,7 @@ def made_on(figure, benches):
         return "drawn array"
     if bench not in benches:
         fail(f"figure {figure}: no bench {bench} in the configuration")
-    if bench == "model":
+    if bench in ("model", "model_alone"):
         return "model" if figure != "model.agree_pp" else "model against transistors"
     if bench == "logic":
         return "logic in Icarus"

@@ -224,7 +224,18 @@ search for 20 fixed seeds at each corner (doc/model_mc.md):
 
 ## Logic
 
-MODEL_LOGIC
+benstim_ctrl (rtl/) is 55 flip-flops: the search (cal_sar), the pulse
+sequencer (pulse_seq) and the output register that holds every control.
+The `flow` bench (flow/run_flow.sh) takes it through the kit's stock
+OpenROAD flow (platform ihp-sg13g2), repaired at the slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) Liberty corners, and times the routed design at
+each corner alone with a 5% derate on cells and nets (flow/sta.tcl); the
+clock is 1 MHz and every input and output has a budget in
+flow/constraint.sdc. The `logic` bench runs the self-checking bench around
+the model (every trim code, the cycle count from the RTL's parameters, the
+safe state, stim before cal_done, a reset in every pulse phase, amplitude 0,
+the anodic trim) and the reset test from an unknown state in Icarus. Their
+figures are rows of the electrical table: LOGIC_FIGURES.
 
 ## What these figures are not
 

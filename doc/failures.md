@@ -164,12 +164,19 @@ settle by about a decade a microsecond. Fix: 5 us a state (0.001% over the
 last microsecond), measured by printing each state's current 1 us before
 its end (the bench's settle_pct, 0.012% at tt).
 
-**Model's block deck stopped at its last edge.** At tt the block deck
-stopped with the time step too small ("trouble with node bref") where the
-reset switches closed again after the second CALN window, at 185 us
-(`signoff sim signoff/benstim.toml model --corner tt` at commit b9b9532's
-parent tree). Fix: the run ends inside the second window, 0.5 us after its
-slope is read, so that edge is no longer simulated.
+**Model's block deck stopped at its edges.** The block deck's controls are
+functions of time (B sources), which give ngspice no breakpoints. At tt it
+first stopped with the time step too small ("trouble with node bref") where
+the reset switches closed again after the second CALN window, at 185 us
+(a `signoff sim signoff/benstim.toml model --corner tt` run of the tree
+before commit b9b9532); the run was made to end inside that window. With a
+100 ns or 200 ns step limit it stopped at the first state edge. Then the
+first `make model-mc` (commit 3004c3c, the controls already moving in 20 ns
+linear edges) lost 23 of its 60 runs the same way, each a few tens of ns
+before a state's edge: 7 at tt, 5 at ss_cold, 11 at ff_hot. Fix: a PWL
+source whose corners sit at the start and end of every control edge, so
+ngspice steps onto each edge as it does for the PWL controls of the trim
+bench.
 
 **Offset deck with a pulse clock stopped.** A short comparator deck for
 the model's offset stopped with the time step too small at a clock edge,

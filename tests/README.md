@@ -1,8 +1,21 @@
 # tests
 
-- rtl/: the logic's own bench (benstim_ctrl_tb.sv), run by `make test-rtl`.
-- faults/: planted faults; signoff applies each patch to a copy of the tree.
-- tools/: tests of the project's report and plot scripts, run by
-  `make test-tools`, with their inputs in cases/.
-- cases/: test inputs written for this project (made-up signoff run folders and
-  waveform files).
+- rtl/: the logic's own unit bench (benstim_ctrl_tb.sv) against a bench
+  comparator, run by `make test-rtl`.
+- logic/: the logic's self-checking bench around the real-number model
+  (ctrl_model_tb.sv, every trim code, the safe state, stim before cal_done,
+  reset in every pulse phase, amplitude 0, the anodic trim) and its reset
+  test from an unknown state (ctrl_reset_tb.sv); benches/logic.sh runs both
+  as the signoff bench `logic`.
+- flow/: tests of flow/figures.py, the reader of the OpenROAD flow's
+  reports, run by `make test-flow`.
+- layout/: the placement table's check, with a swapped table.
+- faults/: planted faults, each a patch whose first lines say that it is a
+  deliberate test bug; signoff applies each to a copy of the tree
+  (sink_bit_weights, pdac_array_wrong_track, trim_lines_swapped,
+  logic_wrong_sense).
+- tools/: tests of the project's measurement, report and plot scripts
+  (benches/model.py, tools/*.py), run by `make test-tools`, and of
+  tools/kit_rules.py (`make test-kit-rules`).
+- cases/: test inputs written for this project, one folder a script; where
+  a script typed them out, it lies beside them and says so.
