@@ -2,10 +2,12 @@
 .include ip/benstim.sp
 
 * supplies and references
-Vdd vdd 0 pwl(0 0 10u {vdd})
-Vddl vddl 0 pwl(0 0 5u {vddl})
+* tramp: the supply ramp; a deck may set another after the include
+.param tramp=10u
+Vdd vdd 0 pwl(0 0 {tramp} {vdd})
+Vddl vddl 0 pwl(0 0 {tramp / 2} {vddl})
 Vss vss 0 0
-Vmid vmid 0 pwl(0 0 10u {vdd/2})
+Vmid vmid 0 pwl(0 0 {tramp} {vdd/2})
 Iref0 bref 0 6u
 XMB1 bref bref vdd vdd sg13_hv_pmos w=40u l=4u ng=4
 XMB2 iref bref vdd vdd sg13_hv_pmos w=40u l=4u ng=4
@@ -19,7 +21,7 @@ Xdut vdd vddl vss iref vmid elec snk0 snk1 snk2 snk3 snk4 src0 src1 src2 src3 sr
 * after release); a bench that sets tstim2 gets a second edge there
 .param tstim2=1
 Vclk clks 0 pulse(0 {vddl} 0.5u 2n 2n 498n 1u)
-Vrst rsts 0 pwl(0 0 {10u * 3.0 / vdd} 0 {10u * 3.0 / vdd + 2n} {vddl})
+Vrst rsts 0 pwl(0 0 {tramp * 3.0 / vdd} 0 {tramp * 3.0 / vdd + 2n} {vddl})
 Vstim stims 0 pwl(0 0 84.2u 0 {84.2u + 2n} {vddl} {tstim2 - 10u} {vddl} {tstim2 - 10u + 2n} 0
 + {tstim2} 0 {tstim2 + 2n} {vddl})
 Rclk clks clk 1k

@@ -1,20 +1,24 @@
 model_cal: the transistors' start-up calibration, for the model's agreement
-* The harness of the system bench with ELEC held at VMID; the run ends two
-* cycles after the search at VDD = 3.0 V would end (release at 10 us, 71
-* cycles), and prints the code that the search kept and when it ended.
+* The harness of the system bench with ELEC held at VMID and a 1 us supply
+* ramp (the start-up bench's fast case): reset is released as VDD reaches
+* 3.0 V, about 1 us, and the run ends 2 us after the search ends (71 cycles
+* later); it prints the code that the search kept and when it ended. The
+* 10 us ramp of the system bench would add 9 us of whole-circuit transient
+* before the same search.
 .include benches/harness.inc
+.param tramp=1u
 
-Velec elec 0 pwl(0 0 10u {vdd/2})
+Velec elec 0 pwl(0 0 {tramp} {vdd/2})
 
 * a 50 ns step limit, where the system and balance benches take 20 ns: the
 * same code and end of search at ss_cold in 15% less time
 .option method=gear reltol=1e-4
-.tran 50n 83u
+.tran 50n 74u
 
 .control
 save v(cal_done) v(vddl) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 run
-meas tran vl find v(vddl) at=80u
+meas tran vl find v(vddl) at=71u
 let half = vl / 2
 meas tran t_done when v(cal_done)=$&half rise=1
 let t_done_us = t_done * 1e6
@@ -23,7 +27,7 @@ let trim_code = 0
 let k = 0
 while k lt 5
   unlet bit
-  meas tran bit find v(trim$&k) at=82.9u
+  meas tran bit find v(trim$&k) at=73.9u
   if bit gt half
     let trim_code = trim_code + 2 ^ k
   end

@@ -139,24 +139,21 @@ fixed seeds at tt (commit e656351): every seed ends within -0.71% to -0.04%
 after calibration, from pre-trim imbalances of -1.67% to +2.47%
 (doc/mismatch.md, the seed-by-seed table).
 
-The CI run above took 23 min 46 s of wall time and 150 CPU minutes on the
-8-core machine (`time bash .ci/run` on a clean clone, HOME unset). The same
-run at commit 44b6729, which changes only comments and documents, gave the
-same table, signoff/pdac_array.toml passing again, in 21 min 8 s and 132
-CPU minutes.
+The real-number model (model/benstim_rnm.sv) takes its parameters from
+block runs at the corner of each run (benches/model.py): MODEL_SUMMARY
+
+CI_TIME
 
 ![start-up calibration and one pulse at tt](doc/system_tt.png)
 
-doc/system_tt.png: CALN leaves VMID in each of the five comparison
-windows (up in the first, where trial code 16 makes the source the stronger,
-down in the four after), cal_done rises at the end of the search, and the
-pulse follows: cathodic phase, interphase gap, anodic phase. Drawn by
-`python3 tools/plot_system.py build/signoff/benstim/spec/system/tt` from a
-CI run on the schematic array before commit 3ae5f50, which committed it. It
-was not drawn again since, because matplotlib is not on this machine: it
-still shows the first circuit's 66-cycle wait, so its search ends 26 us
-later than the table above says; the figures at tt of the pulse itself
-moved by 0.02 percentage points or less.
+doc/system_tt.png: CALN leaves VMID in each of the five comparison windows
+(up in the first, where trial code 16 makes the source the stronger, down in
+the four after), cal_done rises at the end of the search, and the pulse
+follows: cathodic phase, interphase gap, anodic phase. Drawn by `python3
+tools/plot_system.py build/plots/system/spec/system/tt doc/system_tt.png`
+from `signoff sim signoff/benstim.toml system --corner tt --out
+build/plots/system` at commit b9b9532, whose circuit and logic are those of
+the CI run above. doc/datasheet.md has the other plots.
 
 ## Source array layout
 

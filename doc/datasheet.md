@@ -102,8 +102,10 @@ parameters):
 | 71 | cal_done; the DACs, CAL and CMPEN off |
 
 CALN leaves VMID at (I_src - I_snk) / C_caln, about 0.6 V/us for one trim
-step into the 2.4 to 2.7 pF measured, so it rails within the 2 us window
-for any imbalance above about a tenth of a step. The search keeps the
+step into the 2.4 to 2.7 pF measured: over the 2 us window a hundredth of a
+step moves it 12 mV, against a comparator threshold within 0.15 mV of REFN
+at the three corners (and within 8.5 mV over 20 mismatch seeds at tt, which
+is 0.007 of a step). The search keeps the
 largest code whose source is not above the sink: the residue lies between
 -1 step and 0. The search ends 71 cycles after release (120 allowed), and
 its first decision comes 43.5 to 45.5 us after VDD reaches 90% (system
@@ -215,12 +217,43 @@ search in the whole circuit (d_cosim), their full-scale currents at the code
 it kept. Parameters and figures at each corner (the CI run named in the
 electrical table):
 
-MODEL_TABLE
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sink at full scale, sum of its five groups (uA) | 186.88 | 186.70 | 187.08 |
+| source at full scale, trim 10000 with the centring cell (uA) | 187.08 | 186.81 | 187.51 |
+| pre-trim imbalance in the model (%) | +0.105 | +0.068 | +0.237 |
+| g_snk, g_src: relative slope of the current (%/V) | +0.076, -0.015 | +0.088, -0.009 | +0.063, -0.012 |
+| V_k,snk above VSS, V_k,src below VDD (V) | 0.327, 0.309 | 0.311, 0.300 | 0.367, 0.341 |
+| C_caln, both DACs attached (pF) | 2.53 | 2.68 | 2.38 |
+| comparator threshold V_os (mV) | -0.15 | -0.05 | -0.15 |
+| shorting switch R_sh (Ohm) | 349 | 498 | 302 |
+| largest change of a group's current over its state's last microsecond (%) | 0.014 | 0.041 | 0.004 |
+| model: trim code, post-calibration imbalance (%) | 15, -0.702 | 15, -0.739 | 15, -0.569 |
+| transistors: trim code, post-calibration imbalance (%) | 15, -0.701 | 15, -0.738 | 15, -0.580 |
+| agreement, model.agree_pp (pp; row at most 0.5) | 0.0012 | 0.0006 | 0.0119 |
+| model's worst over pre-trim offsets -10% .. +10% (%; row at most 1.5) | 0.807 | 0.807 | 0.805 |
+
+Source: the model bench's command.log at each corner in the CI run named in
+the electrical table (`signoff run signoff/benstim.toml`, bench `model`;
+`signoff sim signoff/benstim.toml model --corner tt` repeats one corner).
+The transistors' imbalance is their full-scale currents at the code their
+search kept, with ELEC at VMID, measured in the block deck; the balance
+bench's pulse at the same code reads -0.701%, -0.736% and -0.581% (row
+imbalance_post), within 0.002 pp of it. The offsets' sweep is the figure
+that only the model reaches in CI time: 21 calibrations a corner, each a
+1% step of the source's bit groups; every one ends within one trim step
+below zero, as the search's truncation puts it.
 
 Under mismatch, `make model-mc` repeats the block runs and the model's
-search for 20 fixed seeds at each corner (doc/model_mc.md):
+search for 20 fixed seeds at each corner (doc/model_mc.md, at commit
+8377cda): every seed ends within -0.78% to -0.01% after calibration, and at
+tt every seed keeps the transistors' own trim code (doc/mismatch.md) and
+lies within 0.002 pp of their post-calibration imbalance.
 
 ![Model under mismatch](model_mc.png)
+
+Drawn by `python3 tools/plot_model_mc.py build/model-mc/spec/values.csv
+doc/model_mc.png` from that run.
 
 ## Logic
 
