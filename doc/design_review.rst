@@ -195,10 +195,12 @@ layout, model and logic plan against the built first circuit.
 Status today
 ------------
 
-Figures from the CI run ``bash .ci/run`` on a clean clone at commit 021fca4
-(``signoff run signoff/benstim.toml`` and ``signoff/pdac_array.toml``), at
-the corners tt, ss_cold and ff_hot, with the extracted source array in
-every bench; the mismatch rows at tt over signoff's 20 fixed seeds.
+Figures from the CI run ``bash .ci/run`` on a clean clone at commit b2147fe
+(``signoff run signoff/benstim.toml`` and ``signoff/pdac_array.toml``, both
+SIGNOFF PASS), at the corners tt, ss_cold and ff_hot, with the extracted
+source array in every bench that holds the source DAC; the mismatch rows at
+tt over signoff's 20 fixed seeds. The circuit and the logic are those of
+commit 021fca4, whose CI run gave the same transistor figures.
 
 .. list-table::
    :header-rows: 1
@@ -255,10 +257,13 @@ every bench; the mismatch rows at tt over signoff's 20 fixed seeds.
      - bench times below
      - Not met for the whole-circuit runs: with the extracted array (420
        PSP devices, 110 of them dummies, where the first circuit's schematic
-       had 128 four-finger devices) a system or balance run takes 7.2 to 8.9 CPU minutes at one
-       corner, against the 6 of the budget. The whole CI run stays inside
-       its aim (figures below). The dummies, all four terminals on VDD,
-       are evaluated like the rest.
+       had 128 four-finger devices) a system or balance run takes 6.7 to 8.2
+       CPU minutes at one corner, against the 6 of the budget. The model
+       bench, whose budget is also 6 CPU minutes a corner, takes 5.4 at tt
+       and ff_hot and 6.3 at ss_cold (its cpu_s, under CI's full load), of
+       which the transistors' calibration is about 4; not met at ss_cold.
+       The whole CI run stays inside its aim (figures below). The dummies,
+       all four terminals on VDD, are evaluated like the rest.
    * - DR10
      - trim bench (low_codes); tests/rtl
      - Met: anodic against cathodic at codes 1, 2 and 4 within 0.11 uA
@@ -279,26 +284,38 @@ every bench; the mismatch rows at tt over signoff's 20 fixed seeds.
      - fault pdac_array_wrong_track; tests/layout/test_placement.py
      - Met: the fault fails lvs; the placement check's tests pass.
    * - DR15
-     - the model bench's own rows
-     - Open: the model is not built (model on signoff/pending).
+     - rows model_post and model_sweep (bench model_alone); fault
+       trim_lines_swapped
+     - Met: the model's own post-calibration imbalance -0.57% to -0.74%
+       and its worst over pre-trim offsets of -10% to +10% 0.81% (limits
+       1.5%); with trim bits 3 and 4 driving each other's gate line the
+       fault fails model_sweep at 4.34% to 4.35% at the three corners,
+       while at the nominal offset the calibration still ends within a
+       step (code 23 and -0.70% in the model at tt, worked by hand from the
+       tt parameters), so neither the post-calibration rows nor the
+       agreement would see it.
    * - DR16
      - tests/tools/test_kit_rules.py; ``make kit-rules``
      - Met: the 41 um strip reads 41 um in both orientations and fails; the
        drawn array has no N+ outside its well, and kit_rules.py says so.
    * - DR17
      - startup bench (electrode_vmid_powerup, CALN and REFN printed);
-       switching bench (lshift_on with VDDL absent); search_cycles
+       switching bench (lshift_on with VDDL absent); search_cycles; logic
+       bench (cycle count from the RTL's parameters); doc/datasheet.md
      - Met: from 0.372 V of residual charge the electrode is 3.8 to 8.0 mV
        from VMID 40 us after a 1 us ramp (limit 50 mV); CALN and REFN sit
-       at VMID; lshift_on's output stays at VDD until VDDL comes.
+       at VMID; lshift_on's output stays at VDD until VDDL comes. The
+       logic bench finds 71 cycles for every trim code, as the RTL's
+       parameters give (no failed check of 2322), and the datasheet gives
+       the sequences as built.
 
 Bench times
 -----------
 
-Each run's time in the CI run at commit 021fca4, from its folder under
-build/signoff/benstim/spec (the deck's and the log's file times), on the
-8-core machine with one ngspice thread a run and every core busy; a run's
-wall time is its CPU time within a few seconds.
+Each run's time in the CI run at commit b2147fe, from its folder under
+build/signoff/benstim/spec (the first and last file times), on the 8-core
+machine with one simulator thread a run and every core busy; a run's wall
+time is its CPU time within a few seconds.
 
 .. list-table::
    :header-rows: 1
@@ -313,59 +330,80 @@ wall time is its CPU time within a few seconds.
      - whole circuit with d_cosim: ramp, reset, 40-cycle wait, search, one
        full-scale pulse and the shorting phase (159 us)
      - 3
-     - 7.8 to 8.9
-     - 24.8
+     - 7.4 to 8.2
+     - 23.2
    * - balance
      - whole circuit with d_cosim: calibration, then the settled currents
        of one pulse at mid-supply (140 us)
      - 3
-     - 7.2 to 8.9
-     - 23.7
+     - 6.7 to 7.9
+     - 21.7
    * - ripple
      - bias, DACs and switches, 20 us phase averages with and without the
        10 MHz ripple
      - 3
-     - 10.0 to 10.8
-     - 30.9
+     - 8.8 to 10.0
+     - 27.7
+   * - model
+     - the transistors' calibration (whole circuit with d_cosim, 1 us ramp,
+       74 us), the block deck (groups, sweeps, shorting switch, CALN, 200
+       us), the comparator bench, the model in Icarus
+     - 3
+     - 5.4 to 6.4
+     - 17.3
+   * - model_alone
+     - the same without the transistors' calibration
+     - 3
+     - 1.7
+     - 5.1
    * - trim
      - source staircase and sink full scale; at tt also 20 seeds
      - 23
-     - 1.4 to 1.9
-     - 38.4
+     - 1.2 to 1.7
+     - 32.6
    * - startup
      - 1 us ramp (twice: with and without the residual charge) and 100 us
        ramp
      - 6
-     - 1.2 to 3.2
-     - 11.9
+     - 1.1 to 2.9
+     - 10.5
    * - comparator
      - decisions at the rails and the offset search; at tt also 20 seeds
      - 23
-     - 0.3 to 0.6
-     - 9.4
+     - 0.3 to 0.5
+     - 9.1
+   * - flow
+     - the logic through the stock OpenROAD flow on one thread, timed at
+       both corners; run once a corner, as the row area_logic has no corner
+       list
+     - 3
+     - 1.9 to 2.1
+     - 6.1
    * - compliance
      - output swept across the supply, each DAC alone
      - 3
-     - 1.4 to 1.5
-     - 4.3
-   * - switching, bias, iq
-     - shifters and switches; floors (and 20 seeds at tt); supply current
-     - 27
-     - 0.3 at most
-     - 0.9
+     - 1.1
+     - 3.3
+   * - logic, switching, bias, iq
+     - the logic's benches in Icarus; shifters and switches; floors (and 20
+       seeds at tt); supply current
+     - 28
+     - 0.4 at most
+     - 1.3
 
 The budget was at most 6 CPU minutes for a whole-circuit run at one corner
-(DR9); with the extracted array the system and balance runs take 7.2 to
-8.9, so that budget is not met. The whole CI run on a clean clone at
-021fca4 (``time bash .ci/run``, HOME unset) took 23 min 46 s of wall time
-and 150 CPU minutes, inside the 25-minute aim of this stage; signoff's spec
-check took 1301 s of it, the planted fault 85 s, and
-signoff/pdac_array.toml (drc, lvs, extraction, 21 array runs and its fault)
-about half a minute. The same run at 44b6729 (comments and documents
-changed only) gave the same table in 21 min 8 s and 132 CPU minutes. The
-record ``make mc-balance`` (doc/mismatch.md), 21
-whole-circuit runs of 213 us, took 35 min 32 s and 240 CPU minutes alone on
-the machine.
+(DR9); with the extracted array the system and balance runs take 6.7 to
+8.2, so that budget is not met, nor the model bench's at ss_cold (6.3). The
+whole CI run on a clean clone at b2147fe (``bash .ci/run`` under
+/usr/bin/time, HOME unset) took 24 min 27 s of wall time and 166 CPU
+minutes, inside the 30-minute aim; signoff's spec check took 1221 s of it,
+the three planted faults 204 s (the model fault reruns model_alone at three
+corners), and signoff/pdac_array.toml (drc, lvs, extraction, 21 array runs
+and its fault) about half a minute. The records outside CI: ``make
+mc-balance`` (doc/mismatch.md), 21 whole-circuit runs of 213 us, took 35
+min 32 s and 240 CPU minutes alone on the machine; ``make model-mc``
+(doc/model_mc.md), 63 runs of the model's block runs and search, 18 minutes
+and 127 CPU minutes.
 
 The first circuit, with a source array of 128 four-finger devices on the schematic,
 took 4.0 CPU minutes for a system run and 3.9 for a balance run at tt

@@ -5,6 +5,7 @@ matplotlib is imported only by pyplot(), so the scripts' readers run where
 it is not installed.
 """
 import struct
+import sys
 import zlib
 
 SIGNATURE = b"\x89PNG\r\n\x1a\n"
@@ -53,3 +54,20 @@ def read_notes(png):
             notes[key.decode("latin-1")] = text.decode("latin-1")
         at += 12 + length
     return notes
+
+
+def arguments(argv, usage, count):
+    """the command line's arguments after the script, or usage and exit 2"""
+    if len(argv) != count + 1:
+        print(f"usage: {usage}", file=sys.stderr)
+        sys.exit(2)
+    return argv[1:]
+
+
+def reading(name, read, *args):
+    """read(*args), or the script's name, the error and exit 2"""
+    try:
+        return read(*args)
+    except ValueError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(2)
