@@ -57,8 +57,10 @@ module balance_tb;
     stim  = 1'b0;
     repeat (3) @(posedge clk);
     @(negedge clk) rst_n = 1'b1;
+    // counted at falling edges, half a cycle after the rising edge that set
+    // cal_done: the cycles from release, as the logic's parameters give them
     while (cal_done !== 1'b1) begin
-      @(posedge clk);
+      @(negedge clk);
       n++;
       if (n > LIMIT) $fatal(1, "balance_tb: no cal_done within %0d cycles", LIMIT);
     end

@@ -207,3 +207,10 @@ flow script's CPU figure read 0 because bash's `times` ran in a subshell
 with no children; flow/sta.tcl stopped with "can't read block" because the
 database handle was read before it was set. Fix: `times` in the script's
 own shell; the handle set right after read_spef.
+
+**Model's balance run counted one cycle too many.** model/balance_tb.sv
+counted rising edges from reset release until it saw cal_done, and read
+cal_done at the edge that sets it before the flip-flop had taken its new
+value, so the model bench printed search_cycles_model = 72 where the logic
+bench and the system bench find 71 (the CI run at commit b2147fe). Fix: it
+counts falling edges, half a cycle after the edge that sets cal_done.
