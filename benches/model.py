@@ -395,6 +395,14 @@ def main(blocks_only):
             del out[name]
     for name, value in out.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print("model: post_model_pct and post_model_signed_pct: the logic's search against the "
+          f"model with {parameters.name} (balance_tb.log), then one full-scale pulse with ELEC at "
+          "VMID, anodic against cathodic current", file=sys.stderr)
+    if not blocks_only:
+        print(f"model: post_tr_pct and post_tr_signed_pct: code {code_tr}, kept by the "
+              "transistors' own search in the whole circuit (model_cal.log), and the full-scale "
+              "currents at that code on the transistors with ELEC at VMID (model_blocks.log, "
+              "states 16 and 18)", file=sys.stderr)
     print("model: offsets (pre-trim %, code, post %): "
           + "; ".join(f"{run[3]:+.0f} {run[0]} {run[2]:+.3f}" for run in offsets),
           file=sys.stderr)
