@@ -162,7 +162,11 @@ corner.
 The CI run above took 24 min 27 s of wall time and 166 CPU minutes on the
 8-core machine (`bash .ci/run` on a clean clone, HOME unset, timed by
 /usr/bin/time): signoff's spec check 1221 s, its three planted faults 204 s,
-signoff/pdac_array.toml half a minute. The aim is 30 minutes.
+signoff/pdac_array.toml half a minute. The aim is 30 minutes. The CI run at
+commit b9eb4b7, whose code differs only in the plot scripts' command-line
+handling and the model bench's printing and cycle count, passed both
+configurations again in 24 min 35 s and
+168 CPU minutes.
 
 ![start-up calibration and one pulse at tt](doc/system_tt.png)
 
