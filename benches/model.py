@@ -35,9 +35,9 @@ Prints figures as 'name = number' (signoff reads them as model.NAME):
   last microsecond), and cpu_s (this run's simulators' CPU time).
 Exits non-zero when a simulation fails or a figure is missing or garbled.
 
-With --blocks-only (make model-mc, benches/model_mc.toml) step 1 is left out,
-and with it agree_pp and the transistors' figures: the block runs and the
-model's search alone, about a quarter of the time.
+With --blocks-only (the bench model_alone, and make model-mc) step 1 is left
+out, and with it agree_pp and the transistors' figures: the block runs and
+the model's search alone, about a third of the time.
 """
 import math
 import os

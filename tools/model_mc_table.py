@@ -21,6 +21,8 @@ import csv
 import re
 import sys
 
+from mc_table import worst  # the seed of the largest magnitude, as make mc-balance's table
+
 LIMIT_PCT = 1.5     # the post-calibration imbalance row
 AGREE_PP = 0.5      # the model's agreement row
 ROWS = {"model_post_mc": "post", "model_code_mc": "code", "model_pretrim_mc": "pre"}
@@ -98,12 +100,6 @@ def read_transistors(path):
     if not samples:
         raise TableError(f"{path}: the seed table has no lines")
     return samples
-
-
-def worst(samples, name):
-    """sample and value of the largest magnitude (the lowest sample on a tie)"""
-    sample = max(sorted(samples), key=lambda s: abs(samples[s][name]))
-    return sample, samples[sample][name]
 
 
 def render(table, transistors, values_path, commit):

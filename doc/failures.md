@@ -152,17 +152,19 @@ block deck of the model bench took each group's current from an operating
 point, one `op` a state after `alter`ing the controls. Each took about 2 s
 of gmin stepping, and the source at full scale with trim 10000 read
 185.58 uA against 187.08 uA in a transient: a wrong solution one finger
-off, with the floating mid nodes of the fingers that are off. A `.dc`
+off, with the floating mid nodes of the fingers that are off (ngspice on the
+deck with signoff's tt header and netlist, the tree before commit b9b9532). A `.dc`
 sweep of the state took 7 minutes with every point failing gmin and
 source stepping. Fix: one transient from the supply ramp, the controls a
 function of time (benches/model_blocks.sp), as the trim bench does.
 
 **Model's group currents not settled.** With 1.5 us and then 3 us a
 state, the sink and source at full scale still moved by 0.4% and 0.7% over
-the state's last microsecond: after a full-scale switch the bias rails
+the state's last microsecond (the deck run by hand at tt, the tree before
+commit b9b9532): after a full-scale switch the bias rails
 settle by about a decade a microsecond. Fix: 5 us a state (0.001% over the
 last microsecond), measured by printing each state's current 1 us before
-its end (the bench's settle_pct, 0.012% at tt).
+its end (the bench's settle_pct, 0.014% at tt in the CI run at b2147fe).
 
 **Model's block deck stopped at its edges.** The block deck's controls are
 functions of time (B sources), which give ngspice no breakpoints. At tt it
@@ -198,7 +200,8 @@ time 0. Fix: the string is set before the call; the variable is declared
 plainly and assigned in the loop.
 
 **Flow: too many cells for 55 flip-flops.** The stock synthesis script
-for speed mapped the logic to 707 cells. At 1 MHz every path has hundreds
+for speed mapped the logic to 707 cells (`bash flow/run_flow.sh` on the
+tree before commit b9b9532). At 1 MHz every path has hundreds
 of ns to spare. Fix: ABC_AREA = 1 (559 cells after synthesis, 610 after the
 flow, 7,500 um2 of cells).
 
