@@ -23,7 +23,9 @@ Strm0 trm0 0 force 0 hold
 .model hold sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 .option method=gear reltol=1e-4
-.tran 20n {tstim2 < 0.5 ? tstim2 + 55u : 140u}
+* largest step 100 ns: the logic's and the clock's edges are breakpoints and
+* the error control shortens the steps wherever a node moves (DR9)
+.tran 100n {tstim2 < 0.5 ? tstim2 + 55u : 140u}
 
 .control
 save i(velec) v(el) v(vddl) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)

@@ -10,7 +10,9 @@ Cdl e1 vmid 10n
 Rct e1 vmid 10Meg
 
 .option method=gear reltol=1e-4
-.tran 20n 159u
+* largest step 100 ns: the logic's and the clock's edges are breakpoints and
+* the error control shortens the steps wherever a node moves (DR9)
+.tran 100n 159u
 
 .control
 save i(vsense) v(rst_n) v(cal_done) v(el) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.caln) v(vddl) v(cmpclk) v(vdd)
