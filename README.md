@@ -46,7 +46,8 @@ analog part for chip-level simulation. doc/datasheet.md is the datasheet.
   the extraction). Its last line is the verdict: only **SIGNOFF PASS** is
   signed off. SIGNOFF OPEN means that everything that failed is on the list
   signoff/pending, which CI prints.
-- ngspice 45 with d_cosim (the logic runs inside the whole-circuit benches).
+- ngspice 45 with d_cosim (the logic runs inside the whole-circuit benches)
+  and the KLU solver, which every bench asks for.
 - Icarus Verilog 13 (iverilog, vvp): the logic in d_cosim, its benches and
   the real-number model.
 - Magic and netgen (the source array's layout, extraction and LVS), KLayout
