@@ -22,7 +22,8 @@ Strm1 trm1 0 force 0 hold
 Strm0 trm0 0 force 0 hold
 .model hold sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
-.option method=gear reltol=1e-4
+* KLU solver: less CPU time than with ngspice's default, SPARSE 1.3 (DR9)
+.option method=gear reltol=1e-4 klu
 * largest step 100 ns: the logic's and the clock's edges are breakpoints and
 * the error control shortens the steps wherever a node moves (DR9)
 .tran 100n {tstim2 < 0.5 ? tstim2 + 55u : 140u}

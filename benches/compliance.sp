@@ -31,7 +31,8 @@ Rcs sps cs 1k
 * electrode voltage: up 0.3 V to VDD - 0.3 V for the sink, down for the source
 Velec elec 0 pwl(0 0.3 20u 0.3 220u {vdd-0.3} 225u {vdd-0.3} 425u 0.3)
 
-.option method=gear reltol=1e-4
+* KLU solver: less CPU time than with ngspice's default, SPARSE 1.3 (DR9)
+.option method=gear reltol=1e-4 klu
 .tran 50n 425u
 
 .control

@@ -27,6 +27,8 @@ Rs elec e1 1k
 Cdl e1 vmid 10n
 Rct e1 vmid 10Meg
 
+* ngspice's default solver, SPARSE 1.3: with KLU the supply ramp took 25 Newton
+* iterations a time step against 4, and the run stalled (doc/failures.md)
 .option method=gear reltol=1e-4
 .tran 50n 40u
 

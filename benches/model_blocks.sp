@@ -148,7 +148,8 @@ Velec elec 0 pwl(0 0 10u {vdd/2} {tsw} {vdd/2}
 + {tsh} {vdd/2} {tsh + 0.02u} {vdd/2 + 0.1} {tsh + 1u} {vdd/2 + 0.1} {tsh + 1.02u} {vdd/2 - 0.1}
 + {tcal} {vdd/2 - 0.1} {tcal + 0.02u} {vdd/2})
 
-.option method=gear reltol=1e-4
+* KLU solver: less CPU time than with ngspice's default, SPARSE 1.3 (DR9)
+.option method=gear reltol=1e-4 klu
 .tran 50n {tcal + 7.5u}
 
 .control

@@ -10,9 +10,10 @@ model_cal: the transistors' start-up calibration, for the model's agreement
 
 Velec elec 0 pwl(0 0 {tramp} {vdd/2})
 
-* a 50 ns step limit, where the system and balance benches take 20 ns: the
-* same code and end of search at ss_cold in 15% less time
-.option method=gear reltol=1e-4
+* a 50 ns step limit: against 20 ns, the same code and end of search at
+* ss_cold in 15% less time
+* KLU solver: less CPU time than with ngspice's default, SPARSE 1.3 (DR9)
+.option method=gear reltol=1e-4 klu
 .tran 50n 74u
 
 .control

@@ -40,6 +40,8 @@ Relb vss elb 1k
 Rrs his rs 1k
 Rrsb vss rsb 1k
 
+* ngspice's default solver, SPARSE 1.3: with KLU a run went on past 25 minutes
+* where it takes 10 (doc/failures.md)
 .option method=gear reltol=1e-4
 .tran 5n 130u
 

@@ -36,7 +36,8 @@ Cdl e1 vmid 10n
 Rct e1 vmid 10Meg
 .ic v(e1)={vres}
 
-.option method=gear reltol=1e-4
+* KLU solver: less CPU time than with ngspice's default, SPARSE 1.3 (DR9)
+.option method=gear reltol=1e-4 klu
 .tran 20n {ramp + 40u}
 
 .control

@@ -9,7 +9,8 @@ Rs e0 e1 1k
 Cdl e1 vmid 10n
 Rct e1 vmid 10Meg
 
-.option method=gear reltol=1e-4
+* KLU solver: less CPU time than with ngspice's default, SPARSE 1.3 (DR9)
+.option method=gear reltol=1e-4 klu
 * largest step 100 ns: the logic's and the clock's edges are breakpoints and
 * the error control shortens the steps wherever a node moves (DR9)
 .tran 100n 159u

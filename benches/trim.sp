@@ -62,7 +62,8 @@ Rq2 q2s q2 1k
 Rq3 q3s q3 1k
 Rq4 q4s q4 1k
 
-.option method=gear reltol=1e-4
+* KLU solver: less CPU time than with ngspice's default, SPARSE 1.3 (DR9)
+.option method=gear reltol=1e-4 klu
 .tran 20n 108u
 
 .control

@@ -217,3 +217,38 @@ cal_done at the edge that sets it before the flip-flop had taken its new
 value, so the model bench printed search_cycles_model = 72 where the logic
 bench and the system bench find 71 (the CI run at commit b2147fe). Fix: it
 counts falling edges, half a cycle after the edge that sets cal_done.
+
+**Whole-circuit runs over their CPU budget.** With the extracted source array
+(about 640 devices in the whole circuit, 110 of them dummies) a system or
+balance run took 6.7 to 8.2 CPU minutes at one corner against DR9's 6, and
+the model bench 5.3, 6.5 and 5.7 (its cpu_s at tt, ss_cold and ff_hot in the
+CI run at commit 8ea6f3e): its budget missed at ss_cold. Cause: ngspice used
+its default solver, SPARSE 1.3 (its log says so), and the decks' 20 ns step
+capped every step at 20 ns through the 159 us run, where the logic's and
+the clock's edges are breakpoints anyway. Fix: KLU in the decks of the whole
+circuit and of the DACs (system, balance, model_cal, model_blocks, startup,
+trim, compliance) and a 100 ns step in the system and balance decks.
+`signoff sim signoff/benstim.toml BENCH --corner C` at commit dce0a3e, three
+such runs at a time on the machine, took 3.5, 4.1 and 3.9 CPU minutes for
+system (tt, ss_cold, ff_hot), 3.4, 3.6 and 4.0 for balance, and 3.6, 4.0 and
+3.8 for the model bench; at tt the system run had taken 6.1 at commit
+8ea6f3e. The figures stayed: the charge error moved from 0.617%, 0.654% and
+0.504% to 0.617%, 0.651% and 0.509%, the trim code, search cycles and
+post-calibration imbalances kept every printed digit, and so did the
+model's figures. In copies of the tt run's deck run by ngspice alone, KLU
+with the 20 ns step took 4.8 CPU minutes; lifting ngspice's tighter
+truncation tolerance for XSPICE devices as well (xtrtol=7) took 3.3, but it
+loosens the error control where the logic meets the circuit, and was not
+taken.
+
+**KLU stalled the idle-current and ripple runs.** With KLU for every bench
+(the CI run at commit 24f2e6c, stopped by hand after 30 minutes), the iq run
+at tt and the three ripple runs were still going after 25 minutes, where they
+take 0.3 and 10. In a copy of the iq deck, the first 6 us of the supply ramp
+took 9230 Newton iterations over 375 time steps with KLU and 772 over 206
+with SPARSE 1.3, 43 against 6 CPU seconds, and the same deck to 7 us took
+110 seconds. Both benches hold the logic's inputs with bench resistors
+instead of the logic; why KLU converges so much worse there was not found.
+Fix: KLU only in the seven decks named above, whose runs in that CI run
+finished within 0.005 pp of the run at 8ea6f3e; iq, ripple and the small
+decks keep ngspice's default.
