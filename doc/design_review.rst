@@ -195,12 +195,13 @@ layout, model and logic plan against the built first circuit.
 Status today
 ------------
 
-Figures from the CI run ``bash .ci/run`` on a clean clone at commit b2147fe
+Figures from the CI run ``bash .ci/run`` on a clean clone at commit 2cd4d4e
 (``signoff run signoff/benstim.toml`` and ``signoff/pdac_array.toml``, both
 SIGNOFF PASS), at the corners tt, ss_cold and ff_hot, with the extracted
 source array in every bench that holds the source DAC; the mismatch rows at
 tt over signoff's 20 fixed seeds. The circuit and the logic are those of
-commit 021fca4, whose CI run gave the same transistor figures.
+commit 021fca4; the decks took KLU and the 100 ns step at dce0a3e (DR9),
+which moved no transistor figure by more than 0.005 pp.
 
 .. list-table::
    :header-rows: 1
@@ -226,7 +227,7 @@ commit 021fca4, whose CI run gave the same transistor figures.
    * - DR3
      - system bench (charge_error_pct, each phase's charge against its
        settled current x 20 us); switching bench (phase_edge_overlap)
-     - Met: charge error 0.50% to 0.65%; each phase's charge within 0.07%
+     - Met: charge error 0.51% to 0.65%; each phase's charge within 0.07%
        of its settled current x 20 us; EL makes before CAL breaks by
        1.41 ns at least (ff_hot).
    * - DR4
@@ -251,23 +252,17 @@ commit 021fca4, whose CI run gave the same transistor figures.
        search agree on the sense (code 15 at every corner).
    * - DR8
      - system bench (trim code, settled imbalance, charge error)
-     - Met: code 15, settled imbalance -0.56% to -0.70%, charge error 0.50%
+     - Met: code 15, settled imbalance -0.56% to -0.70%, charge error 0.51%
        to 0.65%, inside the 1.5% budget.
    * - DR9
      - bench times below
-     - Not met for the whole-circuit runs: with the extracted array (420
-       PSP devices, 110 of them dummies, where the first circuit's schematic
-       had 128 four-finger devices) a system or balance run takes 6.7 to 8.2
-       CPU minutes at one corner, against the 6 of the budget. The model
-       bench, whose budget is also 6 CPU minutes a corner, took 5.4 at tt
-       and ff_hot and 6.3 at ss_cold (its cpu_s, under CI's full load) in
-       the CI run at b2147fe, and 5.1, 5.5 and 5.0 in the one at b9eb4b7
-       with the same decks; the transistors' calibration is about 4 of it.
-       CPU time under a full machine moves by this much from run to run,
-       so the budget stands at ss_cold with no margin: met in one run,
-       missed in the other.
-       The whole CI run stays inside its aim (figures below). The dummies,
-       all four terminals on VDD, are evaluated like the rest.
+     - Met: a system, balance or model run takes 3.7 to 4.0 CPU minutes at
+       one corner in the CI run at 2cd4d4e (limit 6), with KLU in the decks
+       of the whole circuit and the DACs and a 100 ns step in the system and
+       balance decks; the whole CI run 18 min 8 s. Before (the CI run at
+       8ea6f3e) they took 5.3 to 7.0, and the model bench missed its 6 at
+       ss_cold (doc/failures.md). The dummies, all four terminals on VDD,
+       are evaluated like the rest.
    * - DR10
      - trim bench (low_codes); tests/rtl
      - Met: anodic against cathodic at codes 1, 2 and 4 within 0.11 uA
@@ -316,10 +311,11 @@ commit 021fca4, whose CI run gave the same transistor figures.
 Bench times
 -----------
 
-Each run's time in the CI run at commit b2147fe, from its folder under
+Each run's time in the CI run at commit 2cd4d4e, from its folder under
 build/signoff/benstim/spec (the first and last file times), on the 8-core
 machine with one simulator thread a run and every core busy; a run's wall
-time is its CPU time within a few seconds.
+time is its CPU time within a few seconds (the model bench's own cpu_s reads
+226 to 230 s against 3.8 minutes of wall time).
 
 .. list-table::
    :header-rows: 1
@@ -332,86 +328,86 @@ time is its CPU time within a few seconds.
      - minutes in all
    * - system
      - whole circuit with d_cosim: ramp, reset, 40-cycle wait, search, one
-       full-scale pulse and the shorting phase (159 us)
+       full-scale pulse and the shorting phase (159 us); KLU, 100 ns step
      - 3
-     - 7.4 to 8.2
-     - 23.2
+     - 3.9 to 4.0
+     - 11.9
    * - balance
      - whole circuit with d_cosim: calibration, then the settled currents
-       of one pulse at mid-supply (140 us)
+       of one pulse at mid-supply (140 us); KLU, 100 ns step
      - 3
-     - 6.7 to 7.9
-     - 21.7
+     - 3.7 to 3.8
+     - 11.2
    * - ripple
      - bias, DACs and switches, 20 us phase averages with and without the
-       10 MHz ripple
+       10 MHz ripple; ngspice's default solver
      - 3
-     - 8.8 to 10.0
-     - 27.7
+     - 7.4 to 8.2
+     - 23.1
    * - model
      - the transistors' calibration (whole circuit with d_cosim, 1 us ramp,
        74 us), the block deck (groups, sweeps, shorting switch, CALN, 200
-       us), the comparator bench, the model in Icarus
+       us), the comparator bench, the model in Icarus; KLU
      - 3
-     - 5.4 to 6.4
-     - 17.3
+     - 3.8
+     - 11.5
    * - model_alone
      - the same without the transistors' calibration
      - 3
-     - 1.7
-     - 5.1
+     - 1.3 to 1.4
+     - 4.1
    * - trim
-     - source staircase and sink full scale; at tt also 20 seeds
+     - source staircase and sink full scale; at tt also 20 seeds; KLU
      - 23
-     - 1.2 to 1.7
-     - 32.6
+     - 1.0 to 1.1
+     - 24.3
    * - startup
      - 1 us ramp (twice: with and without the residual charge) and 100 us
-       ramp
+       ramp; KLU
      - 6
-     - 1.1 to 2.9
-     - 10.5
+     - 0.7 to 1.1
+     - 5.6
    * - comparator
      - decisions at the rails and the offset search; at tt also 20 seeds
      - 23
-     - 0.3 to 0.5
-     - 9.1
+     - 0.3
+     - 7.3
    * - flow
      - the logic through the stock OpenROAD flow on one thread, timed at
        both corners; run once a corner, as the row area_logic has no corner
        list
      - 3
-     - 1.9 to 2.1
-     - 6.1
+     - 1.7
+     - 5.1
    * - compliance
-     - output swept across the supply, each DAC alone
+     - output swept across the supply, each DAC alone; KLU
      - 3
-     - 1.1
-     - 3.3
+     - 0.9 to 1.0
+     - 2.8
    * - logic, switching, bias, iq
      - the logic's benches in Icarus; shifters and switches; floors (and 20
        seeds at tt); supply current
      - 28
-     - 0.4 at most
-     - 1.3
+     - 0.3 at most
+     - 1.1
 
-The budget was at most 6 CPU minutes for a whole-circuit run at one corner
-(DR9); with the extracted array the system and balance runs take 6.7 to
-8.2, so that budget is not met; the model bench's is met at tt and ff_hot
-and stands at ss_cold with no margin (6.3 at b2147fe, 5.5 at b9eb4b7). The
-whole CI run on a clean clone at b2147fe (``bash .ci/run`` under
-/usr/bin/time, HOME unset) took 24 min 27 s of wall time and 166 CPU
-minutes, inside the 30-minute aim; signoff's spec check took 1221 s of it,
-the three planted faults 204 s (the model fault reruns model_alone at three
-corners), and signoff/pdac_array.toml (drc, lvs, extraction, 21 array runs
-and its fault) about half a minute. The records outside CI: ``make
+The budget is at most 6 CPU minutes for a whole-circuit run at one corner
+(DR9): the system, balance and model runs take 3.7 to 4.0, since the decks
+of the whole circuit and the DACs take ngspice's KLU solver and the system
+and balance decks a 100 ns step (doc/failures.md: before, with the
+extracted array, 5.3 to 7.0 minutes in the CI run at commit 8ea6f3e, the
+model bench's 6.5 at ss_cold over its budget). The whole CI run on a clean
+clone at 2cd4d4e (``bash .ci/run`` under /usr/bin/time, HOME unset) took
+18 min 8 s of wall time and 118 CPU minutes, inside the plan's 25 minutes;
+signoff's spec check took 857 s of it, the three planted faults 198 s (the
+model fault reruns model_alone at three corners), and
+signoff/pdac_array.toml (drc, lvs, extraction, 21 array runs and its fault)
+about half a minute. The one at 8ea6f3e took 23 min 23 s and 160 CPU
+minutes. The records outside CI, made before the decks took KLU: ``make
 mc-balance`` (doc/mismatch.md), 21 whole-circuit runs of 213 us, took 35
 min 32 s and 240 CPU minutes alone on the machine; ``make model-mc``
 (doc/model_mc.md), 63 runs of the model's block runs and search, 18 minutes
-and 127 CPU minutes. The CI run at b9eb4b7 (since b2147fe only the plot
-scripts' command-line handling and the model bench's printing and cycle
-count changed) passed both configurations again in
-24 min 35 s and 168 CPU minutes.
+and 127 CPU minutes.
 
 The first circuit, with a source array of 128 four-finger devices on the schematic,
 took 4.0 CPU minutes for a system run and 3.9 for a balance run at tt
