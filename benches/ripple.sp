@@ -41,7 +41,7 @@ Rrs his rs 1k
 Rrsb vss rsb 1k
 
 * ngspice's default solver, SPARSE 1.3: with KLU a run went on past 25 minutes
-* where it takes 10 (doc/failures.md)
+* where it takes 7 to 10 (doc/failures.md)
 .option method=gear reltol=1e-4
 .tran 5n 130u
 
