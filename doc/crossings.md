@@ -132,8 +132,9 @@ benches/crossings.toml, and `make crossings` fails if any of its runs stops.
   each, and the tt crossings at 3.3 V and 27 C only.
 - The first set of figures comes from the schematic, at commit 7f4efe7.
   Of the benches on the extracted source array (since commit 290aef8),
-  only switching, startup and system were run again at the crossings (at
-  021fca4, above); bias, unit, comparator, trim and compliance were not.
+  switching, startup and system were run again at the crossings at
+  021fca4, and trim, compliance, startup and system at 530103c (above);
+  bias, unit and comparator were not.
 
 ## Power-up and the search, again at 021fca4
 
@@ -179,6 +180,43 @@ Before the compliant reference, the start-up bench's 1 us ramp stopped at
 0.24 us at slow_cold_high (time step too small on the bench's reference
 node), at commit 4f81d19; doc/failures.md has the case. The tables of each
 crossing below keep the figures of commit 7f4efe7, before these changes.
+
+## With KLU and the 100 ns step, at 530103c
+
+Since commit dce0a3e the decks of the whole circuit and the DACs take
+ngspice's KLU solver, and the system deck a 100 ns step (doc/failures.md:
+with KLU, two other decks stalled in CI). The benches that took KLU were
+run again at every crossing on a clean clone at commit 530103c, the
+extracted source array in each:
+
+    signoff sim benches/crossings.toml BENCH --corner slow_cold_high,fast_hot_low,slow_cold_fast_passives,fast_hot_slow_passives,typical_slow_passives,typical_fast_passives,slow_nmos_cold_high,slow_pmos_cold_low --samples 0 -j 8 --out build/crossings/BENCH
+
+for trim, compliance and startup, and the system bench at
+slow_nmos_cold_high and slow_cold_fast_passives (-j 2). No run stopped, and
+every row was met at every crossing; the 34 runs took 1.2, 1.0, 2.7 and 4.5
+minutes of wall time (trim, compliance, startup, system) and 43 CPU minutes.
+The figures, read from each run's log:
+
+| crossing | sink full scale | pre-trim imbalance | trim code | nominal trim steps | low codes, worst | source deviation | sink deviation | rails settled, 1 us ramp | rails settled, 100 us ramp | electrode from VMID after the residual charge |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold_high | 186.9 uA | +0.209 % | 15 | 0.796 to 0.822 % | 0.023 uA | 0.072 % | 0.427 % | 6.91 us | 9.31 us | 4.09 mV |
+| fast_hot_low | 186.9 uA | +0.079 % | 15 | 0.795 to 0.821 % | 0.034 uA | 0.020 % | 0.071 % | 5.26 us | 9.33 us | 6.05 mV |
+| slow_cold_fast_passives | 186.7 uA | +0.075 % | 15 | 0.801 to 0.814 % | 0.014 uA | 0.023 % | 0.112 % | 5.56 us | 9.38 us | 7.95 mV |
+| fast_hot_slow_passives | 187.1 uA | +0.257 % | 15 | 0.785 to 0.833 % | 0.079 uA | 0.056 % | 0.306 % | 6.48 us | 9.27 us | 3.80 mV |
+| typical_slow_passives | 186.9 uA | +0.122 % | 15 | 0.794 to 0.822 % | 0.007 uA | 0.034 % | 0.171 % | 6.76 us | 9.32 us | 4.68 mV |
+| typical_fast_passives | 186.9 uA | +0.116 % | 15 | 0.799 to 0.817 % | 0.033 uA | 0.034 % | 0.171 % | 5.36 us | 9.32 us | 4.68 mV |
+| slow_nmos_cold_high | 187.0 uA | +0.266 % | 15 | 0.795 to 0.822 % | 0.036 uA | 0.072 % | 0.438 % | 6.76 us | 9.28 us | 3.36 mV |
+| slow_pmos_cold_low | 186.8 uA | +0.086 % | 15 | 0.797 to 0.818 % | 0.034 uA | 0.024 % | 0.116 % | 6.77 us | 9.37 us | 5.36 mV |
+
+Deviations are from the mid-rail current, output from 0.6 V to VDD - 0.6 V
+(limit 2%); low codes is the largest anodic against cathodic difference at
+amplitude codes 1, 2 and 4 (limit 1.5 uA). The start-up figures are those
+of the table above to the digits shown. The whole circuit:
+
+| crossing | search cycles | trim code | first decision after VDD 90% | charge error (main) | settled imbalance |
+|---|---|---|---|---|---|
+| slow_nmos_cold_high | 71 | 15 | 43.5 us | 0.488 % | -0.518 % |
+| slow_cold_fast_passives | 71 | 15 | 45.5 us | 0.637 % | -0.696 % |
 
 ## Each crossing
 
