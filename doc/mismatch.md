@@ -24,6 +24,11 @@ the nominal tt run of the balance bench), then
 the table below. The 21 runs took 35 min 32 s of wall time and 240 CPU
 minutes, about 11.5 CPU minutes a run of 213 us.
 
+Run again on a clean clone at commit 74d65f6, after the balance deck took
+ngspice's KLU solver and a 100 ns step (doc/failures.md), the same command
+printed the same table to every digit shown below, every sample with the
+same trim code; it took 15 min 41 s of wall time and 108 CPU minutes.
+
 ## Results
 
 Every sample met both rows: the post-calibration imbalance is within

@@ -28,6 +28,11 @@ five of them. doc/model_mc.png is drawn from the same
 values.csv by `python3 tools/plot_model_mc.py build/model-mc/spec/values.csv
 doc/model_mc.png`.
 
+Run again on a clean clone at commit 74d65f6, after the block deck took
+ngspice's KLU solver (doc/failures.md), `make model-mc` printed the same
+tables to every digit shown below, with no miss, in 12 min 38 s of wall
+time and 98 CPU minutes, alone on the machine.
+
 The first `make model-mc`, at commit 3004c3c, lost 23 of its 60 runs to a
 time step too small at the block deck's control edges (doc/failures.md);
 its 37 other runs are not recorded here.
