@@ -145,7 +145,7 @@ full-scale phase's charge left on the electrode, the start-up bench finds
 the electrode 3.8 to 8.0 mV from VMID 40 us after a 1 us ramp.
 
 Under mismatch, `make mc-balance` calibrated the whole circuit with 20
-fixed seeds at tt (commit e656351): every seed ends within -0.71% to -0.04%
+fixed seeds at tt (commit e656351, and with the same table at 74d65f6): every seed ends within -0.71% to -0.04%
 after calibration, from pre-trim imbalances of -1.67% to +2.47%
 (doc/mismatch.md, the seed-by-seed table).
 
@@ -158,7 +158,7 @@ against the transistors' -0.701%, -0.738% and -0.580%: model.agree_pp is
 pre-trim offsets of -10% to +10% the model's calibration ends within 0.81%
 (row model_sweep, at most 1.5). Under mismatch, `make model-mc` ran the
 block runs and the model's search for 20 seeds at each corner (commit
-8377cda): every seed within -0.78% to -0.01%, and at tt every seed keeps the
+8377cda, and with the same tables at 74d65f6): every seed within -0.78% to -0.01%, and at tt every seed keeps the
 transistors' own code and lies within 0.002 pp of their imbalance
 (doc/model_mc.md). doc/datasheet.md has the model's parameters at each
 corner.
