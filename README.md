@@ -129,7 +129,7 @@ The main job, start-up calibration and one full-scale pulse, from the same
 run (`system` bench, figures from each corner's run.log; the circuit and
 logic have not changed since commit 021fca4, and since commit dce0a3e the
 deck takes KLU and a 100 ns step, which moved the charge error by at most
-0.005 pp):
+0.005 pp against the CI run at 8ea6f3e):
 
 | corner | search_cycles | first decision after VDD 90% | trim code | charge_error_pct | settled imbalance | cathodic charge vs. settled current x 20 us | anodic charge vs. settled current x 20 us |
 |---|---|---|---|---|---|---|---|
@@ -145,23 +145,23 @@ full-scale phase's charge left on the electrode, the start-up bench finds
 the electrode 3.8 to 8.0 mV from VMID 40 us after a 1 us ramp.
 
 Under mismatch, `make mc-balance` calibrated the whole circuit with 20
-fixed seeds at tt (commit e656351, and with the same table at 74d65f6): every seed ends within -0.71% to -0.04%
-after calibration, from pre-trim imbalances of -1.67% to +2.47%
-(doc/mismatch.md, the seed-by-seed table).
+fixed seeds at tt (commit e656351, and with the same table at 74d65f6):
+every seed ends within -0.71% to -0.04% after calibration, from pre-trim
+imbalances of -1.67% to +2.47% (doc/mismatch.md, the seed-by-seed table).
 
 The real-number model (model/benstim_rnm.sv) takes its parameters from
 block runs at the corner of each run (benches/model.py). In the CI run
 above, the logic calibrated against the model keeps code 15 at tt, ss_cold
 and ff_hot, as the transistors do, and ends at -0.702%, -0.739% and -0.569%
 against the transistors' -0.701%, -0.738% and -0.580%: model.agree_pp is
-0.0012, 0.0006 and 0.012 percentage points (row at most 0.5). Over
-pre-trim offsets of -10% to +10% the model's calibration ends within 0.81%
-(row model_sweep, at most 1.5). Under mismatch, `make model-mc` ran the
-block runs and the model's search for 20 seeds at each corner (commit
-8377cda, and with the same tables at 74d65f6): every seed within -0.78% to -0.01%, and at tt every seed keeps the
-transistors' own code and lies within 0.002 pp of their imbalance
-(doc/model_mc.md). doc/datasheet.md has the model's parameters at each
-corner.
+0.0012, 0.0006 and 0.012 percentage points (row at most 0.5). Over pre-trim
+offsets of -10% to +10% the model's calibration ends within 0.81% (row
+model_sweep, at most 1.5). Under mismatch, `make model-mc` ran the block
+runs and the model's search for 20 seeds at each corner (commit 8377cda,
+and with the same tables at 74d65f6): every seed within -0.78% to -0.01%,
+and at tt every seed keeps the transistors' own code and lies within 0.002
+pp of their imbalance (doc/model_mc.md). doc/datasheet.md has the model's
+parameters at each corner.
 
 The CI run above took 18 min 8 s of wall time and 118 CPU minutes on the
 8-core machine (`bash .ci/run` on a clean clone, HOME unset, timed by

@@ -324,9 +324,10 @@ below zero, as the search's truncation puts it.
 
 Under mismatch, `make model-mc` repeats the block runs and the model's
 search for 20 fixed seeds at each corner (doc/model_mc.md, at commit
-8377cda, and with the same tables at 74d65f6): every seed ends within -0.78% to -0.01% after calibration, and at
-tt every seed keeps the transistors' own trim code (doc/mismatch.md) and
-lies within 0.002 pp of their post-calibration imbalance.
+8377cda, and with the same tables at 74d65f6): every seed ends within
+-0.78% to -0.01% after calibration, and at tt every seed keeps the
+transistors' own trim code (doc/mismatch.md) and lies within 0.002 pp of
+their post-calibration imbalance.
 
 ![Model under mismatch](model_mc.png)
 

@@ -220,9 +220,10 @@ counts falling edges, half a cycle after the edge that sets cal_done.
 
 **Whole-circuit runs over their CPU budget.** With the extracted source array
 (about 640 devices in the whole circuit, 110 of them dummies) a system or
-balance run took 6.7 to 8.2 CPU minutes at one corner against DR9's 6, and
-the model bench 5.3, 6.5 and 5.7 (its cpu_s at tt, ss_cold and ff_hot in the
-CI run at commit 8ea6f3e): its budget missed at ss_cold. Cause: ngspice used
+balance run took 5.7 to 7.0 CPU minutes at one corner against DR9's 6, and
+the model bench 5.3, 6.5 and 5.7 (its cpu_s at tt, ss_cold and ff_hot), in
+the CI run at commit 8ea6f3e: the model bench's own budget missed at
+ss_cold. Cause: ngspice used
 its default solver, SPARSE 1.3 (its log says so), and the decks' 20 ns step
 capped every step at 20 ns through the 159 us run, where the logic's and
 the clock's edges are breakpoints anyway. Fix: KLU in the decks of the whole
