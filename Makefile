@@ -2,6 +2,7 @@
 
 RTL := rtl/cal_sar.sv rtl/pulse_seq.sv rtl/benstim_ctrl.sv
 COSIM := build/rtl/benstim_cosim.vvp
+COUNTS := build/rtl/counts.inc
 GDS := build/layout/pdac_array.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_EXE ?= python3
@@ -14,11 +15,21 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 
 all: rtl layout
 
-rtl: $(COSIM)
+rtl: $(COSIM) $(COUNTS)
 
 $(COSIM): $(RTL) rtl/benstim_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s benstim_cosim $^
+
+# the logic's search and pulse lengths as ngspice parameters: the decks take
+# their stim and stop times from them
+$(COUNTS): $(RTL) benches/counts.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/counts.vvp -s counts $^
+	vvp -n build/rtl/counts.vvp | grep -v '^benches/counts.sv:.*\$$finish' > $@.tmp
+	grep -q '^\.param search_cycles=[0-9]' $@.tmp && grep -q '^\.param pulse_cycles=[0-9]' $@.tmp \
+	  && grep -q '^\.param short_cycles=[0-9]' $@.tmp
+	mv $@.tmp $@
 
 # the DAC netlists are typed out by a script
 arrays:
@@ -41,7 +52,7 @@ model: rtl layout
 logic:
 	signoff sim signoff/benstim.toml logic --corner tt
 
-# the logic through the stock OpenROAD flow, about 2 minutes on one thread (build/flow/)
+# the logic through the stock OpenROAD flow, about 3 minutes on one thread (build/flow/)
 flow:
 	bash flow/run_flow.sh
 

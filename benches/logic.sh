@@ -2,8 +2,10 @@
 # logic: benstim_ctrl around the real-number model, and its reset test, in Icarus
 #
 # Compiles and runs tests/logic/ctrl_model_tb.sv (the search for every trim
-# code, the safe state, stim before cal_done, amplitude 0, the anodic trim) and
-# tests/logic/ctrl_reset_tb.sv (outputs known after reset from an all-X start)
+# code and fraction and at the ends of the range, the safe state, stim before
+# cal_done, amplitude 0, the anodic trim with fine set and clear, the charge
+# of a full-scale pulse) and tests/logic/ctrl_reset_tb.sv (outputs known after
+# reset from an all-X start)
 # in $SIGNOFF_DIR, or build/logic by hand. Prints, on stdout and nothing else:
 #   failures = N       failed checks of both benches
 #   checks = N         checks both benches made
@@ -17,7 +19,7 @@ out=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
 RTL=(rtl/cal_sar.sv rtl/pulse_seq.sv rtl/benstim_ctrl.sv)
-RUN_SECONDS=240  # a run takes about 20 s
+RUN_SECONDS=240  # a run takes about a minute
 
 stop() {
   echo "logic.sh: $*" >&2

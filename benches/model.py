@@ -8,26 +8,37 @@ in $SIGNOFF_DIR; each deck includes $SIGNOFF_HEADER (models, corner, seed) and
 $SIGNOFF_NETLIST (the blocks, the source array extracted):
 
  1. benches/model_cal.sp: the transistors' start-up calibration, the whole
-    circuit with the logic in d_cosim; the code that their search kept.
+    circuit with the logic in d_cosim; the code and fraction that their
+    search kept.
  2. benches/model_blocks.sp, its tcode set to that code: each group's current,
     the output current against the electrode voltage, the shorting switch and
     the calibration node's capacitance; and the transistors' full-scale
     currents at their code.
  3. benches/comparator.sp: the comparator's threshold (offset_mv).
  4. model_params.txt from these, then model/balance_tb.sv in Icarus: the logic,
-    unchanged, calibrates against model/benstim_rnm.sv and runs one full-scale
-    pulse; then again for pre-trim offsets of -10% to +10%.
+    unchanged, calibrates against model/benstim_rnm.sv and runs two full-scale
+    pulses, fine clear and then set; then again for pre-trim offsets of -10%
+    to +10%.
 
 Prints figures as 'name = number' (signoff reads them as model.NAME):
   agree_pp               |post_model_signed_pct - post_tr_signed_pct|
-  post_model_pct         |model's post-calibration imbalance|, its pulse at VMID
-  post_model_signed_pct  the same, signed; trim_code_model, search_cycles_model
+  post_model_pct         |model's post-calibration imbalance|: its pulse at
+                         VMID with fine clear, at the rounded code, anodic
+                         against cathodic current in each phase's last cycle
+  post_model_signed_pct  the same, signed; trim_code_model, frac_model (the
+                         fraction in eighths above the integer search's code),
+                         search_cycles_model
+  charge_model_pct       |model's phase-average imbalance|: its pulse at VMID
+                         with fine set, anodic against cathodic charge
+  charge_model_signed_pct  the same, signed
   post_tr_pct            |transistors' post-calibration imbalance|: the code
                          that their search kept (step 1), full-scale currents
                          at that code with ELEC at VMID (step 2)
-  post_tr_signed_pct     the same, signed; trim_code_tr
+  post_tr_signed_pct     the same, signed; trim_code_tr, frac_tr
   sweep_worst_pct        the model's worst |post-calibration imbalance| over
                          pre-trim offsets -10% .. +10% in 1% steps
+  sweep_charge_worst_pct the model's worst |phase-average imbalance| over the
+                         same offsets
   pretrim_model_pct      the model's imbalance at the centre code 10000
   and the parameters: isnk_fs_ua, isrc_fs_ua (trim 10000, CTR on),
   c_caln_pf, v_os_mv, g_snk_pct_per_v, g_src_pct_per_v, vk_snk_v, vk_src_v,
@@ -39,6 +50,7 @@ With --blocks-only (the bench model_alone, and make model-mc) step 1 is left
 out, and with it agree_pp and the transistors' figures: the block runs and
 the model's search alone, about a third of the time.
 """
+import collections
 import math
 import os
 import re
@@ -110,6 +122,17 @@ def rows(text, tag, columns, where):
             raise BenchError(f"{where}:{number}: {tag} row is not finite: {line}")
         table.append(values)
     return table
+
+
+def calibration(text, where):
+    """the trim code and fraction that the transistors' search kept"""
+    cal = figures(text, ["trim_code", "trim_frac", "cal_done_us"], where)
+    code, frac = round(cal["trim_code"]), round(cal["trim_frac"])
+    if not 0 <= code <= 31 or code != cal["trim_code"]:
+        raise BenchError(f"{where}: trim code {cal['trim_code']:g}")
+    if not 0 <= frac <= 7 or frac != cal["trim_frac"]:
+        raise BenchError(f"{where}: trim fraction {cal['trim_frac']:g}")
+    return code, frac
 
 
 # ---- figures from the block runs ----
@@ -212,31 +235,56 @@ def write_parameters(path, values, provenance):
     path.write_text("\n".join(lines) + "\n")
 
 
+Run = collections.namedtuple("Run", "code frac cycles imbalance charge pretrim")
+
+
 def balance_runs(text, where):
-    """the model's nominal run and its 21 pre-trim offsets from balance_tb's lines"""
-    pattern = re.compile(r"^(measured|offset): code = (\d+) cycles = (\d+) "
-                         r"imbalance_pct = (\S+) pretrim_pct = (\S+)$")
+    """the model's nominal run and its 21 pre-trim offsets from balance_tb's
+    lines, each a Run: code, frac, cycles, imbalance (fine clear, %), charge
+    (fine set, %) and pretrim (%)"""
+    pattern = re.compile(r"^(measured|offset): code = (\d+) frac = (\d+) cycles = (\d+) "
+                         r"imbalance_pct = (\S+) charge_pct = (\S+) pretrim_pct = (\S+)$")
     runs = {"measured": [], "offset": []}
     for line in text.splitlines():
         if line.startswith(("measured:", "offset:")):
             match = pattern.match(line.strip())
             if not match:
                 raise BenchError(f"{where}: garbled line: {line}")
-            kind, code, cycles, imbalance, pretrim = match.groups()
+            kind, code, frac, cycles, imbalance, charge, pretrim = match.groups()
             try:
-                run = (int(code), int(cycles), float(imbalance), float(pretrim))
+                run = Run(int(code), int(frac), int(cycles), float(imbalance), float(charge),
+                          float(pretrim))
             except ValueError:
                 raise BenchError(f"{where}: garbled line: {line}") from None
-            if not (math.isfinite(run[2]) and math.isfinite(run[3])):
+            if not all(math.isfinite(value) for value in run[3:]):
                 raise BenchError(f"{where}: not a finite number: {line}")
+            if run.code > 31 or run.frac > 7:
+                raise BenchError(f"{where}: code {run.code} or frac {run.frac} out of range: "
+                                 f"{line}")
             runs[kind].append(run)
     if len(runs["measured"]) != 1 or len(runs["offset"]) != 21:
         raise BenchError(f"{where}: expected one measured run and 21 offsets, read "
                          f"{len(runs['measured'])} and {len(runs['offset'])}")
-    offsets = [round(run[3]) for run in runs["offset"]]
+    offsets = [round(run.pretrim) for run in runs["offset"]]
     if offsets != list(range(-10, 11)):
         raise BenchError(f"{where}: pre-trim offsets {offsets}, expected -10 .. 10")
     return runs["measured"][0], runs["offset"]
+
+
+def balance_figures(measured, offsets):
+    """the model's own figures from its balance runs"""
+    return {
+        "post_model_pct": abs(measured.imbalance),
+        "post_model_signed_pct": measured.imbalance,
+        "trim_code_model": measured.code,
+        "frac_model": measured.frac,
+        "search_cycles_model": measured.cycles,
+        "charge_model_pct": abs(measured.charge),
+        "charge_model_signed_pct": measured.charge,
+        "sweep_worst_pct": abs(worst([run.imbalance for run in offsets])),
+        "sweep_charge_worst_pct": abs(worst([run.charge for run in offsets])),
+        "pretrim_model_pct": measured.pretrim,
+    }
 
 
 def worst(values):
@@ -332,13 +380,10 @@ def main(blocks_only):
     spiceinit(folder)
 
     # 1. the transistors' calibration
-    code_tr = 16
+    code_tr, frac_tr = 16, 0
     if not blocks_only:
         text = ngspice(folder, "model_cal", deck_text("benches/model_cal.sp", header, netlist))
-        cal = figures(text, ["trim_code", "cal_done_us"], "model_cal")
-        code_tr = round(cal["trim_code"])
-        if not 0 <= code_tr <= 31 or code_tr != cal["trim_code"]:
-            raise BenchError(f"model_cal: trim code {cal['trim_code']:g}")
+        code_tr, frac_tr = calibration(text, "model_cal")
 
     # 2. the blocks, the source also at the transistors' code
     text = ngspice(folder, "model_blocks",
@@ -363,21 +408,16 @@ def main(blocks_only):
                      f"VDD {vdd:g} V")
     text = icarus(folder, parameters)
     measured, offsets = balance_runs(text, "balance_tb")
-    code_model, cycles_model, post_model, pretrim_model = measured
 
     post_tr = (g["isrc_fs_code"] - g["isnk_fs"]) / g["isnk_fs"] * 100
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     out = {
-        "agree_pp": abs(post_model - post_tr),
-        "post_model_pct": abs(post_model),
-        "post_model_signed_pct": post_model,
-        "trim_code_model": code_model,
-        "search_cycles_model": cycles_model,
+        "agree_pp": abs(measured.imbalance - post_tr),
+        **balance_figures(measured, offsets),
         "post_tr_pct": abs(post_tr),
         "post_tr_signed_pct": post_tr,
         "trim_code_tr": code_tr,
-        "sweep_worst_pct": abs(worst([run[2] for run in offsets])),
-        "pretrim_model_pct": pretrim_model,
+        "frac_tr": frac_tr,
         "isnk_fs_ua": g["isnk_fs"] * 1e6,
         "isrc_fs_ua": g["isrc_fs_mid"] * 1e6,
         "c_caln_pf": values["c_caln"] * 1e12,
@@ -391,21 +431,23 @@ def main(blocks_only):
         "cpu_s": cpu.ru_utime + cpu.ru_stime,
     }
     if blocks_only:
-        for name in ("agree_pp", "post_tr_pct", "post_tr_signed_pct", "trim_code_tr"):
+        for name in ("agree_pp", "post_tr_pct", "post_tr_signed_pct", "trim_code_tr", "frac_tr"):
             del out[name]
     for name, value in out.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print("model: post_model_pct and post_model_signed_pct: the logic's search against the "
-          f"model with {parameters.name} (balance_tb.log), then one full-scale pulse with ELEC at "
-          "VMID, anodic against cathodic current", file=sys.stderr)
+          f"model with {parameters.name} (balance_tb.log), then a full-scale pulse with ELEC at "
+          "VMID and fine clear, anodic against cathodic current; charge_model_pct and "
+          "charge_model_signed_pct: a second pulse with fine set, anodic against cathodic "
+          "charge", file=sys.stderr)
     if not blocks_only:
-        print(f"model: post_tr_pct and post_tr_signed_pct: code {code_tr}, kept by the "
-              "transistors' own search in the whole circuit (model_cal.log), and the full-scale "
-              "currents at that code on the transistors with ELEC at VMID (model_blocks.log, "
-              "states 16 and 18)", file=sys.stderr)
-    print("model: offsets (pre-trim %, code, post %): "
-          + "; ".join(f"{run[3]:+.0f} {run[0]} {run[2]:+.3f}" for run in offsets),
-          file=sys.stderr)
+        print(f"model: post_tr_pct and post_tr_signed_pct: code {code_tr} (fraction {frac_tr}/8), "
+              "kept by the transistors' own search in the whole circuit (model_cal.log), and the "
+              "full-scale currents at that code on the transistors with ELEC at VMID "
+              "(model_blocks.log, states 16 and 18)", file=sys.stderr)
+    print("model: offsets (pre-trim %, code, frac, post %, charge %): "
+          + "; ".join(f"{run.pretrim:+.0f} {run.code} {run.frac} {run.imbalance:+.3f} "
+                      f"{run.charge:+.3f}" for run in offsets), file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,10 @@
 system: start-up calibration and one full-scale biphasic pulse
 * VDD ramps in 10 us; reset is released as VDD enters its range (3.0 V).
 * The logic runs in d_cosim; the IP sees it through 500 Ohm and 1 ns edges.
+* fine is set: the anodic phase carries the search's fraction in time.
 .include benches/harness.inc
+.param tstop={tstim1 + (pulse_cycles + 5.8) * 1u}
+.csparam tstop_cs = {tstop}
 
 * electrode: Randles model, Vsense is the ammeter
 Vsense elec e0 0
@@ -13,10 +16,11 @@ Rct e1 vmid 10Meg
 .option method=gear reltol=1e-4 klu
 * largest step 100 ns: the logic's and the clock's edges are breakpoints and
 * the error control shortens the steps wherever a node moves (DR9)
-.tran 100n 159u
+.tran 100n {tstop}
 
 .control
-save i(vsense) v(rst_n) v(cal_done) v(el) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(xdut.caln) v(vddl) v(cmpclk) v(vdd)
+save i(vsense) v(rst_n) v(cal_done) v(el) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
++ v(frac0) v(frac1) v(frac2) v(xdut.caln) v(vddl) v(cmpclk) v(vdd)
 run
 
 * search cycles: clock edges from reset release up to cal_done
@@ -35,15 +39,28 @@ meas tran t90 when v(vdd)=$&v90 rise=1
 meas tran t_dec1 when v(cmpclk)=$&half rise=1
 let first_decision_us = (t_dec1 - t90) * 1e6
 
-* trim code the search kept
+* trim code and fraction the search kept
+let t_read = tstop_cs - 1u
 let trim_code = 0
 let weight = 1
 let b = 0
 while b lt 5
   unlet tb
-  meas tran tb find v(trim$&b) at=158u
+  meas tran tb find v(trim$&b) at=$&t_read
   if tb gt half
     let trim_code = trim_code + weight
+  end
+  let weight = weight * 2
+  let b = b + 1
+end
+let trim_frac = 0
+let weight = 1
+let b = 0
+while b lt 3
+  unlet tb
+  meas tran tb find v(frac$&b) at=$&t_read
+  if tb gt half
+    let trim_frac = trim_frac + weight
   end
   let weight = weight * 2
   let b = b + 1
@@ -80,6 +97,7 @@ wrdata system_waves.txt v(xdut.caln) v(el) i(vsense) v(cal_done)
 
 echo "search_cycles = $&search_cycles"
 echo "trim_code = $&trim_code"
+echo "trim_frac = $&trim_frac"
 echo "first_decision_us = $&first_decision_us"
 echo "charge_error_pct = $&charge_error_pct"
 echo "settled_imbalance_pct = $&settled_imbalance_pct"

@@ -7,7 +7,10 @@ severity, the fix and the test or run that covers it. DR1 to DR9 came from the
 first round. DR10 and DR11 came from a second reading of the plan, and DR12
 was met while the first circuit was built; each of these was checked against
 the circuit as described in its row. DR13 to DR17 came from a reading of the
-layout, model and logic plan against the built first circuit.
+layout, model and logic plan against the built first circuit. DR18 to DR22
+came from a reading of the next steps (the sub-step trim, the drawn sink
+array, four channels) against the built design; DR20 and DR21 bear on the
+sub-step trim, which is built, and the others on steps still to come.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +118,11 @@ layout, model and logic plan against the built first circuit.
        a 19% margin on search_cycles against 6.9 times the first_decision
        limit; 40 cycles keeps at least 30% on both (41% on the cycles, the
        first decision about 4.4 times its 10 us), and 38 us of wait is
-       still four times the 9.4 us that the slowest start-up took.
+       still four times the 9.4 us that the slowest start-up took. With
+       the sub-step trim's 26 cycles of fraction search the wait is 20
+       cycles (2 + 18): the search ends at cycle 77 (36% margin) and the
+       first decision comes about 24 us after VDD reaches 90%, over twice
+       the 10 us.
      - Row first_decision (system bench): from VDD reaching 90% to the
        first decision at least the 10 us that the startup row allows the
        rails. Without the wait (a scratch copy with a 2-cycle settle) it
@@ -191,6 +198,50 @@ layout, model and logic plan against the built first circuit.
        with VDDL absent and after VDDL comes; row search_cycles; the logic
        bench (tests/logic) reads the expected count from the RTL's
        parameters; the datasheet gives the sequences as built.
+   * - DR18
+     - Four channels on shared cascode rails: one channel's 140 cascode
+       gates turning on move VCP by about 0.29 V while another channel is in
+       its phase, about 1% of that phase's charge.
+     - high
+     - No channel's DAC or trim gates switch while another channel's EL is
+       on, unless per-channel rails are shown within the Iq row.
+     - Open: the four-channel design is not built.
+   * - DR19
+     - Four searches one after another take 245 cycles against the 120
+       allowed.
+     - high
+     - One engine runs the four searches in lockstep, each channel with its
+       own calibration nodes and comparator.
+     - Open: the four-channel design is not built.
+   * - DR20
+     - The benches raised stim and stopped at times fixed for the 71-cycle
+       search; with a longer search the stim comes before cal_done and is
+       ignored, so no pulse runs.
+     - high
+     - make rtl writes build/rtl/counts.inc from the logic's own
+       parameters (benches/counts.sv); the harness takes the stim edges and
+       the decks their stop times from it.
+     - system and balance benches at every corner (search_cycles 77 and a
+       pulse in each); the model bench's calibration (model_cal.sp).
+   * - DR21
+     - With the balance above code 31, the fraction search's k + 1 wraps to
+       00000 in 5 bits, every fraction trial is kept and rounding keeps
+       code 0: the anodic phase runs 23% low.
+     - high
+     - At k = 31 the windows run at 31 alone and the fraction is forced to
+       0; the anodic time trim is clamped to code 31 with no cycle above it;
+       the truncating fraction is centred by half its LSB.
+     - Logic bench cases at 31 + 5/16, 31 + 11/16, 31.97 and 33, and balance
+       points off code + 1/2; fault fraction_wraps (the guard left out),
+       caught by logic_failures.
+   * - DR22
+     - The rail drop of a one-end fed array budgeted by its largest drop
+       fails on the drawn source array (0.7 mV against 0.2 mV), and is the
+       wrong measure.
+     - medium
+     - The budget is the spread of the groups' mean drops, with the largest
+       drop reported beside it, for both arrays.
+     - Open: the rail deck comes with the drawn sink array.
 
 Status today
 ------------

@@ -16,7 +16,6 @@ export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
 # typedef'd enums, sized casts and functions: yosys's built-in SystemVerilog reader
 export SYNTH_HDL_FRONTEND = slang
 # at 1 MHz every path has hundreds of ns to spare: map for area
-# (559 cells against 707 with the speed script)
 export ABC_AREA = 1
 
 # repair at both corners that the bench judges, not the typical one alone
@@ -27,7 +26,7 @@ export FAST_LIB_FILES = $(FLOW_HOME)/platforms/$(PLATFORM)/lib/sg13g2_stdcell_fa
 # per-corner timing after extraction still leave it positive
 export HOLD_SLACK_MARGIN = 0.1
 
-# 55 flip-flops and about 600 cells (7,500 um^2) in a square core that
+# 58 flip-flops and about 1,300 cells (14,100 um^2) in a square core that
 # they fill to 35%, loosely placed
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60

@@ -7,13 +7,17 @@
 // control comes straight from a flip-flop and the asynchronous reset forces the
 // safe state at once. Release needs no synchroniser: at the first edge only the
 // search's count and its settle controls leave their reset values, so a
-// flip-flop that misses that edge costs one settle cycle at most.
+// flip-flop that misses that edge costs one settle cycle at most. fine picks
+// the anodic trim of each pulse: the search's fraction in time (1) or the
+// rounded code alone (0). frac is the fraction in eighths of a step above the
+// code k that the integer search kept; trim is k, or k + 1 from frac = 4 up.
 module benstim_ctrl (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       cmp,
   input  logic       stim,
   input  logic [4:0] amp,
+  input  logic       fine,
   output logic [4:0] snk,
   output logic [4:0] src,
   output logic [4:0] trm,
@@ -25,7 +29,8 @@ module benstim_ctrl (
   output logic       cmpclk,
   output logic       cmpen,
   output logic       cal_done,
-  output logic [4:0] trim
+  output logic [4:0] trim,
+  output logic [2:0] frac
 );
 
   logic [4:0] search_snk, search_src, search_trm;
@@ -46,6 +51,7 @@ module benstim_ctrl (
     .cmpclk_next (search_cmpclk),
     .cmpen_next  (search_cmpen),
     .trim        (trim),
+    .frac        (frac),
     .done        (cal_done)
   );
 
@@ -55,7 +61,9 @@ module benstim_ctrl (
     .enable   (cal_done),
     .stim     (stim),
     .amp      (amp),
+    .fine     (fine),
     .trim     (trim),
+    .frac     (frac),
     .snk_next (pulse_snk),
     .src_next (pulse_src),
     .trm_next (pulse_trm),

@@ -4,10 +4,12 @@
 Usage: tools/mc_table.py VALUES_CSV COMMIT
 
 Reads spec/values.csv of a signoff run of benches/mc_balance.toml (one line a
-row and sample) and prints, for each mismatch sample, the trim code the search
-kept, the post-calibration imbalance and the same sample's pre-trim imbalance,
-then the worst of each by magnitude with its sample. Every sample must carry
-all three rows with a number; anything else is an error (exit 2).
+row and sample) and prints, for each mismatch sample, the trim code and the
+fraction the search kept, the static imbalance at that code (fine clear), the
+charge imbalance with the fraction in time (fine set) and the same sample's
+pre-trim imbalance, then the worst of the three imbalances by magnitude with
+its sample. Every sample must carry all five rows with a number; anything
+else is an error (exit 2).
 """
 import csv
 import re
@@ -15,9 +17,13 @@ import sys
 
 ROWS = {
     "trim_code_mc": "code",
+    "trim_frac_mc": "frac",
     "imbalance_post_mc": "post",
+    "imbalance_fine_mc": "fine",
     "imbalance_pre_mc": "pre",
 }
+HEADER = ("| sample | trim code | fraction (eighths) | static imbalance (%) "
+          "| charge imbalance, fine set (%) | pre-trim imbalance (%) |")
 
 
 def fail(message):
@@ -26,7 +32,7 @@ def fail(message):
 
 
 def read(path):
-    """{sample: {"code": .., "post": .., "pre": ..}} and the corner."""
+    """{sample: {"code": .., "frac": .., "post": .., "fine": .., "pre": ..}} and the corner."""
     try:
         with open(path, newline="") as handle:
             lines = list(csv.DictReader(handle))
@@ -70,12 +76,13 @@ def main(argv):
     samples, corner = read(argv[1])
     print(f"From {argv[1]}, commit {argv[2]}, corner {corner}, {len(samples)} samples.")
     print()
-    print("| sample | trim code | post-calibration imbalance (%) | pre-trim imbalance (%) |")
-    print("|---|---|---|---|")
+    print(HEADER)
+    print("|---|---|---|---|---|---|")
     for sample, figures in sorted(samples.items()):
-        print(f"| {sample} | {figures['code']:.0f} | {figures['post']:+.3f} | {figures['pre']:+.3f} |")
+        print(f"| {sample} | {figures['code']:.0f} | {figures['frac']:.0f} | {figures['post']:+.3f} "
+              f"| {figures['fine']:+.3f} | {figures['pre']:+.3f} |")
     print()
-    for name, words in (("post", "post-calibration"), ("pre", "pre-trim")):
+    for name, words in (("post", "static"), ("fine", "charge"), ("pre", "pre-trim")):
         sample, value = worst(samples, name)
         print(f"worst {words} imbalance: {value:+.3f} % (sample {sample})")
     return 0

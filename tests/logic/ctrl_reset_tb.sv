@@ -6,7 +6,8 @@
 // the test is known to start from X). Then rst_n falls with the other inputs
 // known and the clock still X: the asynchronous reset alone must set the
 // outputs. The clock starts with reset held, then reset is released and the
-// logic runs a search (with a comparator that answers from TRM) and a pulse.
+// logic runs a search (with a comparator that answers from TRM over each
+// window) and a pulse with the time trim.
 // Prints a FAIL line for each failed check, then
 //   x_after_reset = N   the most output bits X or Z at any sample in reset
 //   failures = N
@@ -17,15 +18,18 @@ module ctrl_reset_tb;
   localparam int      RUN    = 250;     // cycles after release: a search and a pulse
 
   logic       clk, rst_n, cmp, stim;    // X at time 0
+  logic       fine;
   logic [4:0] amp;
   logic [4:0] trim, snk, src, trm;      // outputs, X until reset
+  logic [2:0] frac;
   logic       cal_done, ctr, el, sh, cal, rst, cmpclk, cmpen;
 
   benstim_ctrl dut (.*);
 
   // every output bit, in port order
-  localparam int WIDTH = 28;
-  wire [WIDTH-1:0] outputs = {snk, src, trm, ctr, el, sh, cal, rst, cmpclk, cmpen, cal_done, trim};
+  localparam int WIDTH = 31;
+  wire [WIDTH-1:0] outputs = {snk, src, trm, ctr, el, sh, cal, rst, cmpclk, cmpen, cal_done, trim,
+                              frac};
 
   function automatic int unknown_bits();
     int n = 0;
@@ -35,9 +39,15 @@ module ctrl_reset_tb;
 
   `include "tally.svh"
 
-  // a comparator that answers at each CMPCLK from the trial code, so the
-  // search after release runs on known decisions
-  always @(posedge cmpclk) cmp <= #(PERIOD / 10) (trm > 5'd12);
+  // a comparator that sums TRM against a balance point 12 + 5/16 over each
+  // window (RST open) and answers at CMPCLK, so the search after release
+  // runs on known decisions and keeps 12 and 2/8
+  localparam real BALANCE = 12.3125;
+  real window_sum = 0.0;
+  always @(negedge clk)
+    if (rst !== 1'b0) window_sum = 0.0;
+    else window_sum += real'(trm) - BALANCE;
+  always @(posedge cmpclk) cmp <= #(PERIOD / 10) (window_sum > 0.0);
 
   bit clock_on = 1'b0;
   always @(posedge clock_on) begin
@@ -54,21 +64,23 @@ module ctrl_reset_tb;
     for (int i = 0; i < WIDTH; i++) if (outputs[i] === 1'bx) x_flops++;
     tally(x_flops == WIDTH,
           $sformatf("before reset only %0d of %0d output flip-flop bits read X", x_flops, WIDTH));
-    tally(dut.search.phase === 'x && dut.search.count === 'x && dut.search.bit_index === 'x &&
-          dut.sequencer.phase === 'x && dut.sequencer.count === 'x &&
-          dut.sequencer.amplitude === 'x && dut.sequencer.stim_sync === 'x &&
-          dut.sequencer.stim_last === 'x,
-          $sformatf("before reset the state reads search %b %b %b, sequencer %b %b %b %b %b (want all X)",
-                    dut.search.phase, dut.search.count, dut.search.bit_index,
+    tally(dut.search.phase === 'x && dut.search.count === 'x && dut.search.decision === 'x &&
+          dut.search.frac === 'x && dut.sequencer.phase === 'x && dut.sequencer.count === 'x &&
+          dut.sequencer.amplitude === 'x && dut.sequencer.fine_mode === 'x &&
+          dut.sequencer.stim_sync === 'x && dut.sequencer.stim_last === 'x,
+          $sformatf("before reset the state reads search %b %b %b %b, sequencer %b %b %b %b %b %b (want all X)",
+                    dut.search.phase, dut.search.count, dut.search.decision, dut.search.frac,
                     dut.sequencer.phase, dut.sequencer.count, dut.sequencer.amplitude,
-                    dut.sequencer.stim_sync, dut.sequencer.stim_last));
-    tally(clk === 1'bx && rst_n === 1'bx && cmp === 1'bx && stim === 1'bx && amp === 5'bx,
+                    dut.sequencer.fine_mode, dut.sequencer.stim_sync, dut.sequencer.stim_last));
+    tally(clk === 1'bx && rst_n === 1'bx && cmp === 1'bx && stim === 1'bx && fine === 1'bx &&
+          amp === 5'bx,
           "before reset the inputs are not all X");
 
     // reset with the clock still X
     rst_n = 1'b0;
     cmp   = 1'b0;
     stim  = 1'b0;
+    fine  = 1'b0;
     amp   = 5'd0;
     #1;
     in_reset = unknown_bits();
@@ -80,14 +92,25 @@ module ctrl_reset_tb;
       @(negedge clk);
       if (unknown_bits() > in_reset) in_reset = unknown_bits();
       stim = !stim;
+      fine = !fine;
       amp  = 5'(3 * i + 7);
     end
     tally(in_reset == 0, $sformatf("%0d output bits X or Z in reset", in_reset));
-    tally(outputs === {5'd0, 5'd0, 5'd0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 5'b10000},
+    // (an X or Z bit makes the XOR of them all X)
+    tally((^{dut.search.phase, dut.search.count, dut.search.decision, dut.search.frac,
+             dut.sequencer.phase, dut.sequencer.count, dut.sequencer.amplitude,
+             dut.sequencer.fine_mode, dut.sequencer.stim_sync, dut.sequencer.stim_last}) !== 1'bx,
+          $sformatf("in reset the state reads search %b %b %b %b, sequencer %b %b %b %b %b %b (want all known)",
+                    dut.search.phase, dut.search.count, dut.search.decision, dut.search.frac,
+                    dut.sequencer.phase, dut.sequencer.count, dut.sequencer.amplitude,
+                    dut.sequencer.fine_mode, dut.sequencer.stim_sync, dut.sequencer.stim_last));
+    tally(outputs === {5'd0, 5'd0, 5'd0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 5'b10000,
+                       3'b000},
           $sformatf("outputs in reset %b (want the safe state)", outputs));
 
-    // release, a search, then one pulse
+    // release, a search, then one pulse with the time trim
     stim = 1'b0;
+    fine = 1'b1;
     amp  = 5'd9;
     @(negedge clk);
     rst_n = 1'b1;
@@ -103,8 +126,9 @@ module ctrl_reset_tb;
     tally(after_release == 0,
           $sformatf("%0d output bits X or Z after release, first this many %0d cycles after it",
                     after_release, worst_at));
-    tally(cal_done === 1'b1 && trim === 5'd12,
-          $sformatf("after release cal_done %b, trim %b (want 1 and 01100)", cal_done, trim));
+    tally(cal_done === 1'b1 && trim === 5'd12 && frac === 3'd2,
+          $sformatf("after release cal_done %b, trim %b, frac %b (want 1, 01100 and 010)", cal_done,
+                    trim, frac));
 
     tally(electrode_on > 0, "after release the stim at amplitude 9 started no pulse");
 

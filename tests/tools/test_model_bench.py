@@ -117,15 +117,49 @@ fails("swing: no knee within the sweep fails", lambda: bench.swing(flat, 3.0, 1,
 
 # ---- the model's balance run ----
 measured, offsets = bench.balance_runs(case("balance_good.log"), "balance_good")
-check("balance: code 15, -0.5%", measured[0] == 15 and measured[2] == -0.5, measured)
-check("balance: 21 offsets in order", [round(run[3]) for run in offsets] == list(range(-10, 11)), "")
-check("balance: worst magnitude is -1.1 (not +0.9)", bench.worst([run[2] for run in offsets]) == -1.1,
+check("balance: code 15, frac 6, 77 cycles", (measured.code, measured.frac, measured.cycles)
+      == (15, 6, 77), measured)
+check("balance: -0.5% with fine clear, -0.08% with fine set, not swapped",
+      measured.imbalance == -0.5 and measured.charge == -0.08, measured)
+check("balance: 21 offsets in order", [round(run.pretrim) for run in offsets] == list(range(-10, 11)),
       "")
+check("balance: each offset's fraction", [run.frac for run in offsets]
+      == [(x + 10) % 8 for x in range(-10, 11)], [run.frac for run in offsets])
+check("balance: worst magnitude is -1.1 (not +0.9)",
+      bench.worst([run.imbalance for run in offsets]) == -1.1, "")
 check("worst: the other order", bench.worst([1.1, -0.9]) == 1.1 and bench.worst([-0.9, 1.1]) == 1.1, "")
+found = bench.balance_figures(measured, offsets)
+expected = {"post_model_pct": 0.5, "post_model_signed_pct": -0.5, "trim_code_model": 15,
+            "frac_model": 6, "search_cycles_model": 77, "charge_model_pct": 0.08,
+            "charge_model_signed_pct": -0.08, "sweep_worst_pct": 1.1,
+            "sweep_charge_worst_pct": 0.15, "pretrim_model_pct": 0.3}
+check("figures: known answers", found == expected,
+      {name: value for name, value in found.items() if expected.get(name) != value})
+later = bench.balance_figures(*bench.balance_runs(case("balance_charge_later.log"), "later"))
+check("figures: worst charge later and negative, 0.15 (not 0.12)",
+      later["sweep_charge_worst_pct"] == 0.15 and later["sweep_worst_pct"] == 1.1, later)
 fails("balance: a short run fails", lambda: bench.balance_runs(case("balance_short.log"), "short"),
       "21 offsets")
+fails("balance: no measured run fails", lambda: bench.balance_runs(case("balance_no_measured.log"),
+      "no measured"), "expected one measured run")
 fails("balance: nan fails", lambda: bench.balance_runs(case("balance_garbled.log"), "garbled"),
       "not a finite")
+fails("balance: a garbled charge fails", lambda: bench.balance_runs(
+      case("balance_charge_garbled.log"), "charge garbled"), "garbled line")
+fails("balance: a line without its charge fails", lambda: bench.balance_runs(
+      case("balance_no_charge.log"), "no charge"), "garbled line")
+fails("balance: a fraction of 9 fails", lambda: bench.balance_runs(
+      case("balance_frac_range.log"), "frac range"), "out of range")
+
+# ---- the transistors' calibration ----
+check("calibration: code 15, fraction 6", bench.calibration(case("cal_good.log"), "cal") == (15, 6),
+      bench.calibration(case("cal_good.log"), "cal"))
+fails("calibration: no fraction fails", lambda: bench.calibration(case("cal_no_frac.log"), "no"),
+      "no trim_frac")
+fails("calibration: a fraction of 8 fails", lambda: bench.calibration(case("cal_frac_range.log"),
+      "range"), "trim fraction 8")
+fails("calibration: a fraction of 2.5 fails", lambda: bench.calibration(
+      case("cal_frac_garbled.log"), "garbled"), "trim fraction 2.5")
 
 # ---- the decks and the command ----
 fails("deck: a missing tcode line fails", lambda: bench.deck_text(
@@ -133,6 +167,8 @@ fails("deck: a missing tcode line fails", lambda: bench.deck_text(
 deck = bench.deck_text("benches/model_cal.sp", "h.spice", "n.spice")
 check("deck: the harness is written in, $ROOT given",
       ".include benches/harness.inc" not in deck and "$ROOT" not in deck and str(ROOT) in deck, "")
+check("deck: model_cal's stop and read times come from the logic's counts",
+      "search_cycles" in deck and "74u" not in deck and "73.9u" not in deck and "71u" not in deck, "")
 check("deck: header and netlist follow the title",
       deck.split("\n")[1:3] == [".include h.spice", ".include n.spice"], deck[:200])
 env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}

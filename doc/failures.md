@@ -83,6 +83,16 @@ one-hot. Fix: `fsm_encoding = "none"` on the phase registers, 56 flip-flops.
 **Icarus 13 has no `inside`.** Fix: the outputs are decoded with a `case` on
 the next phase.
 
+**Time trim more than doubled the logic's area.** The first anodic time
+trim divided by its constants with the `/` and `%` operators, and the
+routed logic grew from 7,499 um2 to 18,833 um2, almost all of it the
+sequencer's dividers (the flow bench on the working tree before the
+commit that added the sub-step trim). Fix: t x 560 is split into code and
+cycles by two five-stage restoring divisions, since both quotients are
+known to fit in 5 bits, and the dividend is kept in units of one anodic
+cycle's share rather than multiplied by the phase's 20 cycles: 14,109 um2
+in the same flow.
+
 ## Layout
 
 **Lone Metal3 pad under minimum area.** The first 2 x 2 trial of the source
@@ -192,6 +202,16 @@ tests/logic/ctrl_model_tb.sv the helper that asserts reset in a pulse phase
 waited for the next falling edge itself, which would have put each reset a
 cycle late and missed the 2-cycle dump phases. Fix: the helper is called at
 the falling edge and stops the bench with $fatal otherwise.
+
+**Logic bench: fraction decisions wrong around the model.** With the
+sub-step trim the logic bench's own model parameters gave the calibration
+node a current slope of 2% and +3% a volt (the transistors' are 0.076% and
+-0.015% a volt at tt, the second of the other sign), so CALN ran away with
+a time constant of about 1.4 us in the 8-cycle windows, and 112 of 128
+balance points across one code kept the wrong fraction. Fix: the bench
+takes the slopes measured at tt and puts its balance points at least
+1/16 of a step from a fraction threshold; the model leans by up to 0.027
+step at such slopes, which the points clear.
 
 **Logic bench: Icarus and the bench's own code.** Icarus rejected a
 ternary with a string operand in a message, and a variable initialised in

@@ -1,19 +1,23 @@
 # tests
 
 - rtl/: the logic's own unit bench (benstim_ctrl_tb.sv) against a bench
-  comparator, run by `make test-rtl`.
+  comparator that weighs each window's mean trim against a balance point,
+  run by `make test-rtl`: every code and fraction and the ends of the range,
+  cycle by cycle, with every amplitude and fine set and clear.
 - logic/: the logic's self-checking bench around the real-number model
-  (ctrl_model_tb.sv, every trim code, the safe state, stim before cal_done,
-  reset in every pulse phase, amplitude 0, the anodic trim) and its reset
-  test from an unknown state (ctrl_reset_tb.sv); benches/logic.sh runs both
-  as the signoff bench `logic`.
+  (ctrl_model_tb.sv: balance points inside an eighth for every trim code,
+  the ends of the range, the safe state, stim before cal_done, reset in
+  every pulse phase, amplitude 0, the anodic trim with fine set and clear,
+  the charge of a full-scale pulse) and its reset test from an unknown
+  state (ctrl_reset_tb.sv); benches/logic.sh runs both as the signoff bench
+  `logic`.
 - flow/: tests of flow/figures.py, the reader of the OpenROAD flow's
   reports, run by `make test-flow`.
 - layout/: the placement table's check, with a swapped table.
 - faults/: planted faults, each a patch whose first lines say that it is a
   deliberate test bug; signoff applies each to a copy of the tree
   (sink_bit_weights, pdac_array_wrong_track, trim_lines_swapped,
-  logic_wrong_sense).
+  logic_wrong_sense, fraction_wraps).
 - tools/: tests of the project's measurement, report and plot scripts
   (benches/model.py, tools/*.py), run by `make test-tools`, and of
   tools/kit_rules.py (`make test-kit-rules`).
