@@ -99,14 +99,25 @@ let step_7_8_pct = steps[7]
 let step_15_16_pct = steps[15]
 let step_23_24_pct = steps[23]
 
-* the code the search keeps: the largest with the source not above the sink
-let code = 0
+* the code the search keeps: k, the largest with the source not above the
+* sink, rounded up to k + 1 where the balance lies half a step or more above
+* k (the fraction search's rule; at k = 31 there is no code above)
+let code_below = 0
 let k = 0
 while k lt 32
   if isrc[k] le isnk
-    let code = k
+    let code_below = k
   end
   let k = k + 1
+end
+let code = code_below
+if code_below lt 31
+  let next_code = code_below + 1
+  let above = isrc[$&next_code] - isnk
+  let below = isnk - isrc[$&code_below]
+  if below ge above
+    let code = code_below + 1
+  end
 end
 
 * low codes, with the trim offset scaled as the logic scales it:
@@ -151,6 +162,7 @@ echo "step_7_8_pct = $&step_7_8_pct"
 echo "step_15_16_pct = $&step_15_16_pct"
 echo "step_23_24_pct = $&step_23_24_pct"
 echo "trim_code = $&code"
+echo "trim_code_below = $&code_below"
 echo "lowcode_err_ua = $&lowcode_err_ua"
 
 * the staircase for tools/plot_trim.py: source full scale (A) at each TRM code,
