@@ -92,7 +92,7 @@ test-generated:
 
 test-rtl:
 	mkdir -p build/rtl
-	iverilog -g2012 -o build/rtl/tb.vvp -s benstim_ctrl_tb $(RTL) tests/rtl/benstim_ctrl_tb.sv
+	iverilog -g2012 -I tests/logic -o build/rtl/tb.vvp -s benstim_ctrl_tb $(RTL) tests/rtl/benstim_ctrl_tb.sv
 	vvp -n build/rtl/tb.vvp
 
 test-tools:

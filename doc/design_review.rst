@@ -246,13 +246,12 @@ sub-step trim, which is built, and the others on steps still to come.
 Status today
 ------------
 
-Figures from the CI run ``bash .ci/run`` on a clean clone at commit 2cd4d4e
+Figures from the CI run ``bash .ci/run`` on a clean clone at commit b7b02e5
 (``signoff run signoff/benstim.toml`` and ``signoff/pdac_array.toml``, both
 SIGNOFF PASS), at the corners tt, ss_cold and ff_hot, with the extracted
 source array in every bench that holds the source DAC; the mismatch rows at
-tt over signoff's 20 fixed seeds. The circuit and the logic are those of
-commit 021fca4; the decks took KLU and the 100 ns step at dce0a3e (DR9),
-which moved no transistor figure by more than 0.005 pp.
+tt over signoff's 20 fixed seeds. The analog circuit is that of commit
+021fca4; the logic has the sub-step trim since b7b02e5.
 
 .. list-table::
    :header-rows: 1
@@ -267,7 +266,7 @@ which moved no transistor figure by more than 0.005 pp.
      - Met: no wrong decision with CALN at either rail or near VMID, at
        every corner and in every seed; threshold -0.15 mV worst over the
        corners and -8.5 to +7.1 mV over the seeds (limit 20 mV); the search
-       ends at cycle 71 at every corner.
+       ends at cycle 77 at every corner.
    * - DR2
      - bias bench (floor_n, floor_p and both over 20 seeds); compliance
        bench
@@ -278,9 +277,11 @@ which moved no transistor figure by more than 0.005 pp.
    * - DR3
      - system bench (charge_error_pct, each phase's charge against its
        settled current x 20 us); switching bench (phase_edge_overlap)
-     - Met: charge error 0.51% to 0.65%; each phase's charge within 0.07%
-       of its settled current x 20 us; EL makes before CAL breaks by
-       1.41 ns at least (ff_hot).
+     - Met: charge error 0.005% to 0.070% with fine set; the cathodic
+       charge within 0.031% of its settled current x 20 us (with fine set
+       the anodic phase runs at two codes, so its settled current is not
+       its average); EL makes before CAL breaks by 1.41 ns at least
+       (ff_hot).
    * - DR4
      - trim bench over 20 seeds (mc_step_min, mc_step_max); array bench of
        signoff/pdac_array.toml
@@ -296,32 +297,35 @@ which moved no transistor figure by more than 0.005 pp.
        tests/rtl
      - Met: electrode current with VDDL absent 0.22 nA worst (ss_cold,
        limit 25 nA), now the closed shorting switch's own; tests/rtl pass
-       (3893 checks).
+       (53954 checks).
    * - DR7
      - trim, compliance and comparator benches; tests/rtl
      - Met: the benches fix the cell states; the comparator bench and the
-       search agree on the sense (code 15 at every corner).
+       search agree on the sense (integer code 15 and fraction 5/8 to 7/8
+       at every corner, the trim bench's crossing between 15 and 16).
    * - DR8
-     - system bench (trim code, settled imbalance, charge error)
-     - Met: code 15, settled imbalance -0.56% to -0.70%, charge error 0.51%
-       to 0.65%, inside the 1.5% budget.
+     - system bench (trim code, fraction, charge error); balance bench
+     - Met: rounded code 16, static imbalance +0.07% to +0.23% at it
+       (row imbalance_round, at most 0.5), charge error 0.005% to 0.070%
+       with fine set (row main_fine, at most 0.2), inside the 1.5% budget;
+       rounding and the time trim are the sub-step trim of the plan's step
+       4.
    * - DR9
      - bench times below
-     - Met: a system, balance or model run takes 3.7 to 4.0 CPU minutes at
-       one corner in the CI run at 2cd4d4e (limit 6), with KLU in the decks
-       of the whole circuit and the DACs and a 100 ns step in the system and
-       balance decks; the whole CI run 18 min 8 s. Before (the CI run at
-       8ea6f3e) they took 5.3 to 7.0, and the model bench missed its 6 at
-       ss_cold (doc/failures.md). The dummies, all four terminals on VDD,
-       are evaluated like the rest.
+     - Missed since the sub-step trim: with every core busy a system run
+       takes 7.0 to 7.5 CPU minutes and a balance run with its two pulses
+       8.4 to 8.7 (limit 6; 3.7 to 4.0 at commit 2cd4d4e); the model bench
+       takes 5.6 to 6.0. The whole CI run took 24 min 39 s, inside the
+       plan's 25 minutes (doc/failures.md).
    * - DR10
      - trim bench (low_codes); tests/rtl
-     - Met: anodic against cathodic at codes 1, 2 and 4 within 0.11 uA
-       worst (limit 1.5 uA).
+     - Met with fine clear: anodic against cathodic at codes 1, 2 and 4
+       within 0.11 uA worst (limit 1.5 uA). With fine set the time trim's
+       scaling is checked in the logic's benches alone.
    * - DR11
      - system bench (first_decision, search_cycles); startup bench
-     - Met with the 40-cycle wait: the search ends at cycle 71 of 120 (41%
-       margin) and the first decision comes 43.5 to 45.5 us after VDD
+     - Met with the 20-cycle wait: the search ends at cycle 77 of 120 (36%
+       margin) and the first decision comes 23.5 to 25.5 us after VDD
        reaches 90% (limit at least 10 us).
    * - DR12
      - trim bench (imbalance_pre, mc_pretrim)
@@ -336,14 +340,10 @@ which moved no transistor figure by more than 0.005 pp.
    * - DR15
      - rows model_post and model_sweep (bench model_alone); fault
        trim_lines_swapped
-     - Met: the model's own post-calibration imbalance -0.57% to -0.74%
-       and its worst over pre-trim offsets of -10% to +10% 0.81% (limits
+     - Met: the model's own imbalance at its rounded code +0.07% to +0.24%
+       and its worst over pre-trim offsets of -10% to +10% 0.39% (limits
        1.5%); with trim bits 3 and 4 driving each other's gate line the
-       fault fails model_sweep at 4.34% to 4.35% at the three corners,
-       while at the nominal offset the calibration still ends within a
-       step (code 23 and -0.70% in the model at tt, worked by hand from the
-       tt parameters), so neither the post-calibration rows nor the
-       agreement would see it.
+       fault fails model_sweep at 4.34% to 4.35% at the three corners.
    * - DR16
      - tests/tools/test_kit_rules.py; ``make kit-rules``
      - Met: the 41 um strip reads 41 um in both orientations and fails; the
@@ -355,18 +355,33 @@ which moved no transistor figure by more than 0.005 pp.
      - Met: from 0.372 V of residual charge the electrode is 3.8 to 8.0 mV
        from VMID 40 us after a 1 us ramp (limit 50 mV); CALN and REFN sit
        at VMID; lshift_on's output stays at VDD until VDDL comes. The
-       logic bench finds 71 cycles for every trim code, as the RTL's
-       parameters give (no failed check of 2322), and the datasheet gives
+       logic bench finds 77 cycles for every balance point, as the RTL's
+       parameters give (no failed check of 5533), and the datasheet gives
        the sequences as built.
+   * - DR18, DR19
+     - four-channel bench
+     - Open: not built (step 6).
+   * - DR20
+     - system, balance and model benches at every corner
+     - Met: stim and stop times come from build/rtl/counts.inc; every
+       corner runs its pulses after the 77-cycle search.
+   * - DR21
+     - logic bench (cases at 31 + 5/16, 31 + 11/16, 31.97 and 33); fault
+       fraction_wraps
+     - Met: code 31, fraction 0 and no anodic cycle above 31 in each case;
+       with the guard left out the logic bench fails 53 checks.
+   * - DR22
+     - rail deck of both arrays
+     - Open: comes with the drawn sink array (step 5).
 
 Bench times
 -----------
 
-Each run's time in the CI run at commit 2cd4d4e, from its folder under
+Each run's time in the CI run at commit b7b02e5, from its folder under
 build/signoff/benstim/spec (the first and last file times), on the 8-core
 machine with one simulator thread a run and every core busy; a run's wall
 time is its CPU time within a few seconds (the model bench's own cpu_s reads
-226 to 230 s against 3.8 minutes of wall time).
+337 to 359 s against 5.6 to 6.0 minutes of wall time).
 
 .. list-table::
    :header-rows: 1
@@ -378,87 +393,86 @@ time is its CPU time within a few seconds (the model bench's own cpu_s reads
      - minutes a run
      - minutes in all
    * - system
-     - whole circuit with d_cosim: ramp, reset, 40-cycle wait, search, one
-       full-scale pulse and the shorting phase (159 us); KLU, 100 ns step
+     - whole circuit with d_cosim: ramp, reset, 20-cycle wait, search with
+       its fraction, one full-scale pulse with fine set and the shorting
+       phase (165 us); KLU, 100 ns step
      - 3
-     - 3.9 to 4.0
-     - 11.9
+     - 7.0 to 7.5
+     - 21.8
    * - balance
-     - whole circuit with d_cosim: calibration, then the settled currents
-       of one pulse at mid-supply (140 us); KLU, 100 ns step
+     - whole circuit with d_cosim: calibration, then two pulses at
+       mid-supply, fine clear and set (220 us); KLU, 100 ns step
      - 3
-     - 3.7 to 3.8
-     - 11.2
+     - 8.4 to 8.7
+     - 25.6
    * - ripple
      - bias, DACs and switches, 20 us phase averages with and without the
        10 MHz ripple; ngspice's default solver
      - 3
-     - 7.4 to 8.2
-     - 23.1
+     - 9.1 to 9.9
+     - 28.8
    * - model
      - the transistors' calibration (whole circuit with d_cosim, 1 us ramp,
-       74 us), the block deck (groups, sweeps, shorting switch, CALN, 200
+       80 us), the block deck (groups, sweeps, shorting switch, CALN, 200
        us), the comparator bench, the model in Icarus; KLU
      - 3
-     - 3.8
-     - 11.5
+     - 5.6 to 6.0
+     - 17.4
    * - model_alone
      - the same without the transistors' calibration
      - 3
-     - 1.3 to 1.4
-     - 4.1
+     - 1.6
+     - 4.8
    * - trim
      - source staircase and sink full scale; at tt also 20 seeds; KLU
      - 23
-     - 1.0 to 1.1
-     - 24.3
+     - 1.1 to 1.9
+     - 31.0
    * - startup
      - 1 us ramp (twice: with and without the residual charge) and 100 us
        ramp; KLU
      - 6
-     - 0.7 to 1.1
-     - 5.6
+     - 1.0 to 1.6
+     - 7.6
    * - comparator
      - decisions at the rails and the offset search; at tt also 20 seeds
      - 23
-     - 0.3
-     - 7.3
+     - 0.3 to 0.4
+     - 7.9
    * - flow
      - the logic through the stock OpenROAD flow on one thread, timed at
        both corners; run once a corner, as the row area_logic has no corner
        list
      - 3
-     - 1.7
-     - 5.1
+     - 3.1 to 3.2
+     - 9.5
    * - compliance
      - output swept across the supply, each DAC alone; KLU
      - 3
-     - 0.9 to 1.0
-     - 2.8
+     - 1.2 to 1.3
+     - 3.8
    * - logic, switching, bias, iq
      - the logic's benches in Icarus; shifters and switches; floors (and 20
        seeds at tt); supply current
      - 28
-     - 0.3 at most
-     - 1.1
+     - 0.9 at most
+     - 1.7
 
 The budget is at most 6 CPU minutes for a whole-circuit run at one corner
-(DR9): the system, balance and model runs take 3.7 to 4.0, since the decks
-of the whole circuit and the DACs take ngspice's KLU solver and the system
-and balance decks a 100 ns step (doc/failures.md: before, with the
-extracted array, 5.3 to 7.0 minutes in the CI run at commit 8ea6f3e, the
-model bench's 6.5 at ss_cold over its budget). The whole CI run on a clean
-clone at 2cd4d4e (``bash .ci/run`` under /usr/bin/time, HOME unset) took
-18 min 8 s of wall time and 118 CPU minutes, inside the plan's 25 minutes;
-signoff's spec check took 857 s of it, the three planted faults 198 s (the
-model fault reruns model_alone at three corners), and
+(DR9). The system and balance runs miss it since the sub-step trim, and
+every bench took longer in this run than in the CI run at 2cd4d4e (the
+ripple runs, which did not change, 9.1 to 9.9 minutes against 7.4 to 8.2),
+so part of the rise is the machine's load. The whole CI run on a clean clone
+at b7b02e5 (``bash .ci/run`` under /usr/bin/time, HOME unset) took 24 min
+39 s of wall time and 166 CPU minutes, inside the plan's 25 minutes;
+signoff's spec check took 1225 s of it, the four planted faults 192 s, and
 signoff/pdac_array.toml (drc, lvs, extraction, 21 array runs and its fault)
-about half a minute. The one at 8ea6f3e took 23 min 23 s and 160 CPU
-minutes. The records outside CI, made before the decks took KLU: ``make
-mc-balance`` (doc/mismatch.md), 21 whole-circuit runs of 213 us, took 35
-min 32 s and 240 CPU minutes alone on the machine; ``make model-mc``
-(doc/model_mc.md), 63 runs of the model's block runs and search, 18 minutes
-and 127 CPU minutes.
+about half a minute. The one at 2cd4d4e took 18 min 8 s and 118 CPU
+minutes. The records outside CI at b7b02e5: ``make mc-balance``
+(doc/mismatch.md), 21 whole-circuit runs of 295 us with three pulses each,
+took 25 min 22 s and 171 CPU minutes alone on the machine; ``make
+model-mc`` (doc/model_mc.md), 63 runs of the model's block runs and search,
+14 min 48 s and 113 CPU minutes.
 
 The first circuit, with a source array of 128 four-finger devices on the schematic,
 took 4.0 CPU minutes for a system run and 3.9 for a balance run at tt

@@ -10,9 +10,9 @@ echoes: 'staircase: K I_SRC' for K = 0..31 and 'staircase_sink: I_SNK' (A,
 both positive). Every corner must carry all 32 codes and its sink row once;
 anything else is an error (exit status 2). Needs matplotlib to draw.
 
-doc/trim_staircase.png was drawn from a run of the tree at b9b9532 with the
-staircase rows added to benches/trim.sp (the mismatch samples left out) by
-    signoff sim signoff/benstim.toml trim --corner tt,ss_cold,ff_hot --samples 0 -j 2 \
+doc/trim_staircase.png was drawn from a run at commit 727be9e (the mismatch
+samples left out) by
+    signoff sim signoff/benstim.toml trim --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
         --out build/plots/trim
     python3 tools/plot_trim.py build/plots/trim doc/trim_staircase.png
 """

@@ -309,18 +309,11 @@ module ctrl_model_tb;
   // below it: no other value of N t comes within 1/112 of a half.
   int time_code, time_cycles;
 
+  `include "time_trim.svh"
+
   task automatic time_trm(int k, int fraction, int amplitude);
-    int  cycles = phase_len[4];
-    real centred = (k == 31) ? 0.0 : (fraction + 0.5) / (1 << fraction_bits);
-    real t = 16.0 + (k + centred - 16.0) * (amplitude + 4) / 35.0;
-    int  u = $rtoi($floor(cycles * t + 0.5 + 1.0e-9));
-    if (u >= 31 * cycles) begin
-      time_code   = 31;
-      time_cycles = 0;
-    end else begin
-      time_code   = u / cycles;
-      time_cycles = u % cycles;
-    end
+    time_trim_reference(k, fraction, fraction_bits, amplitude, phase_len[4], time_code,
+                        time_cycles);
   endtask
 
   // ---- charge of the last whole pulse, summed once a cycle ----

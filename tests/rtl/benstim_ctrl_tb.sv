@@ -248,19 +248,10 @@ module benstim_ctrl_tb;
   int time_code;
   int time_cycles;
 
+  `include "time_trim.svh"
+
   task automatic time_reference(int k, int fraction, int amplitude);
-    real t, centred = 0.0;
-    int  u;
-    if (k != 31) centred = (fraction + 0.5) / (1 << FRACTION);
-    t = 16.0 + (k + centred - 16.0) * (amplitude + 4) / 35.0;
-    u = $rtoi($floor(ANODIC * t + 0.5 + 1.0e-9));
-    if (u >= 31 * ANODIC) begin
-      time_code   = 31;
-      time_cycles = 0;
-    end else begin
-      time_code   = u / ANODIC;
-      time_cycles = u % ANODIC;
-    end
+    time_trim_reference(k, fraction, FRACTION, amplitude, ANODIC, time_code, time_cycles);
   endtask
 
   // expected TRM while the source is on, for the present pulse

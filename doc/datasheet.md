@@ -6,9 +6,12 @@ kit's 1.2 V logic cells. A 5-bit cascoded NMOS sink and a matching 5-bit
 PMOS source drive one electrode in two phases. At start-up the channel
 calibrates itself: both full-scale currents drive one on-chip capacitor, a
 comparator reads the sign of its drift, and a successive-approximation
-search sets a centred 5-bit trim on the source until the anodic and cathodic
-currents agree within one trim step (0.81% of full scale), inside the 1.5%
-that the specification allows, at every corner.
+search sets a centred 5-bit trim on the source, then finds where the
+balance lies between two trim codes to an eighth of a step (0.1% of full
+scale). The kept code is rounded, and in each pulse the anodic phase can
+carry the fraction in time, part of the phase one code up, so that the
+anodic and cathodic charges agree to about a tenth of a percent against the
+1.5% that the specification allows, at every corner.
 
 ```
  IREF 6 uA     VDD 3.0-3.6 V                                 VMID = VDD/2
@@ -27,6 +30,7 @@ that the specification allows, at every corner.
  1.2 V logic: benstim_ctrl = cal_sar + pulse_seq
     --> 22 x lshift (1.2 V to 3.3 V): SNK[4:0] SRC[4:0] TRM[4:0]
         CTR EL SH CAL RST CMPCLK CMPEN
+    inputs clk rst_n cmp stim fine amp[4:0]; outputs cal_done trim[4:0] frac[2:0]
 ```
 
 Every analog block is a hand-written SPICE subcircuit of kit devices under
@@ -65,8 +69,10 @@ from a flip-flop and adds:
 | cmp | input | from CMPO |
 | stim | input | a rising edge starts one pulse (synchronised inside) |
 | amp[4:0] | input | pulse amplitude code, static across the stim edge; 0 starts nothing |
+| fine | input | anodic trim of the next pulse: 1 carries the fraction in time, 0 holds the kept code; static across the stim edge |
 | cal_done | output | high once the start-up search has ended |
-| trim[4:0] | output | the trim code that the search kept |
+| trim[4:0] | output | the trim code that the search kept, rounded by the fraction |
+| frac[2:0] | output | the fraction in eighths of a step above k, the integer search's code |
 
 ## Operating conditions
 
@@ -97,19 +103,24 @@ parameters):
 
 | cycles | what happens |
 |---|---|
-| 1 to 40 | settle: CMPEN, CAL and RST on; the bias rails settle (SETTLE_CYCLES = 40) |
-| then 5 x 6 | for trim bit 4 down to 0: the trial bit set, both DACs at full scale (SNK 11111, SRC 11111, CTR, TRM the trial) into CALN, RST on for 3 cycles (RESET_CYCLES), off for 2 (WINDOW_CYCLES), one comparator cycle; the bit is cleared if CMPO is high |
-| 71 | cal_done; the DACs, CAL and CMPEN off |
+| 1 to 20 | settle: CMPEN, CAL and RST on; the bias rails settle (SETTLE_CYCLES = 20) |
+| then 5 x 6 | integer search, trim bit 4 down to 0: the trial bit set, both DACs at full scale (SNK 11111, SRC 11111, CTR, TRM the trial) into CALN, RST on for 3 cycles (RESET_CYCLES), off for 2 (WINDOW_CYCLES), one comparator cycle; the bit is cleared if CMPO is high |
+| then 6 + 8 + 12 | fraction search, bits 1/2, 1/4 and 1/8 of a step (FRACTION_BITS = 3): RST on for 3 cycles at code k, then a window of 2, 4 and 8 cycles in which TRM is k + 1 for the trial share of the cycles and k for the rest, one comparator cycle; the bit is kept if CMPO is low |
+| 77 | trim = k, or k + 1 when the fraction is 1/2 or more; cal_done; the DACs, CAL and CMPEN off |
 
-CALN leaves VMID at (I_src - I_snk) / C_caln, about 0.6 V/us for one trim
-step into the 2.4 to 2.7 pF measured: over the 2 us window a hundredth of a
-step moves it 12 mV, against a comparator threshold within 0.15 mV of REFN
-at the three corners (and within 8.5 mV over 20 mismatch seeds at tt, which
-is 0.007 of a step). The search keeps the
-largest code whose source is not above the sink: the residue lies between
--1 step and 0. The search ends 71 cycles after release (120 allowed), and
-its first decision comes 43.5 to 45.5 us after VDD reaches 90% (system
-bench, the CI run below).
+The integer search keeps k, the largest code whose source is not above the
+sink. CALN leaves VMID at (I_src - I_snk) / C_caln, about 0.6 V/us for one
+trim step into the 2.4 to 2.7 pF measured, so in the 2 us window a
+hundredth of a step moves it 12 mV, against a comparator threshold within
+0.15 mV of REFN at the three corners (and within 8.5 mV over 20 mismatch
+seeds at tt, 0.007 of a step). The fraction search then asks where between
+k and k + 1 the balance lies. In its windows the cycles at k + 1 are spread
+in first-order sigma-delta order (cycle i of a window at k + 1 when
+floor((i + 1) x / 8) > floor(i x / 8), x the trial in eighths), so CALN
+ends the window at the average current's sign and never strays more than
+about one step-cycle (0.6 V) from VMID on the way. At k = 31 there is no
+code above, so the windows run at 31 and the fraction is 0 (DR21). The
+output frac[2:0] is the fraction in eighths above k.
 
 **Pulse**, on a stim edge after cal_done, amplitude amp (rtl/pulse_seq.sv):
 
@@ -125,18 +136,30 @@ bench, the CI run below).
 
 No DAC switches while it drives the electrode: a DAC turns on into the dump
 path, and each phase starts and ends when EL and CAL swap at one clock edge.
-In the anodic phase the trim's offset from the centre is scaled with the
-amplitude, TRM = 16 + round((trim - 16) (amp + 4) / 35), exact at full scale
-(DR10). A stim edge before cal_done, during a pulse, or with amp = 0 starts
+The anodic trim depends on fine, latched with amp at the pulse's start:
+
+- fine = 0: TRM holds one code through the dump and the phase, the kept
+  trim with its offset from the centre scaled by the amplitude,
+  TRM = 16 + round((trim - 16) (amp + 4) / 35), exact at full scale (DR10).
+- fine = 1: the fraction is carried in time. From k and the fraction f,
+  centred by half its LSB, t = 16 + (k + f + 1/16 - 16) (amp + 4) / 35 and
+  u = round(20 t), halves up; the phase runs its first u mod 20 cycles
+  (and the dump before it) at code floor(u / 20) + 1 and the rest at
+  floor(u / 20), so the trim switches once inside the phase, on the trim's
+  cascode gates alone. At k = 31 neither the fraction nor the half LSB is
+  added, and no cycle runs above code 31.
+
+A stim edge before cal_done, during a pulse, or with amp = 0 starts
 nothing.
 
 ![Calibration and pulse at tt](system_tt.png)
 
 The start-up calibration and the first full-scale pulse into the electrode
-at tt: CALN leaving VMID in each bit's window, cal_done, the electrode
-current in both phases. Drawn by `python3 tools/plot_system.py
-build/signoff/benstim/spec/system/tt doc/system_tt.png` from the system
-bench's run at tt in the CI run at commit 2cd4d4e (the electrical table's).
+at tt: CALN leaving VMID in each of the five integer and three fraction
+windows, cal_done, the electrode current in both phases, fine set. Drawn by
+`python3 tools/plot_system.py build/signoff/benstim/spec/system/tt
+doc/system_tt.png` from the system bench's run at tt in the CI run at
+commit b7b02e5 (the electrical table's).
 
 ## Electrical characteristics
 
@@ -148,14 +171,14 @@ model, the logic in Icarus, or the routed logic. "met on the schematic" is
 signoff's word for a bench that holds any block not drawn.
 
 <!-- results: generated by tools/results_table.py, do not edit by hand -->
-Run: `bash .ci/run` (`signoff run signoff/benstim.toml`) at commit 2cd4d4e, verdict SIGNOFF PASS; the table is signoff's own (spec/table.md of that run).
+Run: `bash .ci/run` (`signoff run signoff/benstim.toml`) at commit b7b02e5, verdict SIGNOFF PASS; the table is signoff's own (spec/table.md of that run).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Made on |
 |---|---|---|---|---|---|---|---|---|
-| Main function at typical: \|Q_anodic - Q_cathodic\| / Q_cathodic of the first full-scale biphasic pulse after start-up calibration, into the Randles electrode | at most 1.5 | 0.61665 | % | tt | 0.61665 | 0.61665 | met on the schematic | transistors, extracted array |
-| Main function at every corner: \|Q_anodic - Q_cathodic\| / Q_cathodic of the first full-scale biphasic pulse after start-up calibration | at most 1.5 | 0.65068 | % | ss_cold | 0.50852 | 0.65068 | met on the schematic | transistors, extracted array |
-| Clock cycles of the 1 MHz clock from reset release until the trim search ends (transistors) | at most 120 | 71 | cycles | tt | 71 | 71 | met on the schematic | transistors, extracted array |
-| Post-calibration imbalance \|I_src - I_snk\| / I_snk at full scale, both outputs at mid-supply (transistors) | at most 1.5 | 0.73627 | % | ss_cold | 0.58055 | 0.73627 | met on the schematic | transistors, extracted array |
+| Main function at typical: \|Q_anodic - Q_cathodic\| / Q_cathodic of the first full-scale biphasic pulse after start-up calibration, into the Randles electrode | at most 1.5 | 0.0052198 | % | tt | 0.0052198 | 0.0052198 | met on the schematic | transistors, extracted array |
+| Main function at every corner: \|Q_anodic - Q_cathodic\| / Q_cathodic of the first full-scale biphasic pulse after start-up calibration | at most 1.5 | 0.070489 | % | ss_cold | 0.0052198 | 0.070489 | met on the schematic | transistors, extracted array |
+| Clock cycles of the 1 MHz clock from reset release until the trim search ends (transistors) | at most 120 | 77 | cycles | tt | 77 | 77 | met on the schematic | transistors, extracted array |
+| Post-calibration imbalance \|I_src - I_snk\| / I_snk at full scale, both outputs at mid-supply (transistors) | at most 1.5 | 0.22755 | % | ff_hot | 0.070649 | 0.22755 | met on the schematic | transistors, extracted array |
 | Pre-trim imbalance (I_src - I_snk) / I_snk at full scale, trim at mid-code, outputs at mid-supply: printed, no limit (transistors) | no limit | 0.11874 | % | tt | 0.079323 | 0.24807 | measured on the schematic (stretch) | transistors, extracted array |
 | \|Pre-trim imbalance\| over 20 mismatch seeds (transistors, extracted array) | at most 10 | 2.4795 | % | tt sample 17 | 0.19472 | 2.4795 | met on the schematic | transistors, extracted array |
 | Smallest trim step I_src(k+1) - I_src(k), k = 0..30, as a share of the full-scale sink current, over 20 mismatch seeds; a non-monotonic step is negative (transistors, extracted array) | at least 0.4 | 0.67562 | % | tt sample 12 | 0.67562 | 0.80613 | met on the schematic | transistors, extracted array |
@@ -167,18 +190,18 @@ Run: `bash .ci/run` (`signoff run signoff/benstim.toml`) at commit 2cd4d4e, verd
 | Change of the 20 us phase-average sink current under the same ripple (transistors) | at most 0.5 | 0.0090431 | % | tt | 0.0019818 | 0.0090431 | met on the schematic | transistors, extracted array |
 | Quiescent current from the 3.3 V supply between pulses, reference current included, taken from a transient (transistors) | at most 60 | 24.556 | uA | tt | 24.556 | 24.556 | met on the schematic | transistors, extracted array |
 | Start-up of the bias: time from VDD reaching 90% until VBN, VCN, VBP and VCP are within 1% of their final values, for VDD ramps of 1 us and 100 us (transistors) | at most 10 | 9.3752 | us | ss_cold ramp=100u | 5.1932 | 9.3752 | met on the schematic | transistors, extracted array |
-| Stretch: post-calibration imbalance at most 0.75% | at most 0.75 | 0.73627 | % | ss_cold | 0.58055 | 0.73627 | met on the schematic (stretch) | transistors, extracted array |
+| Stretch: post-calibration imbalance at most 0.75% | at most 0.75 | 0.22755 | % | ff_hot | 0.070649 | 0.22755 | met on the schematic (stretch) | transistors, extracted array |
 | Stretch: source within 2% of its mid-rail current from 0.45 V to VDD - 0.45 V | at most 2 | 0.091075 | % | ff_hot | 0.033716 | 0.091075 | met on the schematic (stretch) | transistors, extracted array |
 | Stretch: sink within 2% of its mid-rail current from 0.45 V to VDD - 0.45 V | at most 2 | 0.47925 | % | ff_hot | 0.14867 | 0.47925 | met on the schematic (stretch) | transistors, extracted array |
-| \|post-calibration imbalance of the real-number model - that of the transistors\|, model parameters from block runs at the same corner | at most 0.5 | 0.011887 | pp | ff_hot | 0.00064342 | 0.011887 | met on the schematic | model against transistors |
+| \|post-calibration imbalance of the real-number model - that of the transistors\|, model parameters from block runs at the same corner | at most 0.5 | 0.0089332 | pp | ff_hot | 0.00084206 | 0.0089332 | met on the schematic | model against transistors |
 | Failed checks of the self-checking bench of the search logic around the model | at most 0 | 0 | checks | tt | 0 | 0 | met | logic in Icarus |
-| Checks that bench made: at least one search for each of the 32 trim codes | at least 32 | 2322 | checks | tt | 2322 | 2322 | met | logic in Icarus |
+| Checks that bench made: at least one search for each of the 32 trim codes | at least 32 | 5533 | checks | tt | 5533 | 5533 | met | logic in Icarus |
 | Outputs of the logic that are unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met | logic in Icarus |
 | DRC, antenna and unrouted-net violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met | routed logic |
-| Worst setup or hold slack of the routed logic at the kit's slow corner, 5% derate | at least 0 | 0.3369 | ns | tt | 0.3369 | 0.3369 | met | routed logic |
-| Worst setup or hold slack of the routed logic at the kit's fast corner, 5% derate | at least 0 | 0.1149 | ns | tt | 0.1149 | 0.1149 | met | routed logic |
+| Worst setup or hold slack of the routed logic at the kit's slow corner, 5% derate | at least 0 | 0.3205 | ns | tt | 0.3205 | 0.3205 | met | routed logic |
+| Worst setup or hold slack of the routed logic at the kit's fast corner, 5% derate | at least 0 | 0.108 | ns | tt | 0.108 | 0.108 | met | routed logic |
 | Area of the drawn PMOS source array with its trim cells and dummies (reported) | no limit | 11893 | um2 | the bounding box of pdac_array | 11893 | 11893 | measured (stretch) | drawn array |
-| Core area of the routed logic (reported) | no limit | 7498.9 | um2 | tt | 7498.9 | 7498.9 | measured (stretch) | routed logic |
+| Core area of the routed logic (reported) | no limit | 14109 | um2 | tt | 14109 | 14109 | measured (stretch) | routed logic |
 | Wrong comparator decisions with CALN at 0, 0.3 V, VMID -+ 25 mV, VDD - 0.3 V and VDD, REFN at VMID (DR1) | at most 0 | 0 | decisions | tt | 0 | 0 | met on the schematic | transistors, schematic |
 | Systematic comparator threshold against REFN (DR1 budget: 20 mV) | at least -20, at most 20 | -0.14649 | mV | tt | -0.14649 | -0.048828 | met on the schematic | transistors, schematic |
 | Wrong comparator decisions with CALN at either rail and near VMID, REFN at VMID, over 20 mismatch seeds (DR1) | at most 0 | 0 | decisions | tt sample 1 | 0 | 0 | met on the schematic | transistors, schematic |
@@ -195,9 +218,14 @@ Run: `bash .ci/run` (`signoff run signoff/benstim.toml`) at commit 2cd4d4e, verd
 | Largest electrode switch drop at 186 uA, switched node swept from 0.6 V to VDD - 0.6 V, both directions (compliance budget) | at most 50 | 34.286 | mV | ss_cold | 20.445 | 34.286 | met on the schematic | transistors, schematic |
 | On-resistance of each reset switch carrying 186 uA (dump path) | at most 1000 | 520.46 | Ohm | ss_cold | 301.15 | 520.46 | met on the schematic | transistors, schematic |
 | Largest \|I_anodic - I_cathodic\| at amplitude codes 1, 2 and 4 with the trim offset scaled by amplitude as the logic scales it: at most one finger, and never a reversed anodic phase | at most 1.5 | 0.10829 | uA | ff_hot | 0.01901 | 0.10829 | met on the schematic | transistors, extracted array |
-| Time from VDD reaching 90% to the search's first decision: no earlier than the 10 us that the startup row allows the bias rails to settle from that moment, since a wrong first bit cannot be undone | at least 10 | 43.504 | us | ff_hot | 43.504 | 45.504 | met on the schematic | transistors, extracted array |
-| Post-calibration imbalance of the real-number model, its parameters from the block runs at the corner: the logic calibrates against the model, then one full-scale pulse at VMID (DR15) | at most 1.5 | 0.73872 | % | ss_cold | 0.56861 | 0.73872 | met on the schematic | model |
-| Worst post-calibration imbalance of the real-number model over pre-trim offsets of -10% to +10% in 1% steps, the source's bit groups scaled (DR15) | at most 1.5 | 0.80718 | % | tt | 0.80525 | 0.80718 | met on the schematic | model |
+| Time from VDD reaching 90% to the search's first decision: no earlier than the 10 us that the startup row allows the bias rails to settle from that moment, since a wrong first bit cannot be undone | at least 10 | 23.504 | us | ff_hot | 23.504 | 25.504 | met on the schematic | transistors, extracted array |
+| Charge error of the first full-scale pulse after start-up calibration, the search's fraction carried in time in the anodic phase (fine set): the main row's figure, held to the sub-step trim's budget | at most 0.2 | 0.070489 | % | ss_cold | 0.0052198 | 0.070489 | met on the schematic | transistors, extracted array |
+| \|Q_anodic - Q_cathodic\| / Q_cathodic of a full-scale pulse with fine set, both outputs at mid-supply (balance bench, second pulse) | at most 0.2 | 0.058075 | % | tt | 0.0092196 | 0.058075 | met on the schematic | transistors, extracted array |
+| Post-calibration imbalance at the code rounded by the fraction search, fine clear: at most half the largest trim step under mismatch (0.48%) | at most 0.5 | 0.22755 | % | ff_hot | 0.070649 | 0.22755 | met on the schematic | transistors, extracted array |
+| Post-calibration imbalance of the real-number model, its parameters from the block runs at the corner: the logic calibrates against the model, then one full-scale pulse at VMID (DR15) | at most 1.5 | 0.23664 | % | ff_hot | 0.068252 | 0.23664 | met on the schematic | model |
+| Worst post-calibration imbalance of the real-number model over pre-trim offsets of -10% to +10% in 1% steps, the source's bit groups scaled (DR15) | at most 1.5 | 0.38612 | % | ss_cold | 0.38561 | 0.38612 | met on the schematic | model |
+| Phase-average imbalance of the real-number model with fine set: the logic calibrates against the model, then a full-scale pulse at VMID carries the fraction in time, anodic against cathodic charge | at most 0.2 | 0.056409 | % | tt | 0.004933 | 0.056409 | met on the schematic | model |
+| Worst phase-average imbalance of the real-number model with fine set over pre-trim offsets of -10% to +10% in 1% steps, the source's bit groups scaled | at most 0.2 | 0.083345 | % | ss_cold | 0.078738 | 0.083345 | met on the schematic | model |
 <!-- end of results -->
 
 ## Unit sizing
@@ -235,9 +263,13 @@ floor_n, floor_p).
 ![Trim staircase](trim_staircase.png)
 
 The source's full-scale current against the trim code at each corner, with
-the sink's, and the imbalance around the crossing: each corner keeps code
-15. Drawn by `python3 tools/plot_trim.py build/signoff/benstim
-doc/trim_staircase.png` from the trim bench's runs in the same CI run.
+the sink's, and the imbalance around the crossing: at each corner the
+crossing lies between codes 15 and 16, nearer 16, so the search keeps 16
+(the trim bench's own reading of the rounding rule). Drawn by `python3
+tools/plot_trim.py build/plots/trim doc/trim_staircase.png` from `signoff
+sim signoff/benstim.toml trim --corner tt,ss_cold,ff_hot --samples 0 --out
+build/plots/trim` at commit 727be9e, whose trim bench reads the kept code
+as the rounding search keeps it; its currents are those of the CI run.
 
 ![Compliance](compliance.png)
 
@@ -306,28 +338,37 @@ electrical table):
 | comparator threshold V_os (mV) | -0.15 | -0.05 | -0.15 |
 | shorting switch R_sh (Ohm) | 349 | 498 | 302 |
 | largest change of a group's current over its state's last microsecond (%) | 0.014 | 0.041 | 0.004 |
-| model: trim code, post-calibration imbalance (%) | 15, -0.702 | 15, -0.739 | 15, -0.569 |
-| transistors: trim code, post-calibration imbalance (%) | 15, -0.701 | 15, -0.738 | 15, -0.580 |
-| agreement, model.agree_pp (pp; row at most 0.5) | 0.0012 | 0.0006 | 0.0119 |
-| model's worst over pre-trim offsets -10% .. +10% (%; row at most 1.5) | 0.807 | 0.807 | 0.805 |
+| model: trim code, fraction, imbalance at the code with fine clear (%) | 16, 6/8, +0.105 | 16, 7/8, +0.068 | 16, 5/8, +0.237 |
+| transistors: trim code, fraction, imbalance at the code (%) | 16, 6/8, +0.106 | 16, 7/8, +0.069 | 16, 5/8, +0.228 |
+| agreement, model.agree_pp (pp; row at most 0.5) | 0.0009 | 0.0008 | 0.0089 |
+| model: phase-average imbalance with fine set (%; row at most 0.2) | -0.056 | +0.028 | -0.005 |
+| model's worst over pre-trim offsets -10% .. +10%, fine clear (%; row at most 1.5) | 0.386 | 0.386 | 0.386 |
+| the same with fine set (%; row at most 0.2) | 0.080 | 0.083 | 0.079 |
 
 Source: the model bench's command.log at each corner in the CI run named in
 the electrical table (`signoff run signoff/benstim.toml`, bench `model`;
 `signoff sim signoff/benstim.toml model --corner tt` repeats one corner).
 The transistors' imbalance is their full-scale currents at the code their
 search kept, with ELEC at VMID, measured in the block deck; the balance
-bench's pulse at the same code reads -0.701%, -0.736% and -0.581% (row
-imbalance_post), within 0.002 pp of it. The offsets' sweep is the figure
-that only the model reaches in CI time: 21 calibrations a corner, each a
-1% step of the source's bit groups; every one ends within one trim step
-below zero, as the search's truncation puts it.
+bench's first pulse at the same code reads +0.106%, +0.071% and +0.228%
+(row imbalance_post), within 0.002 pp of it. The offsets' sweep is the
+figure that only the model reaches in CI time: 21 calibrations a corner,
+each a 1% step of the source's bit groups, each followed by a pulse with
+fine clear and one with fine set. With fine clear every one ends within
+half a step of zero, as rounding puts it; with fine set within 0.084%.
+The model's charge with fine set sums its electrode current once a cycle,
+which is exact for a model that holds its currents through a cycle; the
+transistors' own figure is the balance bench's second pulse (row
+imbalance_fine).
 
 Under mismatch, `make model-mc` repeats the block runs and the model's
 search for 20 fixed seeds at each corner (doc/model_mc.md, at commit
-8377cda, and with the same tables at 74d65f6): every seed ends within
--0.78% to -0.01% after calibration, and at tt every seed keeps the
-transistors' own trim code (doc/mismatch.md) and lies within 0.002 pp of
-their post-calibration imbalance.
+b7b02e5): every seed ends within -0.40% to +0.40% at its rounded code and
+within 0.085% with fine set. At tt 19 seeds lie within 0.002 pp of the
+transistors' static imbalance (doc/mismatch.md); in one, whose balance sits
+at the rounding threshold, the model's fraction reads one eighth lower and
+it rounds to the code below, 0.83 pp from the transistors' figure. That
+miss of the record is listed in signoff/pending.
 
 ![Model under mismatch](model_mc.png)
 
@@ -336,24 +377,29 @@ doc/model_mc.png` from that run.
 
 ## Logic
 
-benstim_ctrl (rtl/) is 55 flip-flops: the search (cal_sar), the pulse
-sequencer (pulse_seq) and the output register that holds every control.
-The `flow` bench (flow/run_flow.sh) takes it through the kit's stock
-OpenROAD flow (platform ihp-sg13g2), repaired at the slow (1.08 V, 125 C)
-and fast (1.32 V, -40 C) Liberty corners, and times the routed design at
-each corner alone with a 5% derate on cells and nets (flow/sta.tcl); the
-clock is 1 MHz and every input and output has a budget in
-flow/constraint.sdc. The `logic` bench runs the self-checking bench around
-the model (every trim code, the cycle count from the RTL's parameters, the
-safe state, stim before cal_done, a reset in every pulse phase, amplitude 0,
-the anodic trim) and the reset test from an unknown state in Icarus. Their
-figures are rows of the electrical table: no failed check of 2322, no
-output unknown after reset, no DRC, antenna or unrouted-net violation after
-routing, and a worst slack of +0.337 ns at the slow corner and +0.115 ns at
-the fast one, both hold (setup has 499 ns to spare at 1 MHz). The routed
-logic is 610 cells, 7,499 um2 of them in a 19,737 um2 core (flow.area_um2
-is the cells' area). The flow bench takes about 2 CPU minutes; with a row
-that has no corner list (area_logic) signoff runs it once a corner.
+benstim_ctrl (rtl/) is 58 flip-flops: the search with its fraction
+(cal_sar), the pulse sequencer with the anodic time trim (pulse_seq) and
+the output register that holds every control. Most of its area is the time
+trim's arithmetic, t x 560 split into a code and a count of cycles by two
+five-stage restoring divisions. The `flow` bench (flow/run_flow.sh) takes
+it through the kit's stock OpenROAD flow (platform ihp-sg13g2), repaired at
+the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, and
+times the routed design at each corner alone with a 5% derate on cells and
+nets (flow/sta.tcl); the clock is 1 MHz and every input and output has a
+budget in flow/constraint.sdc. The `logic` bench runs the self-checking
+bench around the model (balance points inside an eighth for every trim code
+and beyond both ends of the range, the cycle count from the RTL's
+parameters, the safe state, stim before cal_done, a reset in every pulse
+phase, amplitude 0, the anodic trim cycle by cycle with fine set and clear,
+the charge of a full-scale pulse) and the reset test from an unknown state
+in Icarus. Their figures are rows of the electrical table: no failed check
+of 5533, no output unknown after reset, no DRC, antenna or unrouted-net
+violation after routing, and a worst slack of +0.321 ns at the slow corner
+and +0.108 ns at the fast one, both hold (setup has 497 ns to spare at
+1 MHz). The routed logic is 1,318 cells, 14,109 um2 of them in a 37,847 um2
+core (flow.area_um2 is the cells' area; 7,499 um2 before the sub-step
+trim). The flow bench takes about 3 CPU minutes; with a row that has no
+corner list (area_logic) signoff runs it once a corner.
 
 ## What these figures are not
 
@@ -366,3 +412,8 @@ that has no corner list (area_logic) signoff runs it once a corner.
   at the three corners in CI and under mismatch at tt (doc/model_mc.md);
   its pulse shapes, the electrode's charge and the switches' edges are not
   modelled.
+- The anodic time trim (fine set) runs on the transistors at full scale
+  only (system and balance benches). Below full scale its scaling is
+  checked in the logic's benches, cycle by cycle, and not on the
+  transistors; the trim bench's low_codes row judges the code-only trim
+  (fine clear).

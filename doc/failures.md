@@ -141,6 +141,18 @@ only moved the case. Fix: the bench's reference is a current sink with
 compliance, 6 uA from 0.2 V up and falling to zero at ground, so the node
 no longer goes below ground while VDD is under the diode's threshold.
 
+**Whole-circuit runs over their CPU budget again.** With the sub-step
+trim a system run took 7.0 to 7.5 CPU minutes and a balance run 8.4 to 8.7
+in the CI run at commit b7b02e5, every core busy, against the budget's 6
+(DR9) and 3.7 to 4.0 at commit 2cd4d4e. The fraction search adds 26 cycles
+in which the trim switches between two codes every cycle or two, at tt
+between 15 and 16, so all five trim lines and their shifters toggle, and
+the balance bench now runs two pulses. The same system deck before and
+after the change, side by side at tt on a half-loaded machine, took 4.2
+and 5.3 CPU minutes, so part of the rise is the load. Not fixed: the whole
+CI run stays inside the plan's 25 minutes (24 min 39 s), and a cheaper deck
+would drop the second pulse that the charge row with fine set needs.
+
 **Mismatch record timed out.** The first `make mc-balance` ran while two
 whole-circuit crossing runs shared the 8 cores, and every balance run with
 its second pulse passed the bench's 15 minutes, as did both crossing runs.

@@ -10,7 +10,8 @@
   every pulse phase, amplitude 0, the anodic trim with fine set and clear,
   the charge of a full-scale pulse) and its reset test from an unknown
   state (ctrl_reset_tb.sv); benches/logic.sh runs both as the signoff bench
-  `logic`.
+  `logic`. tally.svh (checks and their count) and time_trim.svh (the anodic
+  time trim worked in real arithmetic) are shared with rtl/'s bench.
 - flow/: tests of flow/figures.py, the reader of the OpenROAD flow's
   reports, run by `make test-flow`.
 - layout/: the placement table's check, with a swapped table.
