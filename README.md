@@ -236,7 +236,7 @@ doc/pdac_array_layout.png is drawn by
 
 ## Commands
 
-    make            # builds the logic that the decks load and the source array's GDS
+    make            # builds the logic that the decks load, its counts and the source array's GDS
     make system     # start-up calibration and one full-scale pulse at tt; prints its figures
     make model      # the real-number model against the transistors at tt (benches/model.py)
     make logic      # the logic's bench around the model and its reset test
@@ -266,7 +266,7 @@ One bench at one corner, while working:
 | model/ | benstim_rnm.sv, the real-number model of the analog part, and balance_tb.sv, the model's calibration and pulse that the model bench runs |
 | layout/ | pdac_array.tcl (the source array in Magic Tcl), its placement table and placement.tcl, the table's check |
 | flow/ | the logic's OpenROAD flow: config.mk, constraint.sdc, run_flow.sh (the `flow` bench), sta.tcl (timing at one corner) and figures.py (the reports' reader) |
-| benches/ | ngspice decks: system, balance, trim, compliance, ripple, iq, startup, comparator, switching, bias, unit, array; model.py with model_cal.sp and model_blocks.sp (the `model` bench); logic.sh (the `logic` bench); crossings.toml, mc_balance.toml and model_mc.toml, the configurations of the records kept outside CI |
+| benches/ | ngspice decks: system, balance, trim, compliance, ripple, iq, startup, comparator, switching, bias, unit, array; model.py with model_cal.sp and model_blocks.sp (the `model` bench); logic.sh (the `logic` bench); harness.inc, the whole-circuit decks' common part, and counts.sv, which `make` runs into build/rtl/counts.inc so that the decks take their stim and stop times from the logic's own counts; crossings.toml, mc_balance.toml and model_mc.toml, the configurations of the records kept outside CI |
 | signoff/ | benstim.toml (the project's configuration), benstim.limits.toml (an equal copy of the locked limits), pdac_array.toml (the drawn array alone), pending (open items) |
 | tests/ | rtl/ and logic/: the logic's unit bench and its bench around the model; flow/: the flow reader's tests; faults/: planted faults that signoff applies to a copy; layout/: the placement check's tests; tools/ and cases/: tests of the scripts and their inputs |
 | tools/ | results_table.py puts signoff's own results table into this README and the datasheet; plot_*.py draw the PNGs under doc/; kit_rules.py measures LU.b and the wide-line spaces of a GDS; mc_table.py and model_mc_table.py print the seed tables of `make mc-balance` and `make model-mc` |
