@@ -316,7 +316,9 @@ tt over signoff's 20 fixed seeds. The analog circuit is that of commit
        takes 7.0 to 7.5 CPU minutes and a balance run with its two pulses
        8.4 to 8.7 (limit 6; 3.7 to 4.0 at commit 2cd4d4e); the model bench
        takes 5.6 to 6.0. The whole CI run took 24 min 39 s, inside the
-       plan's 25 minutes (doc/failures.md).
+       plan's 25 minutes; the next, at 2b1dbe4 with the same figures, 27
+       min 26 s, over them and inside the specification's 30
+       (doc/failures.md).
    * - DR10
      - trim bench (low_codes); tests/rtl
      - Met with fine clear: anodic against cathodic at codes 1, 2 and 4
@@ -468,7 +470,11 @@ at b7b02e5 (``bash .ci/run`` under /usr/bin/time, HOME unset) took 24 min
 signoff's spec check took 1225 s of it, the four planted faults 192 s, and
 signoff/pdac_array.toml (drc, lvs, extraction, 21 array runs and its fault)
 about half a minute. The one at 2cd4d4e took 18 min 8 s and 118 CPU
-minutes. The records outside CI at b7b02e5: ``make mc-balance``
+minutes. The CI run at 2b1dbe4 (the trim bench's kept code and documents
+changed) gave the same table to every digit in 27 min 26 s and 185 CPU
+minutes, every bench slower than at b7b02e5: system 7.2 to 7.6 minutes a
+run, balance 8.9 to 9.8, model 7.0 to 7.7, and the unchanged ripple 10.9 to
+12.2. The records outside CI at b7b02e5: ``make mc-balance``
 (doc/mismatch.md), 21 whole-circuit runs of 295 us with three pulses each,
 took 25 min 22 s and 171 CPU minutes alone on the machine; ``make
 model-mc`` (doc/model_mc.md), 63 runs of the model's block runs and search,

@@ -188,7 +188,12 @@ signoff/pdac_array.toml half a minute. The plan's aim is 25 minutes, the
 specification's 30. With every core busy a system run took 7.0 to 7.5
 minutes, a balance run with its two pulses 8.4 to 8.7 and the model bench
 5.6 to 6.0, so the system and balance runs are now over the 6 CPU minutes
-of the budget (DR9, doc/failures.md).
+of the budget (DR9, doc/failures.md). The CI run on a clean clone at commit
+2b1dbe4, which changed the trim bench's kept code and documents, gave the
+same table to every digit in 27 min 26 s and 185 CPU minutes, over the
+plan's 25 minutes and inside the specification's 30; every bench took
+longer in it, the unchanged ripple runs 10.9 to 12.2 minutes against 9.1
+to 9.9.
 
 ![start-up calibration and one pulse at tt](doc/system_tt.png)
 

@@ -150,7 +150,8 @@ between 15 and 16, so all five trim lines and their shifters toggle, and
 the balance bench now runs two pulses. The same system deck before and
 after the change, side by side at tt on a half-loaded machine, took 4.2
 and 5.3 CPU minutes, so part of the rise is the load. Not fixed: the whole
-CI run stays inside the plan's 25 minutes (24 min 39 s), and a cheaper deck
+CI run took 24 min 39 s there and 27 min 26 s at commit 2b1dbe4, around the
+plan's 25 minutes and inside the specification's 30, and a cheaper deck
 would drop the second pulse that the charge row with fine set needs.
 
 **Mismatch record timed out.** The first `make mc-balance` ran while two
