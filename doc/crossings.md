@@ -126,7 +126,7 @@ benches/crossings.toml, and `make crossings` fails if any of its runs stops.
   tables are nominal.
 - The balance, ripple and iq benches were not run at any crossing.
 - The system bench ran at slow_nmos_cold_high and slow_cold_fast_passives
-  only.
+  only until commit 6f3c881, and at all eight crossings there (above).
 - Slow devices hot and fast devices cold were not run, nor VDDL at 1.32 V
   with slow devices. The skewed processes ran at one supply and temperature
   each, and the tt crossings at 3.3 V and 27 C only.
@@ -217,6 +217,42 @@ of the table above to the digits shown. The whole circuit:
 |---|---|---|---|---|---|
 | slow_nmos_cold_high | 71 | 15 | 43.5 us | 0.488 % | -0.518 % |
 | slow_cold_fast_passives | 71 | 15 | 45.5 us | 0.637 % | -0.696 % |
+
+## The whole circuit with the sub-step trim, at 6f3c881
+
+Since commit b7b02e5 the search keeps a three-bit fraction after the
+integer code, rounds the code, and carries the fraction in time in the
+anodic phase (fine set). The system bench was run at all eight crossings
+on a clean clone at commit 6f3c881 (the product as at b7b02e5; the commits
+between changed benches' printing and documents only), the extracted source
+array in each:
+
+    signoff sim benches/crossings.toml system --corner slow_cold_high,fast_hot_low,slow_cold_fast_passives,fast_hot_slow_passives,typical_slow_passives,typical_fast_passives,slow_nmos_cold_high,slow_pmos_cold_low --samples 0 -j 8 --out build/crossings/system
+
+No run stopped and every row was met at every crossing: the charge error
+of the first full-scale pulse at most 0.087 % (main_fine, at most 0.2 %),
+77 search cycles (at most 120), the first decision at least 23.5 us after
+VDD reached 90 % (at least 10 us; the plan asks for at least 20). The eight
+runs took 8 min 36 s of wall time and 60 CPU minutes. The figures, read
+from the run's log:
+
+| crossing | search cycles | kept code | fraction | first decision after VDD 90% | charge error (main_fine) | settled imbalance |
+|---|---|---|---|---|---|---|
+| slow_cold_high | 77 | 16 | 6/8 | 23.5 us | 0.071 % | -0.026 % |
+| fast_hot_low | 77 | 16 | 7/8 | 25.5 us | 0.063 % | +0.087 % |
+| slow_cold_fast_passives | 77 | 16 | 7/8 | 25.5 us | 0.087 % | +0.111 % |
+| fast_hot_slow_passives | 77 | 16 | 5/8 | 23.5 us | 0.021 % | -0.191 % |
+| typical_slow_passives | 77 | 16 | 6/8 | 24.5 us | 0.014 % | -0.123 % |
+| typical_fast_passives | 77 | 16 | 6/8 | 24.5 us | 0.001 % | -0.123 % |
+| slow_nmos_cold_high | 77 | 16 | 5/8 | 23.5 us | 0.047 % | -0.149 % |
+| slow_pmos_cold_low | 77 | 16 | 7/8 | 25.5 us | 0.075 % | +0.120 % |
+
+The settled imbalance is the anodic phase's mean current from 10 us after
+its start to 1 us before its end against the cathodic phase's. With fine
+set the anodic phase runs its first cycles at the code above the lower one,
+so this figure mixes the two codes and is not the static imbalance at the
+kept code, which the balance bench prints (imbalance_post, fine clear). The balance, ripple and iq benches were not run at
+the crossings.
 
 ## Each crossing
 

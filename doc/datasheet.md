@@ -161,6 +161,17 @@ windows, cal_done, the electrode current in both phases, fine set. Drawn by
 doc/system_tt.png` from the system bench's run at tt in the CI run at
 commit b7b02e5 (the electrical table's).
 
+Read from the same run's waveforms (system_waves.txt): the integer search
+kept k = 15 and the fraction 6/8. In the three fraction windows CALN stays
+between 1.007 and 1.639 V (2 cycles), 1.133 and 1.638 V (4 cycles) and
+1.241 and 1.685 V (8 cycles), at least 1 V from either rail, against
+0.198 V in the integer windows where the trial code is a whole step off.
+The anodic phase shows its two levels: the mean of each cycle's middle
+0.8 us is 187.03 uA in its first 16 cycles (trim code 16; the first,
+187.29 uA, still settling) and 185.52 uA in the last four (code 15), one
+finger apart, as u = round(20 (15 + 6/8 + 1/16)) = 316 gives 16 cycles at
+code 15 + 1 and four at 15.
+
 ## Electrical characteristics
 
 The table is signoff's own (spec/table.md of the CI run named above it); the
