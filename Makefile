@@ -3,15 +3,15 @@
 RTL := rtl/cal_sar.sv rtl/pulse_seq.sv rtl/benstim_ctrl.sv
 COSIM := build/rtl/benstim_cosim.vvp
 COUNTS := build/rtl/counts.inc
-GDS := build/layout/pdac_array.gds
+GDS := build/layout/pdac_array.gds build/layout/ndac_array.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_EXE ?= python3
 CROSSINGS = $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' benches/crossings.toml)
-CROSSING_BENCHES := unit bias switching comparator compliance trim startup
+CROSSING_BENCHES := unit bias switching comparator compliance trim startup array sink_array
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all rtl arrays layout system model logic flow crossings mc-balance model-mc kit-rules test \
-	test-rtl test-generated test-tools test-layout test-kit-rules test-flow signoff clean
+	test-rtl test-generated test-tools test-layout test-kit-rules test-rail-drop test-flow signoff clean
 
 all: rtl layout
 
@@ -35,10 +35,11 @@ $(COUNTS): $(RTL) benches/counts.sv
 arrays:
 	python3 ip/gen_arrays.py
 
-# the source array, drawn by Magic from the kit's generator in about a second
+# the source and sink arrays, each drawn by Magic from the kit's generator in about a second
 layout:
 	mkdir -p build/layout
 	$(MAGIC) layout/pdac_array.tcl </dev/null
+	$(MAGIC) layout/ndac_array.tcl </dev/null
 
 # start-up calibration and one full-scale pulse at typical
 system: rtl layout
@@ -83,9 +84,9 @@ model-mc: rtl layout
 
 # the project's own measurement of LU.b and the wide-line spaces
 kit-rules: layout
-	$(PYTHON_EXE) tools/kit_rules.py $(GDS)
+	@set -e; for gds in $(GDS); do $(PYTHON_EXE) tools/kit_rules.py $$gds; done
 
-test: rtl layout test-generated test-rtl test-tools test-layout test-kit-rules test-flow kit-rules signoff
+test: rtl layout test-generated test-rtl test-tools test-layout test-kit-rules test-rail-drop test-flow kit-rules signoff
 
 test-generated:
 	python3 ip/gen_arrays.py --check
@@ -106,12 +107,16 @@ test-tools:
 test-flow:
 	python3 tests/flow/test_figures.py
 
-# the placement check and the layout script's refusal of a failing table
+# the placement check of both arrays and the layout scripts' refusal of a failing table
 test-layout:
 	python3 tests/layout/test_placement.py
 
 test-kit-rules:
 	$(PYTHON_EXE) tests/tools/test_kit_rules.py
+
+# the rail-drop deck's reader of the drawn rails
+test-rail-drop:
+	$(PYTHON_EXE) tests/tools/test_rail_drop.py
 
 signoff: rtl layout
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done

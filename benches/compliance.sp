@@ -2,6 +2,7 @@ compliance: full-scale output current against the electrode voltage
 * ELEC is swept slowly by Velec, the ammeter, through the closed electrode
 * switch. Cell states (DR7): sink SNK 11111 alone; source SRC 11111 with
 * TRM 10000 and CTR on.
+.include ip/ndac.sp
 .include ip/pdac.sp
 
 * supplies

@@ -26,6 +26,7 @@ model_blocks: the real-number model's figures from the blocks
 * slope is read from VMID + 0.1 V to VMID + 0.5 V (and the mirror image), so
 * the DACs' own imbalance and output conductance cancel:
 *   C_caln = 40 uA / (slope+ - slope-)
+.include ip/ndac.sp
 .include ip/pdac.sp
 .param tcode=16
 

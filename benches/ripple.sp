@@ -3,6 +3,7 @@ ripple: 20 us phase-average currents under a square ripple on VDD
 * VDD as the level shifters do. The ripple, 10 MHz with 1 ns edges, steps
 * VDD by -100 mV and +100 mV around its level; each current is averaged over
 * 20 us without and then with it.
+.include ip/ndac.sp
 .include ip/pdac.sp
 
 * supplies: ripple on from 48 to 72 us (sink) and from 108 us (source)
@@ -21,8 +22,8 @@ Xbias vdd vss iref vbn vcn vbp vcp bias_dist
 Xsnk vdd vss vbn vcn sn sn sn sn sn cs out ndac
 Xsrc vdd vss vbp vcp sp sp sp sp sp vss vss vss vss sp out pdac
 Xsw vdd vss out elec vmid caln refn el elb vss vdd vss vdd rs rsb switches
-* OUT over the sink array and the route; the drawn source array brings its own
-XwOUT out vss cparasitic c=550f
+* OUT from the arrays' buses to the switches; the two drawn arrays bring their own
+XwOUT out vss cparasitic c=50f
 Velec elec 0 pwl(0 0 10u {vdd/2})
 
 * controls at the rippling VDD level through 1 kOhm: sink 12-72 us,

@@ -1,6 +1,7 @@
 trim: source and sink DC currents at full scale, trim sweep and low codes
 * The output is held at mid-supply by Vout, the ammeter. Cell states (DR7):
 * sink figure SNK 11111 alone; source figure SRC 11111 with CTR and TRM t.
+.include ip/ndac.sp
 .include ip/pdac.sp
 
 * supplies

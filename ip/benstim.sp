@@ -1,4 +1,5 @@
 * benstim top: one stimulator channel with its calibration front end
+.include ip/ndac.sp
 .include ip/pdac.sp
 .include ip/lshift_on.sp
 .subckt benstim VDD VDDL VSS IREF VMID ELEC SNK0 SNK1 SNK2 SNK3 SNK4 SRC0 SRC1 SRC2 SRC3 SRC4
@@ -42,11 +43,13 @@ Xlsrst VDDL VDD VSS RST RSTH RSTB lshift_on
 Xlscmpclk VDDL VDD VSS CMPCLK CMPCLKH CMPCLKB lshift
 Xlscmpen VDDL VDD VSS CMPEN CMPENH CMPENB lshift
 
-* estimated wire loads; the drawn source array brings its own
-* OUT over the sink array, taken as the source array's 0.5 pF, and the route
-XwOUT OUT VSS cparasitic c=550f
-* sink rails cross the sink array
-XwVBN VBN VSS cparasitic c=150f
+* estimated wire loads of the routes between blocks; the two drawn arrays
+* bring their own
+* OUT from the arrays' buses to the switches
+XwOUT OUT VSS cparasitic c=50f
+* VBN from the bias to the sink array, as VBP below
+XwVBN VBN VSS cparasitic c=75f
+* VCN along the sink's cascode-gate switches, as VCP below
 XwVCN VCN VSS cparasitic c=150f
 * VBP from the bias to the source array and the comparator's tail
 XwVBP VBP VSS cparasitic c=75f

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Tests of the placement check of pdac_array (layout/placement.tcl) and of the
-layout script's refusal to draw a table that fails it (DR14).
+"""Tests of the placement check of both arrays (layout/placement.tcl) and of the
+layout scripts' refusal to draw a table that fails it (DR14).
 
 Run from the project's root: python3 tests/layout/test_placement.py
 Each case prints 'ok' or 'FAIL'; the exit status is the count of failures.
@@ -14,6 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "placement"
 TABLE = ROOT / "layout" / "pdac_array_placement.txt"
+SINK_TABLE = ROOT / "layout" / "ndac_array_placement.txt"
 OUT = ROOT / "build" / "tests" / "layout"
 failures = 0
 
@@ -24,9 +25,9 @@ def check(name, condition, detail=""):
     failures += 0 if condition else 1
 
 
-def placement(table):
+def placement(table, *array):
     """exit status and the lines the check printed"""
-    result = subprocess.run(["tclsh", "layout/placement.tcl", str(table)], cwd=ROOT,
+    result = subprocess.run(["tclsh", "layout/placement.tcl", str(table), *array], cwd=ROOT,
                             capture_output=True, text=True, timeout=60)
     return result.returncode, result.stdout + result.stderr
 
@@ -83,25 +84,63 @@ for case, says in [("wrong_count.txt", "G3 has 31 slots, not 32"),
     status, text = placement(CASES / case)
     check(f"{case} fails: {says}", status == 1 and says in text, text)
 
-# the layout script stops before drawing a table that fails, and draws one that passes
+# the sink array's table: the committed one passes, and each rule is its own
+status, text = placement(SINK_TABLE, "ndac_array")
+check("the committed sink table passes", status == 0 and "passes as a table of ndac_array" in text, text)
+
+# an N0 swapped with a corner N4: a swap that keeps the netlist, caught by the centroid
+status, text = placement(CASES / "ndac_n0_swapped_to_corner.txt", "ndac_array")
+check("N0 in a corner fails", status == 1, text)
+check("N0 in a corner: names N0 and its offset",
+      "centroid of N0 is 1.50 columns and 1.00 rows" in text, text)
+check("N0 in a corner: N0 is not central",
+      "N0 is 7.91 pitches from the core's centre; the nearest 4 slots are within 0.71" in text, text)
+check("N0 in a corner: only N0 is named", centroid_lines(text) and
+      all("N0" in line for line in centroid_lines(text)), text)
+
+# an N0 two columns off the centre: its centroid just passes, its slot does not
+status, text = placement(CASES / "ndac_n0_beside_the_centre.txt", "ndac_array")
+check("N0 beside the centre fails on its slot alone", status == 1 and not centroid_lines(text)
+      and "N0 is 1.58 pitches from the core's centre" in text, text)
+
+# C over all ten rows
+status, text = placement(CASES / "ndac_c_two_in_one_row.txt", "ndac_array")
+check("C twice in one row fails", status == 1 and "C lies in 9 rows, not 10" in text
+      and len(text.strip().splitlines()) == 2, text)
+
+# a table checked as the wrong array, or as none that exists
+status, text = placement(SINK_TABLE)
+check("the sink table fails as the source array's",
+      status == 1 and "the table has 10 rows, not 13" in text, text[:2000])
+status, text = placement(TABLE, "ndac_array")
+check("the source table fails as the sink array's",
+      status == 1 and "the table has 13 rows, not 10" in text, text[:2000])
+status, text = placement(SINK_TABLE, "sink")
+check("an unknown array fails", status == 1 and "no array 'sink'" in text, text)
+
+# each layout script stops before drawing a table that fails, and draws one that passes
 rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
 if shutil.which("magic") is None or not rc.is_file():
     check("magic and the kit's magicrc are there", False, f"magic: {shutil.which('magic')}, {rc}")
 else:
     OUT.mkdir(parents=True, exist_ok=True)
-    for case, passes in [(CASES / "t0_swapped_to_corner.txt", False), (TABLE, True)]:
-        gds = OUT / f"{case.stem}.gds"
+    for script, variable, case, passes, says in [
+            ("pdac_array", "PDAC", CASES / "t0_swapped_to_corner.txt", False, "centroid of T0"),
+            ("pdac_array", "PDAC", TABLE, True, ""),
+            ("ndac_array", "NDAC", CASES / "ndac_n0_swapped_to_corner.txt", False, "centroid of N0"),
+            ("ndac_array", "NDAC", SINK_TABLE, True, "")]:
+        gds = OUT / f"{script}_{case.stem}.gds"
         gds.unlink(missing_ok=True)
         result = subprocess.run(
-            ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "layout/pdac_array.tcl"],
+            ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), f"layout/{script}.tcl"],
             cwd=ROOT, capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL,
-            env={**os.environ, "PDAC_PLACEMENT": str(case), "PDAC_GDS": str(gds)})
+            env={**os.environ, f"{variable}_PLACEMENT": str(case), f"{variable}_GDS": str(gds)})
         text = result.stdout + result.stderr
         if passes:
-            check("the layout script draws the committed table",
+            check(f"the {script} script draws the committed table",
                   result.returncode == 0 and gds.is_file() and gds.stat().st_size > 0, text[-2000:])
         else:
-            check("the layout script stops on a failing table",
-                  result.returncode != 0 and not gds.exists() and "centroid of T0" in text, text[-2000:])
+            check(f"the {script} script stops on a failing table",
+                  result.returncode != 0 and not gds.exists() and says in text, text[-2000:])
 
 sys.exit(failures)

@@ -14,11 +14,12 @@
   time trim worked in real arithmetic) are shared with rtl/'s bench.
 - flow/: tests of flow/figures.py, the reader of the OpenROAD flow's
   reports, run by `make test-flow`.
-- layout/: the placement table's check, with a swapped table.
+- layout/: the placement check of both arrays' tables, with swapped
+  tables, and each layout script's refusal of a failing table.
 - faults/: planted faults, each a patch whose first lines say that it is a
   deliberate test bug; signoff applies each to a copy of the tree
-  (sink_bit_weights, pdac_array_wrong_track, trim_lines_swapped,
-  logic_wrong_sense, fraction_wraps).
+  (sink_bits_reversed, pdac_array_wrong_track, ndac_array_wrong_track,
+  trim_lines_swapped, logic_wrong_sense, fraction_wraps).
 - tools/: tests of the project's measurement, report and plot scripts
   (benches/model.py, tools/*.py), run by `make test-tools`, and of
   tools/kit_rules.py (`make test-kit-rules`).
