@@ -11,8 +11,9 @@ marker lines is replaced.
 With --config (signoff/benstim.toml), each row gets a column "Made on",
 found from the row's bench in that configuration and the files it includes:
 the real-number model, the logic in Icarus, the routed logic, the drawn
-array, the transistors with the extracted source array (a bench whose deck
-includes the source DAC), or the transistors' schematics (the rest).
+source array, the transistors with both extracted arrays (a bench whose
+deck includes both DACs or the whole circuit) or with one of them, or the
+transistors' schematics (the rest).
 """
 import json
 import re
@@ -56,7 +57,7 @@ def made_on(figure, benches):
     """what a figure is measured on"""
     bench = figure.split(".")[0]
     if bench == "pdac_array":
-        return "drawn array"
+        return "drawn source array"
     if bench not in benches:
         fail(f"figure {figure}: no bench {bench} in the configuration")
     if bench in ("model", "model_alone"):
@@ -71,8 +72,13 @@ def made_on(figure, benches):
     text = Path(deck).read_text()
     for include in re.findall(r"^\.include (\S+\.inc)$", text, flags=re.MULTILINE):
         text += Path(include).read_text()
-    if re.search(r"^\.include ip/(pdac|benstim)\.sp$", text, flags=re.MULTILINE):
-        return "transistors, extracted array"
+    includes = set(re.findall(r"^\.include ip/(pdac|ndac|benstim)\.sp$", text, flags=re.MULTILINE))
+    if "benstim" in includes or {"pdac", "ndac"} <= includes:
+        return "transistors, both arrays extracted"
+    if "pdac" in includes:
+        return "transistors, extracted source array"
+    if "ndac" in includes:
+        return "transistors, extracted sink array"
     return "transistors, schematic"
 
 

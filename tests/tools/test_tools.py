@@ -63,8 +63,12 @@ result = run(table, "--config", made_on / "config.toml", CASES / "run_made_on", 
 rows = {line.split(" | ")[0]: line.rstrip().split(" | ")[-1] for line in result.stdout.splitlines()
         if line.startswith("| ")}
 check("made on: exits 0", result.returncode == 0, result.stderr)
-check("made on: a deck with the DAC through a bench include", rows.get(
-      "| Main function at typical: \\|Q_a - Q_c\\|") == "transistors, extracted array |", rows)
+check("made on: a deck with the whole circuit through a bench include", rows.get(
+      "| Main function at typical: \\|Q_a - Q_c\\|") == "transistors, both arrays extracted |", rows)
+check("made on: a deck with the source DAC alone", rows.get("| Source current")
+      == "transistors, extracted source array |", rows)
+check("made on: a deck with the sink DAC alone", rows.get("| Sink current")
+      == "transistors, extracted sink array |", rows)
 check("made on: a deck without it", rows.get("| Comparator threshold") == "transistors, schematic |",
       rows)
 check("made on: the model's agreement", rows.get("| Model against the transistors")

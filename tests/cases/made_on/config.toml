@@ -10,6 +10,14 @@ name = "comparator"
 deck = "tests/cases/made_on/comparator.sp"
 
 [[bench]]
+name = "source"
+deck = "tests/cases/made_on/source.sp"
+
+[[bench]]
+name = "sink"
+deck = "tests/cases/made_on/sink.sp"
+
+[[bench]]
 name = "model"
 command = "python3 benches/model.py"
 
@@ -25,3 +33,15 @@ name = "model_post"
 figure = "model.post_model_pct"
 max = 1.5
 about = "Model alone"
+
+[[spec]]
+name = "source_current"
+figure = "source.current_ua"
+max = 200
+about = "Source current"
+
+[[spec]]
+name = "sink_current"
+figure = "sink.current_ua"
+max = 200
+about = "Sink current"

@@ -1,0 +1,3 @@
+source: a deck written for the tests of tools/results_table.py
+.include ip/pdac.sp
+.end
