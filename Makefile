@@ -11,7 +11,7 @@ CROSSING_BENCHES := unit bias switching comparator compliance trim startup array
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all rtl arrays layout system model logic flow crossings mc-balance model-mc kit-rules test \
-	test-rtl test-generated test-tools test-layout test-kit-rules test-rail-drop test-flow signoff clean
+	test-rtl test-generated test-tools test-layout test-kit-rules test-rail-drop test-array-benches test-flow signoff clean
 
 all: rtl layout
 
@@ -86,7 +86,7 @@ model-mc: rtl layout
 kit-rules: layout
 	@set -e; for gds in $(GDS); do $(PYTHON_EXE) tools/kit_rules.py $$gds; done
 
-test: rtl layout test-generated test-rtl test-tools test-layout test-kit-rules test-rail-drop test-flow kit-rules signoff
+test: rtl layout test-generated test-rtl test-tools test-layout test-kit-rules test-rail-drop test-array-benches test-flow kit-rules signoff
 
 test-generated:
 	python3 ip/gen_arrays.py --check
@@ -117,6 +117,10 @@ test-kit-rules:
 # the rail-drop deck's reader of the drawn rails
 test-rail-drop:
 	$(PYTHON_EXE) tests/tools/test_rail_drop.py
+
+# the array benches (source trim steps, sink DNL and INL) on stand-in arrays of known figures
+test-array-benches:
+	python3 tests/tools/test_array_benches.py
 
 signoff: rtl layout
 	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done

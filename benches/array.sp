@@ -41,6 +41,13 @@ if length(isrc) ne 32
 end
 * trim 0 with the DAC at full scale: 124 fingers
 let ifs = isrc[0]
+* a dead array, or one whose trim takes current away, has no step to
+* measure; so has a nan
+if isrc[31] gt ifs
+else
+  echo "array: trim code 31 gives no more current than trim 0"
+  quit 1
+end
 let steps = (isrc[1,31] - isrc[0,30]) / ifs * 100
 let step_min_pct = vecmin(steps)
 let step_max_pct = vecmax(steps)

@@ -8,9 +8,13 @@ ripple: 20 us phase-average currents under a square ripple on VDD
 
 * supplies: ripple on from 48 to 72 us (sink) and from 108 us (source)
 Vramp vr 0 pwl(0 0 10u {vdd})
-Vsq sq 0 pulse(-0.1 0.1 0 1n 1n 49n 100n)
-Vwin win 0 pwl(0 0 48u 0 48.001u 1 72u 1 72.001u 0 108u 0 108.001u 1)
-Bdd vdd 0 v = v(vr) + v(win) * v(sq)
+* each window's square has its own pulse count, so that no edge outside the
+* windows breaks the time step: 240 periods from 48 us, 220 from 108 us
+Vsq1 sq1 0 pulse(-0.1 0.1 48u 1n 1n 49n 100n 240)
+Vsq2 sq2 0 pulse(-0.1 0.1 108u 1n 1n 49n 100n 220)
+Vwin1 win1 0 pwl(0 0 48u 0 48.001u 1 72u 1 72.001u 0)
+Vwin2 win2 0 pwl(0 0 108u 0 108.001u 1)
+Bdd vdd 0 v = v(vr) + v(win1) * v(sq1) + v(win2) * v(sq2)
 Vss vss 0 0
 Vmid vmid 0 pwl(0 0 10u {vdd/2})
 Iref0 bref 0 6u
@@ -41,10 +45,13 @@ Relb vss elb 1k
 Rrs his rs 1k
 Rrsb vss rsb 1k
 
-* ngspice's default solver, SPARSE 1.3: with KLU a run went on past 25 minutes
-* where it takes 7 to 10 (doc/failures.md)
-.option method=gear reltol=1e-4
-.tran 5n 130u
+* KLU with 1 TOhm from every node to ground (rshunt, 3 pA a node at 3.3 V):
+* without rshunt KLU went on past 25 minutes; 20 ns step limit, the edges
+* are breakpoints. 5.8 to 7.4 CPU minutes a run with both arrays extracted,
+* against 19 to 38 with SPARSE 1.3, a 5 ns step and the square's edges
+* through the whole run (doc/failures.md)
+.option method=gear reltol=1e-4 klu rshunt=1e12
+.tran 5n 130u 0 20n
 
 .control
 save i(velec)

@@ -42,7 +42,7 @@ if length(isnk) ne 32
 end
 let lsb = (isnk[31] - isnk[0]) / 31
 * a dead or reversed array has no LSB to measure in; so has a nan
-if lsb > 0
+if lsb gt 0
 else
   echo "sink_array: full scale is not above code 0"
   quit 1

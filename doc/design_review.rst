@@ -10,7 +10,8 @@ the circuit as described in its row. DR13 to DR17 came from a reading of the
 layout, model and logic plan against the built first circuit. DR18 to DR22
 came from a reading of the next steps (the sub-step trim, the drawn sink
 array, four channels) against the built design; DR20 and DR21 bear on the
-sub-step trim, which is built, and the others on steps still to come.
+sub-step trim and DR22 on the drawn sink array, which are built, and DR18
+and DR19 on the four channels, still to come.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +149,8 @@ sub-step trim, which is built, and the others on steps still to come.
      - An N-well tie stripe runs under the VDD rail of every row.
      - drc of signoff/pdac_array.toml (the kit's deck, LU.a included). A
        scratch copy with ties only in the bottom and top rows failed LU.a
-       364 times.
+       364 times. The sink array has a substrate tie stripe under every
+       row's VSS rail as well (drc of signoff/ndac_array.toml).
    * - DR14
      - Two slots of different groups swapped in the placement table keep the
        netlist graph, so LVS matches, and the centroids move by less than
@@ -157,8 +159,9 @@ sub-step trim, which is built, and the others on steps still to come.
      - The layout fault puts one G4 slot's via on the T4 track instead,
        which LVS sees as 63 and 17 fingers. The centroid check has its own
        test with swapped tables.
-     - Fault pdac_array_wrong_track (lvs); tests/layout/test_placement.py
-       (T0 moved to a corner, two groups off centre in both orders, garbled
+     - Faults pdac_array_wrong_track and ndac_array_wrong_track (lvs of
+       each array); tests/layout/test_placement.py on both tables (T0 and
+       N0 moved to a corner, two groups off centre in both orders, garbled
        tables).
    * - DR15
      - A circuit fault that the model follows (trim bit 3 with 4 fingers)
@@ -179,7 +182,8 @@ sub-step trim, which is built, and the others on steps still to come.
        outside NWell to its nearest tie, and says so plainly when a layout
        has none.
      - tests/tools/test_kit_rules.py (the long strip in both orientations
-       reads 41 um and fails); `make kit-rules` on the drawn array.
+       reads 41 um and fails); `make kit-rules` on both drawn arrays, the
+       sink's with N+ outside a well.
    * - DR17
      - Every level shifter powered up low with VDDL absent, so SH and RST
        were open and the electrode floated at power-up, while the plan has
@@ -241,7 +245,10 @@ sub-step trim, which is built, and the others on steps still to come.
      - medium
      - The budget is the spread of the groups' mean drops, with the largest
        drop reported beside it, for both arrays.
-     - Open: the rail deck comes with the drawn sink array.
+     - Rows source_rail_spread (signoff/pdac_array.toml) and
+       sink_rail_spread (signoff/ndac_array.toml), the DC deck of each
+       drawn supply rail (benches/rail_drop.py), with the largest drop
+       printed beside them; tests/tools/test_rail_drop.py.
 
 Status today
 ------------

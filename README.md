@@ -13,8 +13,8 @@ rounded, and the anodic phase of each pulse can carry the fraction in time
 1.5% of the specification.
 
 Every analog block is a hand-written SPICE subcircuit of kit devices under
-ip/; the PMOS source array is drawn in Magic Tcl (layout/) and simulated as
-extracted; the logic is synthesisable SystemVerilog under rtl/, run inside
+ip/; both DAC arrays, the PMOS source's and the NMOS sink's, are drawn in
+Magic Tcl (layout/) and simulated as extracted; the logic is synthesisable SystemVerilog under rtl/, run inside
 ngspice through d_cosim (Icarus Verilog) and taken through the kit's stock
 OpenROAD flow (flow/); model/ holds a real-number SystemVerilog model of the
 analog part for chip-level simulation. doc/datasheet.md is the datasheet.
@@ -46,8 +46,9 @@ analog part for chip-level simulation. doc/datasheet.md is the datasheet.
 - `signoff`, the project's sign-off command. It judges every figure against
   signoff/benstim.limits.toml (an equal copy of the locked limits) at the
   corners tt, ss_cold and ff_hot, under mismatch where a row asks, and the
-  drawn source array alone in signoff/pdac_array.toml (DRC, LVS, its row on
-  the extraction). Its last line is the verdict: only **SIGNOFF PASS** is
+  drawn source and sink arrays alone in signoff/pdac_array.toml and
+  signoff/ndac_array.toml (DRC, LVS, their rows on the extraction and on the
+  drawn supply rail). Its last line is the verdict: only **SIGNOFF PASS** is
   signed off. SIGNOFF OPEN means that everything that failed is on the list
   signoff/pending, which CI prints.
 - ngspice 45 with d_cosim (the logic runs inside the whole-circuit benches)
@@ -55,8 +56,9 @@ analog part for chip-level simulation. doc/datasheet.md is the datasheet.
   for.
 - Icarus Verilog 13 (iverilog, vvp): the logic in d_cosim, its benches and
   the real-number model.
-- Magic and netgen (the source array's layout, extraction and LVS), KLayout
-  with its Python module in $PYTHON_EXE (DRC and tools/kit_rules.py).
+- Magic and netgen (the arrays' layout, extraction and LVS), KLayout with
+  its Python module in $PYTHON_EXE (DRC, tools/kit_rules.py and the GDS
+  reader of benches/rail_drop.py).
 - The OpenROAD flow scripts at $FLOW_HOME with the ihp-sg13g2 platform,
   OpenROAD and Yosys with read_slang (the `flow` bench).
 - The IHP SG13G2 kit under PDK_ROOT; make, python3, tclsh, patch.
@@ -69,8 +71,9 @@ an empty HOME.
 
 ## Results
 
-The PMOS source array is drawn (layout/pdac_array.tcl) and every bench that
-holds the source DAC simulates its extracted netlist; the other blocks are
+Both DAC arrays are drawn (layout/pdac_array.tcl, layout/ndac_array.tcl)
+and every bench that holds a DAC simulates its extracted netlist, so the
+balance rows judge one drawn array against the other; the other blocks are
 the SPICE netlists of ip/ with the kit's models and estimated wire loads.
 The last column of the table says what each row was measured on. signoff
 calls a bench that holds any block not drawn "on the schematic", so its
@@ -206,48 +209,66 @@ phase, interphase gap, anodic phase. Drawn by `python3 tools/plot_system.py
 build/signoff/benstim/spec/system/tt doc/system_tt.png` from the system
 bench's run at tt in the CI run above. doc/datasheet.md has the other plots.
 
-## Source array layout
+## DAC array layouts
 
-The source array's 155 finger stacks (a 4u/2u mirror finger with its own
-8u/1u cascode above it) sit in a 12 x 13 core inside a ring of dummy slots.
-The placement (layout/pdac_array_placement.txt) is point-symmetric about the
-core's centre, with trim bit 0 beside it and the 64 fingers of bit 4 in
-every row, and layout/placement.tcl checks it before anything is drawn.
-Every row has an N-well tie stripe under its VDD rail, and a substrate tie
-ring (port VSS) surrounds the well. The cascode gate lines run as Metal3
-tracks over each row, OUT as Metal2 columns to a Metal4 bus.
+Both DAC arrays are drawn in Magic Tcl from the kit's sg13_hv generators
+(layout/pdac_array.tcl, layout/ndac_array.tcl), and every whole-circuit
+bench simulates both extractions. Each array's core is a common-centroid
+table of one-finger stacks (a mirror finger under its own cascode, with its
+own mid node, so each finger takes its own mismatch draw), point-symmetric
+about the core's centre and checked by layout/placement.tcl before anything
+is drawn, inside a ring of dummy slots; every row has a tie stripe under its
+supply rail, the cascode gate lines run as Metal3 tracks over each row and
+OUT as Metal2 columns to a Metal4 bus. Only straight routes are drawn.
 
-| figure | value |
-|---|---|
-| size | 49.2 x 241.8 um, 11893 um2 |
-| OUT wiring | 501 fF, 254 fF of it to VDD |
-| trim step of the array alone, nominal, tt / ss_cold / ff_hot | 0.806 % at each |
-| trim step over 20 mismatch seeds, tt | 0.704 % to 1.002 % |
-| wiring, every net | 2155 fF |
+- Source (pdac_array): 155 stacks of a 4u/2u PMOS mirror finger and an
+  8u/1u cascode in a 12 x 13 core (the DAC bits' 4 to 64 fingers and the
+  trim bits' 1 to 16), trim bit 0 beside the centre and bit 4's 64 fingers
+  in every row; an N-well tie stripe under every row's VDD rail and a
+  substrate tie ring round the well; VDD fed along its bottom rail.
+- Sink (ndac_array): 140 stacks of a 3u/4u NMOS mirror finger and a 6u/1u
+  cascode in a 10 x 14 core (the DAC bits' 4 to 64 fingers and the 16 of
+  the centring cell), bit 0 at the centre; a substrate tie stripe under
+  every row's VSS rail and a tie ring round the whole; VSS fed along the
+  ring's bottom and top sides.
 
-The figures come from `signoff run signoff/pdac_array.toml` in the CI run
-at commit 290aef8 (drc, lvs, and the array bench on the extraction,
-benches/array.sp; the OUT wiring summed from its extracted netlist). The
-layout has not changed since, and the CI run at b7b02e5 passed drc, lvs
-and the array's rows with the same trim steps;
-`make kit-rules` measures LU.b and the wide-line spaces on the same GDS
-(no N+ outside the well; the smallest Metal1 space beside a wide line is
-0.295 um against 0.22 um).
+| figure | source array | sink array |
+|---|---|---|
+| size | @@ | @@ |
+| wiring, every net | @@ | @@ |
+| trim step of the array alone, nominal, tt / ss_cold / ff_hot | @@ | |
+| trim step over 20 mismatch seeds, tt | @@ | |
+| DNL / INL of the array alone, nominal, worst corner | | @@ |
+| DNL / INL over 20 mismatch seeds, tt | | @@ |
+| supply rail at full scale: spread of the groups' mean drops / largest drop, tt | @@ | @@ |
+| LU.b, N+ to the nearest substrate tie | no N+ outside the well | @@ |
+
+The figures come from `signoff run signoff/pdac_array.toml` and
+`signoff run signoff/ndac_array.toml` in the CI run at commit @@ (drc, lvs,
+the array benches on the extraction, benches/array.sp and
+benches/sink_array.sp, and the rail-drop deck of each drawn supply rail,
+benches/rail_drop.py), and `make kit-rules` on the same GDS files
+(tools/kit_rules.py, LU.b and the wide-line spaces). The rows that judge
+the balance between the arrays (system, balance, model, trim, compliance,
+ripple) run on both extracted arrays, and the results table above says so
+row by row.
 
 ![source array layout](doc/pdac_array_layout.png)
 
-doc/pdac_array_layout.png is drawn by
-`$PYTHON_EXE tools/plot_layout.py build/layout/pdac_array.gds doc/pdac_array_layout.png`.
+![sink array layout](doc/ndac_array_layout.png)
+
+Each is drawn by `$PYTHON_EXE tools/plot_layout.py build/layout/NAME.gds
+doc/NAME_layout.png` from the GDS that `make layout` writes.
 
 ## Commands
 
-    make            # builds the logic that the decks load, its counts and the source array's GDS
+    make            # builds the logic that the decks load, its counts and both arrays' GDS
     make system     # start-up calibration and one full-scale pulse at tt; prints its figures
     make model      # the real-number model against the transistors at tt (benches/model.py)
     make logic      # the logic's bench around the model and its reset test
     make flow       # the logic through the stock OpenROAD flow (build/flow/)
-    make layout     # build/layout/pdac_array.gds from layout/pdac_array.tcl (Magic, batch)
-    make kit-rules  # the project's own measurement of LU.b and the wide-line spaces on it
+    make layout     # build/layout/pdac_array.gds and ndac_array.gds from layout/*.tcl (Magic, batch)
+    make kit-rules  # the project's own measurement of LU.b and the wide-line spaces on both
     make test       # the project's tests and `signoff run` on each configuration in signoff/
     bash .ci/run    # what CI runs: checks the tools, builds from source, make test
 
@@ -266,13 +287,13 @@ One bench at one corner, while working:
 
 | folder | what it holds |
 |---|---|
-| ip/ | one block a file: bias_dist, ndac, pdac_array, pdac_sw, comparator, switches, lshift, lshift_dn, and the parents pdac, lshift_on (the SH and RST shifter, which powers up closed) and benstim. ndac.sp and pdac_array.sp are generated by ip/gen_arrays.py |
+| ip/ | one block a file: bias_dist, ndac_array, ndac_sw, pdac_array, pdac_sw, comparator, switches, lshift, lshift_dn, and the parents ndac, pdac, lshift_on (the SH and RST shifter, which powers up closed) and benstim. ndac_array.sp and pdac_array.sp are generated by ip/gen_arrays.py |
 | rtl/ | cal_sar, pulse_seq, benstim_ctrl (top) and benstim_cosim, the d_cosim wrapper |
 | model/ | benstim_rnm.sv, the real-number model of the analog part, and balance_tb.sv, the model's calibration and pulse that the model bench runs |
-| layout/ | pdac_array.tcl (the source array in Magic Tcl), its placement table and placement.tcl, the table's check |
+| layout/ | pdac_array.tcl and ndac_array.tcl (the source and sink arrays in Magic Tcl), their placement tables and placement.tcl, the tables' check |
 | flow/ | the logic's OpenROAD flow: config.mk, constraint.sdc, run_flow.sh (the `flow` bench), sta.tcl (timing at one corner) and figures.py (the reports' reader) |
-| benches/ | ngspice decks: system, balance, trim, compliance, ripple, iq, startup, comparator, switching, bias, unit, array; model.py with model_cal.sp and model_blocks.sp (the `model` bench); logic.sh (the `logic` bench); harness.inc, the whole-circuit decks' common part, and counts.sv, which `make` runs into build/rtl/counts.inc so that the decks take their stim and stop times from the logic's own counts; crossings.toml, mc_balance.toml and model_mc.toml, the configurations of the records kept outside CI |
-| signoff/ | benstim.toml (the project's configuration), benstim.limits.toml (an equal copy of the locked limits), pdac_array.toml (the drawn array alone), pending (open items) |
+| benches/ | ngspice decks: system, balance, trim, compliance, ripple, iq, startup, comparator, switching, bias, unit, array, sink_array; rail_drop.py, the DC deck of a drawn array's supply rail; model.py with model_cal.sp and model_blocks.sp (the `model` bench); logic.sh (the `logic` bench); harness.inc, the whole-circuit decks' common part, and counts.sv, which `make` runs into build/rtl/counts.inc so that the decks take their stim and stop times from the logic's own counts; crossings.toml, mc_balance.toml and model_mc.toml, the configurations of the records kept outside CI |
+| signoff/ | benstim.toml (the project's configuration), benstim.limits.toml (an equal copy of the locked limits), pdac_array.toml and ndac_array.toml (each drawn array alone), pending (open items) |
 | tests/ | rtl/ and logic/: the logic's unit bench and its bench around the model; flow/: the flow reader's tests; faults/: planted faults that signoff applies to a copy; layout/: the placement check's tests; tools/ and cases/: tests of the scripts and their inputs |
 | tools/ | results_table.py puts signoff's own results table into this README and the datasheet; plot_*.py draw the PNGs under doc/; kit_rules.py measures LU.b and the wide-line spaces of a GDS; mc_table.py and model_mc_table.py print the seed tables of `make mc-balance` and `make model-mc` |
 | doc/ | datasheet.md; design_review.rst (the findings on the plan, their status today and the bench times); sizing.md (unit sizing); crossings.md, mismatch.md and model_mc.md (the records outside CI); failures.md; the PNG plots |

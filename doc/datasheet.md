@@ -34,8 +34,9 @@ anodic and cathodic charges agree to about a tenth of a percent against the
 ```
 
 Every analog block is a hand-written SPICE subcircuit of kit devices under
-ip/; the PMOS source array is drawn (layout/pdac_array.tcl) and every bench
-of the whole circuit simulates its extraction. The logic is synthesisable
+ip/; both DAC arrays are drawn (layout/pdac_array.tcl, layout/ndac_array.tcl)
+and every bench of the whole circuit simulates both extractions, so every
+balance figure is one drawn array against the other. The logic is synthesisable
 SystemVerilog under rtl/. model/benstim_rnm.sv is a real-number model of the
 analog part for chip-level simulation beside the same logic.
 
@@ -175,8 +176,9 @@ code 15 + 1 and four at 15.
 ## Electrical characteristics
 
 The table is signoff's own (spec/table.md of the CI run named above it); the
-last column says what each figure was measured on: the transistors with the
-extracted source array (every bench that holds the source DAC), the
+last column says what each figure was measured on: the transistors with
+both extracted arrays (every bench that holds both DACs), or with one of
+them (a bench of one DAC), the
 transistors' schematics (benches of other blocks alone), the real-number
 model, the logic in Icarus, or the routed logic. "met on the schematic" is
 signoff's word for a bench that holds any block not drawn.
@@ -296,25 +298,48 @@ ss_cold=build/signoff/benstim/spec/model/ss_cold/model_blocks.log
 ff_hot=build/signoff/benstim/spec/model/ff_hot/model_blocks.log
 doc/compliance.png` from the model bench's runs in the same CI run.
 
-## Source array layout
+## DAC array layouts
 
-The source array's 155 finger stacks (a 4 um / 2 um mirror finger under its
-own 8 um / 1 um cascode) sit in a 12 x 13 common-centroid core inside a
-ring of dummy slots: every group's centroid within half a pitch of the
-core's centre, trim bit 0 beside it and bit 4's 64 fingers in every row
-(layout/pdac_array_placement.txt, checked by layout/placement.tcl before
-anything is drawn). An N-well tie stripe runs under every row's VDD rail and
-a substrate tie ring surrounds the well; the ten cascode gate lines are
-Metal3 tracks over each row, OUT Metal2 columns to a Metal4 bus. 49.2 um x
-241.8 um, 11,893 um2 (row area_array). signoff/pdac_array.toml passes DRC
-(the kit's deck), LVS and its trim-step row on the extraction in the same
-CI run; `make kit-rules` measures LU.b and the wide-line spaces
+Both arrays are one-finger stacks (a mirror finger under its own cascode,
+joined by its own mid node) in a common-centroid core inside a ring of
+dummy slots, every group's centroid within half a pitch of the core's
+centre (layout/*_placement.txt, checked by layout/placement.tcl before
+anything is drawn). A tie stripe runs under every row's supply rail, the
+gate lines are Metal3 tracks over each row and OUT Metal2 columns to a
+Metal4 bus; every route is straight.
+
+| | source (pdac_array) | sink (ndac_array) |
+|---|---|---|
+| stacks | 155: 4 um / 2 um PMOS mirror, 8 um / 1 um cascode | 140: 3 um / 4 um NMOS mirror, 6 um / 1 um cascode |
+| core | 12 x 13, trim bit 0 beside the centre, bit 4's 64 fingers in every row | 10 x 14, bit 0's four fingers at the centre, the upper five rows the lower five turned by 180 degrees |
+| ties | N-well stripe under every VDD rail, substrate ring round the well | substrate stripe under every VSS rail, ring round the whole |
+| supply feed | VDD along the bottom rail | VSS along the ring's bottom and top sides |
+| size | @@ | @@ |
+
+signoff/pdac_array.toml and signoff/ndac_array.toml pass DRC (the kit's
+deck), LVS and their rows on the extraction in the CI run named above;
+`make kit-rules` measures LU.b and the wide-line spaces on both GDS files
 (doc/design_review.rst, DR13 and DR16).
+
+### Supply rail at full scale (DR22)
+
+benches/rail_drop.py reads each drawn supply rail from the GDS (the Metal1
+rails and ring, the Metal2 straps and the Via1 cuts between them), makes a
+resistor of each strap and rail segment from its drawn width and length and
+the kit's sheet resistances (Metal1 0.110, Metal2 0.088 Ohm a square, Via1
+9 Ohm a cut, at 27 C; the wcs and bcs sets at the other corners, TC1
+3.53e-3/K), puts each finger's 1.5 uA at its slot, and solves the DC drop
+with ngspice. The row is the spread of the groups' mean drops, at most
+0.2 mV.
+
+@@RAIL@@
 
 ![Source array layout](pdac_array_layout.png)
 
-Drawn by `$PYTHON_EXE tools/plot_layout.py build/layout/pdac_array.gds
-doc/pdac_array_layout.png` from the GDS that `make layout` writes.
+![Sink array layout](ndac_array_layout.png)
+
+Drawn by `$PYTHON_EXE tools/plot_layout.py build/layout/NAME.gds
+doc/NAME_layout.png` from the GDS that `make layout` writes.
 
 ## Real-number model
 
@@ -416,9 +441,12 @@ corner list (area_logic) signoff runs it once a corner.
 
 - Noise: ngspice's devices are silent in transient, and no noise figure is
   given.
-- Only the PMOS source array is drawn. The sink, the bias, the comparator,
-  the switches and the level shifters are simulated as schematics with
-  estimated wire loads.
+- Only the two DAC arrays are drawn. The bias, the DACs' switches, the
+  comparator, the switches and the level shifters are simulated as
+  schematics with estimated wire loads of the routes between blocks
+  (ip/benstim.sp): OUT 50 fF from the arrays' buses to the switches, VBN and
+  VBP 75 fF from the bias, VCN and VCP 150 fF along the cascode-gate
+  switches.
 - The model's post-calibration imbalance is compared with the transistors'
   at the three corners in CI and under mismatch at tt (doc/model_mc.md);
   its pulse shapes, the electrode's charge and the switches' edges are not

@@ -106,6 +106,15 @@ is turned so that the two straps lie 1.68 um apart with the gate stub
 between them, and OUT runs only over the core's columns, not over the ring
 of dummies. OUT now carries 501 fF, 254 fF of it to VDD.
 
+**Sink weight fault no longer reached the benches.** The planted fault
+that weighted the sink's bits wrongly patched ip/gen_arrays.py, the
+schematic of the sink. Once the sink array is drawn, every whole-circuit
+bench simulates its extraction, and a patched schematic of the array
+reaches no bench. Fix: the fault patches the parent ip/ndac.sp, which stays a
+schematic, and joins the switches to the array in reverse bit order
+(tests/faults/sink_bits_reversed.patch); the trim bench's low_codes row
+fails on it.
+
 **LU.a with tie rings alone.** A scratch copy with N-well ties only in the
 bottom and top rows failed LU.a 364 times, since the middle of the 13-row
 array lies far over 20 um from either. This is why every row has its own tie
@@ -286,3 +295,23 @@ instead of the logic; why KLU converges so much worse there was not found.
 Fix: KLU only in the seven decks named above, whose runs in that CI run
 finished within 0.005 pp of the run at 8ea6f3e; iq, ripple and the small
 decks keep ngspice's default.
+
+**Ripple runs past their time-out with both arrays extracted.** With the
+sink array extracted as well, a ripple run (`signoff sim
+signoff/benstim.toml ripple --corner C` on the tree of commit 7324f89) took
+19 CPU minutes at tt and ff_hot and 38 at ss_cold, against the bench's 20:
+61,135 time points of about 20 ms each with SPARSE 1.3, because the
+square's edges broke the time step every 50 ns through the whole 130 us
+run, though the ripple is applied in 46 us of it, and the 5 ns step limit
+held everywhere else. Fix (benches/ripple.sp): each ripple window has its
+own pulse source with a pulse count, so no edge lies outside the windows;
+a 20 ns step limit; and KLU with rshunt = 1e12 (1 TOhm from every node to
+ground, 3 pA a node), with which KLU no longer stalls as it did without
+rshunt (the note above; a KLU run without it was stopped after 10 minutes
+at tt). The same command with the new deck took 6.8, 7.4 and 5.8 CPU
+minutes at tt, ss_cold and ff_hot, one thread a run, with six to eight runs on
+the 8-core machine. The figures moved within the deck's own numerical noise, about
+0.01 pp: shift_snk_pct and shift_src_pct 0.0091% and 0.0177% at tt before,
+0.0050% and 0.0003% after, and 0.0169% and 0.0200% for the same waveform
+with the pulse counts alone and the old step limit and solver, all against
+the 0.5% limit.

@@ -22,6 +22,10 @@
   trim_lines_swapped, logic_wrong_sense, fraction_wraps).
 - tools/: tests of the project's measurement, report and plot scripts
   (benches/model.py, tools/*.py), run by `make test-tools`, and of
-  tools/kit_rules.py (`make test-kit-rules`).
+  tools/kit_rules.py (`make test-kit-rules`), of benches/rail_drop.py
+  (`make test-rail-drop`) and of the array benches, the source array's
+  trim steps and the sink array's DNL and INL, on stand-in arrays of known
+  figures from cases/array/ and cases/sink_array/
+  (`make test-array-benches`).
 - cases/: test inputs written for this project, one folder a script; where
   a script typed them out, it lies beside them and says so.
