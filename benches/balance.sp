@@ -30,9 +30,11 @@ Strm0 trm0 0 force 0 hold
 
 * KLU solver: less CPU time than with ngspice's default, SPARSE 1.3 (DR9)
 .option method=gear reltol=1e-4 klu
-* largest step 100 ns: the logic's and the clock's edges are breakpoints and
-* the error control shortens the steps wherever a node moves (DR9)
-.tran 100n {tstop}
+* largest step 200 ns: the logic's and the clock's edges are breakpoints and
+* the error control shortens the steps wherever a node moves (DR9);
+* 9.4 CPU minutes a run against about 10.7 with 100 ns, the static
+* imbalance the same, the charge imbalance within 0.003 pp (doc/failures.md)
+.tran 100n {tstop} 0 200n
 
 .control
 save i(velec) v(el) v(vddl) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(frac0) v(frac1) v(frac2)

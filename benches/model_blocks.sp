@@ -149,9 +149,12 @@ Velec elec 0 pwl(0 0 10u {vdd/2} {tsw} {vdd/2}
 + {tsh} {vdd/2} {tsh + 0.02u} {vdd/2 + 0.1} {tsh + 1u} {vdd/2 + 0.1} {tsh + 1.02u} {vdd/2 - 0.1}
 + {tcal} {vdd/2 - 0.1} {tcal + 0.02u} {vdd/2})
 
-* KLU solver: less CPU time than with ngspice's default, SPARSE 1.3 (DR9)
+* KLU solver: less CPU time than with ngspice's default, SPARSE 1.3 (DR9);
+* a 100 ns step limit, the control edges being PWL corners: every block
+* figure within 0.2% of the 50 ns run's at the three corners, and the
+* model's codes, fractions and imbalances within 0.001 pp (doc/failures.md)
 .option method=gear reltol=1e-4 klu
-.tran 50n {tcal + 7.5u}
+.tran 100n {tcal + 7.5u}
 
 .control
 save i(velec) v(elec) v(vdd) v(vmid) v(caln)

@@ -12,11 +12,12 @@ model_cal: the transistors' start-up calibration, for the model's agreement
 
 Velec elec 0 pwl(0 0 {tramp} {vdd/2})
 
-* a 50 ns step limit: against 20 ns, the same code and end of search at
-* ss_cold in 15% less time
+* a 100 ns step limit: against 50 ns, the same code,
+* fraction and end of search at the three corners, and with the block deck's
+* 100 ns, the model bench in about 18% less time (doc/failures.md)
 * KLU solver: less CPU time than with ngspice's default, SPARSE 1.3 (DR9)
 .option method=gear reltol=1e-4 klu
-.tran 50n {tstop}
+.tran 100n {tstop}
 
 .control
 save v(cal_done) v(vddl) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(frac0) v(frac1) v(frac2)

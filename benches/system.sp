@@ -14,9 +14,11 @@ Rct e1 vmid 10Meg
 
 * KLU solver: less CPU time than with ngspice's default, SPARSE 1.3 (DR9)
 .option method=gear reltol=1e-4 klu
-* largest step 100 ns: the logic's and the clock's edges are breakpoints and
-* the error control shortens the steps wherever a node moves (DR9)
-.tran 100n {tstop}
+* largest step 200 ns: the logic's and the clock's edges are breakpoints and
+* the error control shortens the steps wherever a node moves (DR9);
+* 7.6 CPU minutes a run against about 9 with 100 ns, the same codes, search
+* and first decision, the charge error within 0.0015 pp (doc/failures.md)
+.tran 100n {tstop} 0 200n
 
 .control
 save i(vsense) v(rst_n) v(cal_done) v(el) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)

@@ -64,8 +64,11 @@ Rq3 q3s q3 1k
 Rq4 q4s q4 1k
 
 * KLU solver: less CPU time than with ngspice's default, SPARSE 1.3 (DR9)
+* a 100 ns step limit, the 20 ns control edges being breakpoints: 1.2 to 1.4
+* CPU minutes a run against 1.8 to 2.2 with 20 ns, the same codes and every
+* figure within 0.0015 % and 0.002 uA at three corners and five seeds (doc/failures.md)
 .option method=gear reltol=1e-4 klu
-.tran 20n 108u
+.tran 20n 108u 0 100n
 
 .control
 save i(vout)

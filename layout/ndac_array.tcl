@@ -27,6 +27,7 @@
 # drop peaks mid-array and the placement balances the groups over it (DR22).
 
 source [file join [file dirname [file normalize [info script]]] placement.tcl]
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 namespace eval ndac {
     # slot pitch; the mirror's active is 4.68 wide, Act.b 0.21, and its
@@ -73,52 +74,18 @@ namespace eval ndac {
     variable ring_width 2.0
 }
 
-proc ndac::paint_box {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-# one via of 0.2 um centred at x y, with metal pads 0.05 beyond it on every side
-proc ndac::via {via below above x y} {
-    ndac::paint_box $below [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    ndac::paint_box $above [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    ndac::paint_box $via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc ndac::label_box {name layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
-proc ndac::place {cell x y} {
-    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    getcell $cell 0 child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-}
-
 # the three device cells, from the kit's generator
 proc ndac::devices {} {
-    # mirror: gate contact below, the source's Metal2 strip under the VSS strap
-    set cell [magic::gencell_makecell sg13g2::sg13_hv_nmos w 3 l 4 nf 1 m 1 guard 0 \
-                  topc 0 botc 1 viagate 0 viadrn 0 viasrc 100 doports 0]
-    cellname rename $cell ndac_mirror
-    # cascode: gate contact above, the drain's Metal2 strip becomes OUT
-    set cell [magic::gencell_makecell sg13g2::sg13_hv_nmos w 6 l 1 nf 1 m 1 guard 0 \
-                  topc 1 botc 0 viagate 0 viadrn 100 viasrc 0 doports 0]
-    cellname rename $cell ndac_cascode
-    # the dummies' cascode, with no via to OUT
-    set cell [magic::gencell_makecell sg13g2::sg13_hv_nmos w 6 l 1 nf 1 m 1 guard 0 \
-                  topc 1 botc 0 viagate 0 viadrn 0 viasrc 0 doports 0]
-    cellname rename $cell ndac_cascode_dummy
+    # mirror 3u/4u: gate contact below, the source's Metal2 strip under the VSS strap;
+    # cascode 6u/1u: gate contact above, the drain's Metal2 strip becomes OUT
+    draw::stack_cells ndac sg13_hv_nmos 3 4 6 1
 }
 
 proc ndac::track_y {group} {
     variable tracks
     variable track_top
     variable track_pitch
-    return [expr {$track_top - $track_pitch * [lsearch -exact $tracks $group]}]
+    return [draw::track_y $tracks $track_top $track_pitch $group]
 }
 
 # a slot centred at x on the row based at y; group is N0..N4, C or dummy
@@ -135,34 +102,34 @@ proc ndac::slot {group x y} {
     variable gate_y
     set mirror [expr {$y + $mirror_y}]
     set cascode [expr {$y + $cascode_y}]
-    ndac::place ndac_mirror $x $mirror
+    draw::place ndac_mirror $x $mirror
     # mid node: mirror drain (left) across, then up into the cascode's
     # source column, which starts 3.025 below its origin
     set band [expr {$mirror + [lindex $mid 0]}]
-    ndac::paint_box m1 [expr {$x + [lindex $mirror_m1 0]}] $band \
+    draw::paint_box m1 [expr {$x + [lindex $mirror_m1 0]}] $band \
         [expr {$x + [lindex $cascode_m1 1]}] [expr {$mirror + [lindex $mid 1]}]
-    ndac::paint_box m1 [expr {$x + $cascode_source}] $band \
+    draw::paint_box m1 [expr {$x + $cascode_source}] $band \
         [expr {$x + [lindex $cascode_m1 1]}] [expr {$cascode - 2.7}]
     if {$group eq "dummy"} {
-        ndac::place ndac_cascode_dummy $x $cascode
+        draw::place ndac_cascode_dummy $x $cascode
         # gate, drain and source to VSS: from the mirror's gate contact up to
         # its columns (from -1.335), from the cascode's gate contact down
         # over its columns' tops (2.835)
-        ndac::paint_box m1 [expr {$x + [lindex $mirror_m1 0]}] [expr {$mirror + $mirror_gate}] \
+        draw::paint_box m1 [expr {$x + [lindex $mirror_m1 0]}] [expr {$mirror + $mirror_gate}] \
             [expr {$x + [lindex $mirror_m1 1]}] [expr {$mirror + $mirror_gate + 0.505}]
-        ndac::paint_box m1 [expr {$x + [lindex $cascode_m1 0]}] [expr {$cascode + $cascode_gate - 0.605}] \
+        draw::paint_box m1 [expr {$x + [lindex $cascode_m1 0]}] [expr {$cascode + $cascode_gate - 0.605}] \
             [expr {$x + [lindex $cascode_m1 1]}] [expr {$cascode + $cascode_gate}]
         return
     }
-    ndac::place ndac_cascode $x $cascode
+    draw::place ndac_cascode $x $cascode
     # mirror gate to VBN, into its contact
-    ndac::paint_box m1 [expr {$x - 0.3}] [expr {$y + [lindex $vbn 0]}] \
+    draw::paint_box m1 [expr {$x - 0.3}] [expr {$y + [lindex $vbn 0]}] \
         [expr {$x + 0.3}] [expr {$mirror + $mirror_gate + 0.055}]
     # cascode gate down to its group's track
     set track [expr {$y + [ndac::track_y $group]}]
-    ndac::via via1 m1 m2 $x [expr {$y + $gate_y}]
-    ndac::paint_box m2 [expr {$x - 0.15}] [expr {$track - 0.15}] [expr {$x + 0.15}] [expr {$y + $gate_y + 0.15}]
-    ndac::via via2 m2 m3 $x $track
+    draw::via via1 m1 m2 $x [expr {$y + $gate_y}]
+    draw::paint_box m2 [expr {$x - 0.15}] [expr {$track - 0.15}] [expr {$x + 0.15}] [expr {$y + $gate_y + 0.15}]
+    draw::via via2 m2 m3 $x $track
 }
 
 # the whole array from a checked table (top row first)
@@ -192,15 +159,7 @@ proc ndac::draw {table} {
     select top cell
 
     # slots, row 0 at the bottom
-    for {set row 0} {$row < $rows + 2} {incr row} {
-        for {set column 0} {$column < $columns + 2} {incr column} {
-            set group dummy
-            if {$row >= 1 && $row <= $rows && $column >= 1 && $column <= $columns} {
-                set group [lindex $table [expr {$rows - $row}] [expr {$column - 1}]]
-            }
-            ndac::slot $group [expr {($column + 0.5) * $pitch_x}] [expr {$row * $pitch_y}]
-        }
-    }
+    draw::slots $table $pitch_x $pitch_y ndac::slot
 
     # VBN trunk right of the last strap; the ring outside it
     set trunk [expr {$width - 0.5 * $pitch_x + [lindex $vss_strap 1] + $trunk_gap + 0.15}]
@@ -214,9 +173,9 @@ proc ndac::draw {table} {
     # runs on to the ring's left and right sides
     for {set row 0} {$row <= $rows + 2} {incr row} {
         set y [expr {$row * $pitch_y}]
-        ndac::paint_box hvpsd 0 [expr {$y + [lindex $rail 0]}] $width [expr {$y + [lindex $rail 1]}]
-        ndac::paint_box hvpsc 0.2 [expr {$y + 0.2}] [expr {$width - 0.2}] [expr {$y + 0.8}]
-        ndac::paint_box m1 [expr {$left - $w}] [expr {$y + [lindex $rail 0]}] \
+        draw::paint_box hvpsd 0 [expr {$y + [lindex $rail 0]}] $width [expr {$y + [lindex $rail 1]}]
+        draw::paint_box hvpsc 0.2 [expr {$y + 0.2}] [expr {$width - 0.2}] [expr {$y + 0.8}]
+        draw::paint_box m1 [expr {$left - $w}] [expr {$y + [lindex $rail 0]}] \
             [expr {$right + $w}] [expr {$y + [lindex $rail 1]}]
     }
 
@@ -227,9 +186,9 @@ proc ndac::draw {table} {
                     [list $right $bottom [expr {$right + $w}] $ceiling]]
     foreach side $sides {
         lassign $side a b c d
-        ndac::paint_box hvpsd $a $b $c $d
-        ndac::paint_box m1 $a $b $c $d
-        ndac::paint_box hvpsc [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
+        draw::paint_box hvpsd $a $b $c $d
+        draw::paint_box m1 $a $b $c $d
+        draw::paint_box hvpsc [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
     }
 
     # Metal2 straps: VSS from the ring's bottom side to its top side, joined
@@ -239,40 +198,40 @@ proc ndac::draw {table} {
         set x [expr {($column + 0.5) * $pitch_x}]
         set x1 [expr {$x + [lindex $vss_strap 0]}]
         set x2 [expr {$x + [lindex $vss_strap 1]}]
-        ndac::paint_box m2 $x1 [expr {$bottom - $w}] $x2 [expr {$ceiling + $w}]
+        draw::paint_box m2 $x1 [expr {$bottom - $w}] $x2 [expr {$ceiling + $w}]
         for {set row 0} {$row <= $rows + 2} {incr row} {
             set y [expr {$row * $pitch_y}]
-            ndac::paint_box via1 [expr {$x1 + 0.1}] [expr {$y + [lindex $rail 0] + 0.2}] \
+            draw::paint_box via1 [expr {$x1 + 0.1}] [expr {$y + [lindex $rail 0] + 0.2}] \
                 [expr {$x2 - 0.1}] [expr {$y + [lindex $rail 1] - 0.2}]
         }
-        ndac::paint_box via1 [expr {$x1 + 0.1}] [expr {$bottom - $w + 0.2}] [expr {$x2 - 0.1}] [expr {$bottom - 0.2}]
-        ndac::paint_box via1 [expr {$x1 + 0.1}] [expr {$ceiling + 0.2}] [expr {$x2 - 0.1}] [expr {$ceiling + $w - 0.2}]
+        draw::paint_box via1 [expr {$x1 + 0.1}] [expr {$bottom - $w + 0.2}] [expr {$x2 - 0.1}] [expr {$bottom - 0.2}]
+        draw::paint_box via1 [expr {$x1 + 0.1}] [expr {$ceiling + 0.2}] [expr {$x2 - 0.1}] [expr {$ceiling + $w - 0.2}]
         # OUT only over the core's columns, from the lowest core cascode's drain
         if {$column < 1 || $column > $columns} continue
         set xo [expr {$x + ([lindex $out_strap 0] + [lindex $out_strap 1]) / 2.0}]
-        ndac::paint_box m2 [expr {$xo - 0.1}] [expr {$pitch_y + $cascode_y - 3.0}] [expr {$xo + 0.1}] $bus
-        ndac::via via2 m2 m3 $xo $bus
-        ndac::via via3 m3 m4 $xo $bus
+        draw::paint_box m2 [expr {$xo - 0.1}] [expr {$pitch_y + $cascode_y - 3.0}] [expr {$xo + 0.1}] $bus
+        draw::via via2 m2 m3 $xo $bus
+        draw::via via3 m3 m4 $xo $bus
         # M3.d: a lone pad needs 0.144 um2
-        ndac::paint_box m3 [expr {$xo - 0.15}] [expr {$bus - 0.3}] [expr {$xo + 0.15}] [expr {$bus + 0.3}]
+        draw::paint_box m3 [expr {$xo - 0.15}] [expr {$bus - 0.3}] [expr {$xo + 0.15}] [expr {$bus + 0.3}]
     }
     # OUT bus on Metal4 over the ring's top side
-    ndac::paint_box m4 $pitch_x [expr {$bus - 0.5}] [expr {$width - $pitch_x}] [expr {$bus + 0.5}]
-    ndac::label_box OUT m4 $pitch_x [expr {$bus - 0.5}] [expr {$width - $pitch_x}] [expr {$bus + 0.5}]
+    draw::paint_box m4 $pitch_x [expr {$bus - 0.5}] [expr {$width - $pitch_x}] [expr {$bus + 0.5}]
+    draw::label_box OUT m4 $pitch_x [expr {$bus - 0.5}] [expr {$width - $pitch_x}] [expr {$bus + 0.5}]
 
     # per core row: VBN line to the trunk, the six gate tracks to their lines
     # over the ring's left side and the left column of dummies
     set lines_left [expr {$left - $w + 0.3}]
     for {set row 1} {$row <= $rows} {incr row} {
         set y [expr {$row * $pitch_y}]
-        ndac::paint_box m1 $pitch_x [expr {$y + [lindex $vbn 0]}] [expr {$trunk + 0.15}] [expr {$y + [lindex $vbn 1]}]
-        ndac::via via1 m1 m2 $trunk [expr {$y + ([lindex $vbn 0] + [lindex $vbn 1]) / 2.0}]
+        draw::paint_box m1 $pitch_x [expr {$y + [lindex $vbn 0]}] [expr {$trunk + 0.15}] [expr {$y + [lindex $vbn 1]}]
+        draw::via via1 m1 m2 $trunk [expr {$y + ([lindex $vbn 0] + [lindex $vbn 1]) / 2.0}]
         set index 0
         foreach group $tracks {
             set x [expr {$lines_left + $line_pitch * $index}]
             set ty [expr {$y + [ndac::track_y $group]}]
-            ndac::paint_box m3 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {($columns + 1) * $pitch_x}] [expr {$ty + 0.15}]
-            ndac::via via3 m3 m4 $x $ty
+            draw::paint_box m3 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {($columns + 1) * $pitch_x}] [expr {$ty + 0.15}]
+            draw::via via3 m3 m4 $x $ty
             incr index
         }
     }
@@ -284,35 +243,16 @@ proc ndac::draw {table} {
     foreach group $tracks {
         set x [expr {$lines_left + $line_pitch * $index}]
         set ty [expr {$rows * $pitch_y + [ndac::track_y $group]}]
-        ndac::paint_box m4 [expr {$x - 0.15}] $edge [expr {$x + 0.15}] [expr {$ty + 0.15}]
-        ndac::label_box $group m4 [expr {$x - 0.15}] $edge [expr {$x + 0.15}] [expr {$edge + 0.5}]
+        draw::paint_box m4 [expr {$x - 0.15}] $edge [expr {$x + 0.15}] [expr {$ty + 0.15}]
+        draw::label_box $group m4 [expr {$x - 0.15}] $edge [expr {$x + 0.15}] [expr {$edge + 0.5}]
         incr index
     }
     set vbn_top [expr {$rows * $pitch_y + [lindex $vbn 1]}]
-    ndac::paint_box m2 [expr {$trunk - 0.15}] $edge [expr {$trunk + 0.15}] $vbn_top
-    ndac::label_box VBN m2 [expr {$trunk - 0.15}] $edge [expr {$trunk + 0.15}] [expr {$edge + 0.5}]
+    draw::paint_box m2 [expr {$trunk - 0.15}] $edge [expr {$trunk + 0.15}] $vbn_top
+    draw::label_box VBN m2 [expr {$trunk - 0.15}] $edge [expr {$trunk + 0.15}] [expr {$edge + 0.5}]
     foreach side [lrange $sides 0 1] {
-        ndac::label_box VSS m1 {*}$side
+        draw::label_box VSS m1 {*}$side
     }
 }
 
-proc ndac::main {} {
-    set here [file dirname [file normalize [info script]]]
-    set table_path [file join $here ndac_array_placement.txt]
-    if {[info exists ::env(NDAC_PLACEMENT)]} { set table_path $::env(NDAC_PLACEMENT) }
-    set gds [file normalize [file join $here .. build layout ndac_array.gds]]
-    if {[info exists ::env(NDAC_GDS)]} { set gds $::env(NDAC_GDS) }
-    # the table is checked before anything is drawn
-    set table [placement::load $table_path ndac_array]
-    ndac::draw $table
-    file mkdir [file dirname $gds]
-    select top cell
-    gds write $gds
-    puts "ndac_array: [llength $table] x [llength [lindex $table 0]] core, wrote $gds"
-}
-
-if {[catch {ndac::main} message]} {
-    puts stderr $message
-    exit 1
-}
-quit -noprompt
+draw::run ndac_array NDAC ndac::draw [file dirname [file normalize [info script]]]

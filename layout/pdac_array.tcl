@@ -21,6 +21,7 @@
 #   Metal4  one vertical line per gate group at the left edge; OUT bus on top
 
 source [file join [file dirname [file normalize [info script]]] placement.tcl]
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 namespace eval pdac {
     # slot pitch; the mirror's active is 2.68 wide, Act.b 0.21
@@ -52,52 +53,18 @@ namespace eval pdac {
     variable ring_width 1.0
 }
 
-proc pdac::paint_box {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-# one via of 0.2 um centred at x y, with metal pads 0.05 beyond it on every side
-proc pdac::via {via below above x y} {
-    pdac::paint_box $below [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    pdac::paint_box $above [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    pdac::paint_box $via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc pdac::label_box {name layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
-proc pdac::place {cell x y {orientation 0}} {
-    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    getcell $cell $orientation child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-}
-
 # the three device cells, from the kit's generator
 proc pdac::devices {} {
-    # mirror: gate contact below, the source's Metal2 strip becomes the VDD strap
-    set cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 4 l 2 nf 1 m 1 guard 0 \
-                  topc 0 botc 1 viagate 0 viadrn 0 viasrc 100 doports 0]
-    cellname rename $cell pdac_mirror
-    # cascode: gate contact above, the drain's Metal2 strip becomes OUT
-    set cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 8 l 1 nf 1 m 1 guard 0 \
-                  topc 1 botc 0 viagate 0 viadrn 100 viasrc 0 doports 0]
-    cellname rename $cell pdac_cascode
-    # the dummies' cascode, with no via to OUT
-    set cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 8 l 1 nf 1 m 1 guard 0 \
-                  topc 1 botc 0 viagate 0 viadrn 0 viasrc 0 doports 0]
-    cellname rename $cell pdac_cascode_dummy
+    # mirror 4u/2u: gate contact below, the source's Metal2 strip becomes the VDD strap;
+    # cascode 8u/1u: gate contact above, the drain's Metal2 strip becomes OUT
+    draw::stack_cells pdac sg13_hv_pmos 4 2 8 1
 }
 
 proc pdac::track_y {group} {
     variable tracks
     variable track_top
     variable track_pitch
-    return [expr {$track_top - $track_pitch * [lsearch -exact $tracks $group]}]
+    return [draw::track_y $tracks $track_top $track_pitch $group]
 }
 
 # a slot centred at x on the row based at y; group is G0..T4 or dummy
@@ -106,25 +73,25 @@ proc pdac::slot {group x y} {
     variable cascode_y
     variable vbp
     variable gate_y
-    pdac::place pdac_mirror $x [expr {$y + $mirror_y}]
+    draw::place pdac_mirror $x [expr {$y + $mirror_y}]
     # mid node: mirror drain (left) across under the cascode to its source (right)
-    pdac::paint_box m1 [expr {$x - 1.32}] [expr {$y + 6.0}] [expr {$x + 0.82}] [expr {$y + 6.55}]
-    pdac::paint_box m1 [expr {$x + 0.56}] [expr {$y + 6.0}] [expr {$x + 0.82}] [expr {$y + 7.1}]
+    draw::paint_box m1 [expr {$x - 1.32}] [expr {$y + 6.0}] [expr {$x + 0.82}] [expr {$y + 6.55}]
+    draw::paint_box m1 [expr {$x + 0.56}] [expr {$y + 6.0}] [expr {$x + 0.82}] [expr {$y + 7.1}]
     if {$group eq "dummy"} {
-        pdac::place pdac_cascode_dummy $x [expr {$y + $cascode_y}]
+        draw::place pdac_cascode_dummy $x [expr {$y + $cascode_y}]
         # gate, drain and source to VDD: the mirror's bottom, the cascode's top
-        pdac::paint_box m1 [expr {$x - 1.34}] [expr {$y + 1.895}] [expr {$x + 1.32}] [expr {$y + 2.4}]
-        pdac::paint_box m1 [expr {$x - 0.84}] [expr {$y + 14.6}] [expr {$x + 0.82}] [expr {$y + 15.155}]
+        draw::paint_box m1 [expr {$x - 1.34}] [expr {$y + 1.895}] [expr {$x + 1.32}] [expr {$y + 2.4}]
+        draw::paint_box m1 [expr {$x - 0.84}] [expr {$y + 14.6}] [expr {$x + 0.82}] [expr {$y + 15.155}]
         return
     }
-    pdac::place pdac_cascode $x [expr {$y + $cascode_y}]
+    draw::place pdac_cascode $x [expr {$y + $cascode_y}]
     # mirror gate to VBP
-    pdac::paint_box m1 [expr {$x - 0.3}] [expr {$y + [lindex $vbp 0]}] [expr {$x + 0.3}] [expr {$y + 1.95}]
+    draw::paint_box m1 [expr {$x - 0.3}] [expr {$y + [lindex $vbp 0]}] [expr {$x + 0.3}] [expr {$y + 1.95}]
     # cascode gate down to its group's track
     set track [expr {$y + [pdac::track_y $group]}]
-    pdac::via via1 m1 m2 $x [expr {$y + $gate_y}]
-    pdac::paint_box m2 [expr {$x - 0.15}] [expr {$track - 0.15}] [expr {$x + 0.15}] [expr {$y + $gate_y + 0.15}]
-    pdac::via via2 m2 m3 $x $track
+    draw::via via1 m1 m2 $x [expr {$y + $gate_y}]
+    draw::paint_box m2 [expr {$x - 0.15}] [expr {$track - 0.15}] [expr {$x + 0.15}] [expr {$y + $gate_y + 0.15}]
+    draw::via via2 m2 m3 $x $track
 }
 
 # the whole array from a checked table (top row first)
@@ -154,62 +121,54 @@ proc pdac::draw {table} {
     select top cell
 
     # slots, row 0 at the bottom
-    for {set row 0} {$row < $rows + 2} {incr row} {
-        for {set column 0} {$column < $columns + 2} {incr column} {
-            set group dummy
-            if {$row >= 1 && $row <= $rows && $column >= 1 && $column <= $columns} {
-                set group [lindex $table [expr {$rows - $row}] [expr {$column - 1}]]
-            }
-            pdac::slot $group [expr {($column + 0.5) * $pitch_x}] [expr {$row * $pitch_y}]
-        }
-    }
+    draw::slots $table $pitch_x $pitch_y pdac::slot
 
     # VBP trunk right of the ring of slots, on Metal2
     set trunk [expr {$width + 0.5}]
     # tie stripe and VDD rail under every row, and one above the top row
     for {set row 0} {$row <= $rows + 2} {incr row} {
         set y [expr {$row * $pitch_y}]
-        pdac::paint_box hvnsd 0 [expr {$y + [lindex $rail 0]}] $width [expr {$y + [lindex $rail 1]}]
-        pdac::paint_box hvnsc 0.2 [expr {$y + 0.2}] [expr {$width - 0.2}] [expr {$y + 0.8}]
-        pdac::paint_box m1 0 [expr {$y + [lindex $rail 0]}] $width [expr {$y + [lindex $rail 1]}]
+        draw::paint_box hvnsd 0 [expr {$y + [lindex $rail 0]}] $width [expr {$y + [lindex $rail 1]}]
+        draw::paint_box hvnsc 0.2 [expr {$y + 0.2}] [expr {$width - 0.2}] [expr {$y + 0.8}]
+        draw::paint_box m1 0 [expr {$y + [lindex $rail 0]}] $width [expr {$y + [lindex $rail 1]}]
     }
 
     # Metal2 straps: VDD from the bottom rail to the top one, OUT up to the bus
     set bus [expr {$top + 2.0}]
     for {set column 0} {$column < $columns + 2} {incr column} {
         set x [expr {($column + 0.5) * $pitch_x}]
-        pdac::paint_box m2 [expr {$x + [lindex $vdd_strap 0]}] 0.35 [expr {$x + [lindex $vdd_strap 1]}] [expr {$top + 0.65}]
+        draw::paint_box m2 [expr {$x + [lindex $vdd_strap 0]}] 0.35 [expr {$x + [lindex $vdd_strap 1]}] [expr {$top + 0.65}]
         for {set row 0} {$row <= $rows + 2} {incr row} {
             set y [expr {$row * $pitch_y + 0.5}]
-            pdac::paint_box via1 [expr {$x + [lindex $vdd_strap 0]}] [expr {$y - 0.1}] \
+            draw::paint_box via1 [expr {$x + [lindex $vdd_strap 0]}] [expr {$y - 0.1}] \
                 [expr {$x + [lindex $vdd_strap 1]}] [expr {$y + 0.1}]
         }
         # OUT only over the core's columns, from the lowest core cascode's drain
         if {$column < 1 || $column > $columns} continue
         set xo [expr {$x + ([lindex $out_strap 0] + [lindex $out_strap 1]) / 2.0}]
-        pdac::paint_box m2 [expr {$xo - 0.1}] [expr {$pitch_y + $cascode_y - 4.0}] [expr {$xo + 0.1}] $bus
-        pdac::via via2 m2 m3 $xo $bus
-        pdac::via via3 m3 m4 $xo $bus
+        draw::paint_box m2 [expr {$xo - 0.1}] [expr {$pitch_y + $cascode_y - 4.0}] [expr {$xo + 0.1}] $bus
+        draw::via via2 m2 m3 $xo $bus
+        draw::via via3 m3 m4 $xo $bus
         # M3.d: a lone pad needs 0.144 um2
-        pdac::paint_box m3 [expr {$xo - 0.15}] [expr {$bus - 0.3}] [expr {$xo + 0.15}] [expr {$bus + 0.3}]
+        draw::paint_box m3 [expr {$xo - 0.15}] [expr {$bus - 0.3}] [expr {$xo + 0.15}] [expr {$bus + 0.3}]
     }
     # OUT bus on Metal4 above the top rail
-    pdac::paint_box m4 $pitch_x [expr {$bus - 0.5}] [expr {$width - $pitch_x}] [expr {$bus + 0.5}]
-    pdac::label_box OUT m4 $pitch_x [expr {$bus - 0.5}] [expr {$width - $pitch_x}] [expr {$bus + 0.5}]
+    draw::paint_box m4 $pitch_x [expr {$bus - 0.5}] [expr {$width - $pitch_x}] [expr {$bus + 0.5}]
+    draw::label_box OUT m4 $pitch_x [expr {$bus - 0.5}] [expr {$width - $pitch_x}] [expr {$bus + 0.5}]
 
     # per core row: VBP line to the trunk, the ten gate tracks to their lines
     # the group lines lie over the ring and the left column of dummies
     set lines_left [expr {-$well_margin - $ring_gap - $ring_width + 0.3}]
     for {set row 1} {$row <= $rows} {incr row} {
         set y [expr {$row * $pitch_y}]
-        pdac::paint_box m1 $pitch_x [expr {$y + [lindex $vbp 0]}] [expr {$trunk + 0.15}] [expr {$y + [lindex $vbp 1]}]
-        pdac::via via1 m1 m2 $trunk [expr {$y + ([lindex $vbp 0] + [lindex $vbp 1]) / 2.0}]
+        draw::paint_box m1 $pitch_x [expr {$y + [lindex $vbp 0]}] [expr {$trunk + 0.15}] [expr {$y + [lindex $vbp 1]}]
+        draw::via via1 m1 m2 $trunk [expr {$y + ([lindex $vbp 0] + [lindex $vbp 1]) / 2.0}]
         set index 0
         foreach group $tracks {
             set x [expr {$lines_left + $line_pitch * $index}]
             set ty [expr {$y + [pdac::track_y $group]}]
-            pdac::paint_box m3 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {($columns + 1) * $pitch_x}] [expr {$ty + 0.15}]
-            pdac::via via3 m3 m4 $x $ty
+            draw::paint_box m3 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {($columns + 1) * $pitch_x}] [expr {$ty + 0.15}]
+            draw::via via3 m3 m4 $x $ty
             incr index
         }
     }
@@ -220,19 +179,19 @@ proc pdac::draw {table} {
     foreach group $tracks {
         set x [expr {$lines_left + $line_pitch * $index}]
         set ty [expr {$rows * $pitch_y + [pdac::track_y $group]}]
-        pdac::paint_box m4 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [expr {$ty + 0.15}]
-        pdac::label_box $group m4 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [expr {$bottom + 0.5}]
+        draw::paint_box m4 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [expr {$ty + 0.15}]
+        draw::label_box $group m4 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [expr {$bottom + 0.5}]
         incr index
     }
     set vbp_top [expr {$rows * $pitch_y + [lindex $vbp 1]}]
-    pdac::paint_box m2 [expr {$trunk - 0.15}] $bottom [expr {$trunk + 0.15}] $vbp_top
-    pdac::label_box VBP m2 [expr {$trunk - 0.15}] $bottom [expr {$trunk + 0.15}] [expr {$bottom + 0.5}]
-    pdac::label_box VDD m1 0 [lindex $rail 0] $width [lindex $rail 1]
+    draw::paint_box m2 [expr {$trunk - 0.15}] $bottom [expr {$trunk + 0.15}] $vbp_top
+    draw::label_box VBP m2 [expr {$trunk - 0.15}] $bottom [expr {$trunk + 0.15}] [expr {$bottom + 0.5}]
+    draw::label_box VDD m1 0 [lindex $rail 0] $width [lindex $rail 1]
 
     # one N-well over the array and the trunk
     set well [list [expr {-$well_margin}] [expr {-$well_margin}] \
                   [expr {$trunk + 0.15 + $well_margin}] [expr {$top + [lindex $rail 1] + $well_margin}]]
-    pdac::paint_box nwell {*}$well
+    draw::paint_box nwell {*}$well
     # p-substrate tie ring around it
     lassign $well x1 y1 x2 y2
     set inner [list [expr {$x1 - $ring_gap}] [expr {$y1 - $ring_gap}] [expr {$x2 + $ring_gap}] [expr {$y2 + $ring_gap}]]
@@ -244,36 +203,17 @@ proc pdac::draw {table} {
                       [list $x2 $y1 [expr {$x2 + $w}] $y2]]
     foreach side $sides {
         lassign $side a b c d
-        pdac::paint_box hvpsd $a $b $c $d
-        pdac::paint_box m1 $a $b $c $d
+        draw::paint_box hvpsd $a $b $c $d
+        draw::paint_box m1 $a $b $c $d
     }
     lassign [lindex $sides 0] a b c d
-    pdac::label_box VSS m1 $a $b $c $d
+    draw::label_box VSS m1 $a $b $c $d
     foreach side [list [list [expr {$x1 - $w + 0.2}] [expr {$y1 - $w + 0.2}] [expr {$x2 + $w - 0.2}] [expr {$y1 - 0.2}]] \
                       [list [expr {$x1 - $w + 0.2}] [expr {$y2 + 0.2}] [expr {$x2 + $w - 0.2}] [expr {$y2 + $w - 0.2}]] \
                       [list [expr {$x1 - $w + 0.2}] [expr {$y1 - 0.2}] [expr {$x1 - 0.2}] [expr {$y2 + 0.2}]] \
                       [list [expr {$x2 + 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + $w - 0.2}] [expr {$y2 + 0.2}]]] {
-        pdac::paint_box hvpsc {*}$side
+        draw::paint_box hvpsc {*}$side
     }
 }
 
-proc pdac::main {} {
-    set here [file dirname [file normalize [info script]]]
-    set table_path [file join $here pdac_array_placement.txt]
-    if {[info exists ::env(PDAC_PLACEMENT)]} { set table_path $::env(PDAC_PLACEMENT) }
-    set gds [file normalize [file join $here .. build layout pdac_array.gds]]
-    if {[info exists ::env(PDAC_GDS)]} { set gds $::env(PDAC_GDS) }
-    # the table is checked before anything is drawn
-    set table [placement::load $table_path]
-    pdac::draw $table
-    file mkdir [file dirname $gds]
-    select top cell
-    gds write $gds
-    puts "pdac_array: [llength $table] x [llength [lindex $table 0]] core, wrote $gds"
-}
-
-if {[catch {pdac::main} message]} {
-    puts stderr $message
-    exit 1
-}
-quit -noprompt
+draw::run pdac_array PDAC pdac::draw [file dirname [file normalize [info script]]]

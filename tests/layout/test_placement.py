@@ -11,18 +11,15 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from tally import check, finish  # noqa: E402
+
+
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "placement"
 TABLE = ROOT / "layout" / "pdac_array_placement.txt"
 SINK_TABLE = ROOT / "layout" / "ndac_array_placement.txt"
 OUT = ROOT / "build" / "tests" / "layout"
-failures = 0
-
-
-def check(name, condition, detail=""):
-    global failures
-    print(("ok   " if condition else "FAIL ") + name + ("" if condition else f": {detail}"))
-    failures += 0 if condition else 1
 
 
 def placement(table, *array):
@@ -38,7 +35,7 @@ def centroid_lines(text):
 
 if shutil.which("tclsh") is None:
     check("tclsh is on the path", False, "no tclsh")
-    sys.exit(failures)
+    finish()
 
 # the committed table passes
 status, text = placement(TABLE)
@@ -143,4 +140,4 @@ else:
             check(f"the {script} script stops on a failing table",
                   result.returncode != 0 and not gds.exists() and says in text, text[-2000:])
 
-sys.exit(failures)
+finish()

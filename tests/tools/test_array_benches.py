@@ -13,15 +13,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from tally import check, finish  # noqa: E402
+
+
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "tests"
-failures = 0
-
-
-def check(name, condition, detail=""):
-    global failures
-    print(("ok   " if condition else "FAIL ") + name + ("" if condition else f": {detail}"))
-    failures += 0 if condition else 1
 
 
 def run(bench, case):
@@ -101,4 +98,4 @@ for bench in ("sink_array", "array"):
     check(f"{bench} missing: a case with no array fails", rc != 0 and not fig,
           f"exit {rc}, {fig}")
 
-sys.exit(failures)
+finish()

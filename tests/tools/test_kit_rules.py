@@ -11,24 +11,20 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from tally import check, finish  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "kit_rules"
 BUILD = ROOT / "build" / "tests" / "kit_rules"
 SCRIPT = ROOT / "tools" / "kit_rules.py"
-failures = 0
-
-
-def check(name, condition, detail=""):
-    global failures
-    print(("ok   " if condition else "FAIL ") + name + ("" if condition else f": {detail}"))
-    failures += 0 if condition else 1
 
 
 try:
     import klayout.db as db
 except ImportError:
     check("klayout module present (run with $PYTHON_EXE)", False, sys.executable)
-    sys.exit(failures)
+    finish()
 
 # case files name layers as below, or as LAYER/DATATYPE
 LAYERS = {
@@ -175,6 +171,7 @@ for name, (result, figures) in stopped.items():
 sys.path.insert(0, str(ROOT / "tools"))
 import kit_rules  # noqa: E402
 
+
 deck = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks"
 try:
     layers_def = (deck / "layers_def.drc").read_text()
@@ -202,5 +199,4 @@ else:
         check(f"deck: {rule} is wider than {wider:g}, run above {run_above:g}, space {space:g}",
               rule_values(key) == (wider, run_above, space), rule_values(key))
 
-print(f"{failures} failed")
-sys.exit(failures)
+finish(summary=True)

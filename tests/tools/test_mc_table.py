@@ -9,21 +9,18 @@ import sys
 import tempfile
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from tally import check, finish  # noqa: E402
+
+
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "mc_table"
 SCRIPT = ROOT / "tools" / "mc_table.py"
-failures = 0
 
 
 def run(*args):
     return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], cwd=ROOT,
                           capture_output=True, text=True, timeout=60)
-
-
-def check(name, condition, detail=""):
-    global failures
-    print(("ok   " if condition else "FAIL ") + name + ("" if condition else f": {detail}"))
-    failures += 0 if condition else 1
 
 
 # a known file: each sample's three figures, signs kept, and the worst of each
@@ -71,4 +68,4 @@ for case in ("garbled", "missing_pre", "missing_fine", "two_corners", "no_sample
 result = run(CASES / "good.csv")
 check("no commit: fails", result.returncode != 0, result.stdout)
 
-sys.exit(failures)
+finish()

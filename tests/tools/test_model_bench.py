@@ -12,18 +12,15 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from tally import check, finish  # noqa: E402
+
+
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "model_bench"
 spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
-failures = 0
-
-
-def check(name, condition, detail=""):
-    global failures
-    print(("ok   " if condition else "FAIL ") + name + ("" if condition else f": {detail}"))
-    failures += 0 if condition else 1
 
 
 def fails(name, call, words):
@@ -178,5 +175,4 @@ check("command: without signoff's variables it fails", result.returncode != 0 an
       "SIGNOFF_HEADER" in result.stderr, result.stderr)
 check("command: and prints no figure", "=" not in result.stdout, result.stdout)
 
-print(f"{failures} failed")
-sys.exit(failures)
+finish(summary=True)

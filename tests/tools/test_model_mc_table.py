@@ -8,21 +8,18 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from tally import check, finish  # noqa: E402
+
+
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "model_mc_table"
 SCRIPT = ROOT / "tools" / "model_mc_table.py"
-failures = 0
 
 
 def run(values, table="mismatch.md"):
     return subprocess.run([sys.executable, str(SCRIPT), str(CASES / values), str(CASES / table),
                            "abc1234"], cwd=ROOT, capture_output=True, text=True, timeout=60)
-
-
-def check(name, condition, detail=""):
-    global failures
-    print(("ok   " if condition else "FAIL ") + name + ("" if condition else f": {detail}"))
-    failures += 0 if condition else 1
 
 
 result = run("good.csv")
@@ -84,5 +81,4 @@ for table, words in (("mismatch_garbled.md", "garbled table line"),
     check(f"{table}: fails naming the fault", result.returncode == 2 and words in result.stderr,
           result.stderr)
 
-print(f"{failures} failed")
-sys.exit(failures)
+finish(summary=True)

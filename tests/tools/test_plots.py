@@ -15,6 +15,9 @@ import tempfile
 import zlib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from tally import check, finish  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "plots"
 TOOLS = ROOT / "tools"
@@ -24,14 +27,6 @@ import plot_model_mc  # noqa: E402
 import plot_system  # noqa: E402
 import plot_trim  # noqa: E402
 import pngnote  # noqa: E402
-
-failures = 0
-
-
-def check(name, condition, detail=""):
-    global failures
-    print(("ok   " if condition else "FAIL ") + name + ("" if condition else f": {detail}"))
-    failures += 0 if condition else 1
 
 
 def fails(name, reader, *args, says=""):
@@ -212,5 +207,4 @@ with tempfile.TemporaryDirectory() as scratch:
     check("pngnote: the note follows the header", data[33 + 4:33 + 8] == b"tEXt", data[33:41])
     fails("pngnote: not a PNG fails", pngnote.note, CASES / "README", "x", says="not a PNG")
 
-print(f"{failures} failed")
-sys.exit(failures)
+finish(summary=True)

@@ -10,24 +10,20 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from tally import check, finish  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "rail_drop"
 BUILD = ROOT / "build" / "tests" / "rail_drop"
 SCRIPT = ROOT / "benches" / "rail_drop.py"
-failures = 0
-
-
-def check(name, condition, detail=""):
-    global failures
-    print(("ok   " if condition else "FAIL ") + name + ("" if condition else f": {detail}"))
-    failures += 0 if condition else 1
 
 
 try:
     import klayout.db as db
 except ImportError:
     check("klayout module present (run with $PYTHON_EXE)", False, sys.executable)
-    sys.exit(failures)
+    finish()
 
 LAYERS = {"Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0)}
 TEXTS = {"Metal1": (8, 25), "Metal2": (10, 25)}
@@ -184,6 +180,7 @@ for name, ((result, figures), said) in stopped.items():
 sys.path.insert(0, str(ROOT / "benches"))
 import rail_drop  # noqa: E402
 
+
 kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech"
 try:
     extract = (kit / "magic" / "ihp-sg13g2-extract.tech").read_text()
@@ -217,5 +214,4 @@ else:
                          ("Metal2.drawing", rail_drop.METAL2)):
         check(f"kit: {name} is {number[0]}/{number[1]}", numbers.get(name) == number, numbers.get(name))
 
-print(f"{failures} failed")
-sys.exit(failures)
+finish(summary=True)

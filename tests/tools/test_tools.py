@@ -10,20 +10,16 @@ import sys
 import tempfile
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from tally import check, finish  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
-failures = 0
 
 
 def run(*args):
     return subprocess.run([sys.executable, *map(str, args)], cwd=ROOT,
                           capture_output=True, text=True, timeout=60)
-
-
-def check(name, condition, detail=""):
-    global failures
-    print(("ok   " if condition else "FAIL ") + name + ("" if condition else f": {detail}"))
-    failures += 0 if condition else 1
 
 
 table = ROOT / "tools" / "results_table.py"
@@ -96,10 +92,10 @@ with tempfile.TemporaryDirectory() as folder:
 # a good file: each vector comes from its own column of wrdata's pairs
 sys.path.insert(0, str(ROOT / "tools"))
 import plot_system  # noqa: E402  (matplotlib is imported only when drawing)
+
 time, caln, el, current, done = plot_system.read_waves(CASES / "waves_two_rows.txt")
 check("plot: reads time, CALN, EL, current and cal_done from their columns",
       (time, caln, el, current, done) == ((0.0, 1e-6), (1.65, 1.9), (0.0, 1.2), (0.0, -1.868e-4), (0.0, 1.2)),
       (time, caln, el, current, done))
 
-print(f"{failures} failed")
-sys.exit(failures)
+finish(summary=True)

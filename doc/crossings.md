@@ -34,6 +34,7 @@ configuration there.
 |---|---|---|
 | bias_dist | bias, startup | mirror floors against VDSsat; rails after 1 us and 100 us supply ramps, electrode current with VDDL absent |
 | ndac, pdac_array, pdac_sw | trim, compliance | full-scale currents, trim staircase, low codes; current against output voltage |
+| pdac_array alone, ndac_array alone (drawn, extracted) | array, sink_array | the source array's trim steps; the sink array's DNL and INL over the 32 codes (since 7324f89) |
 | comparator, lshift_dn | comparator | decisions at both rails, offset, delay; lshift_dn carries CMPO to the logic in this bench |
 | switches, lshift | switching | on-resistances and drops at 186 uA; shifter delays, make-before-break, power-up with VDDL absent |
 | unit fingers | unit | gm/Id and VDSsat of the sink and source fingers |
@@ -253,6 +254,49 @@ set the anodic phase runs its first cycles at the code above the lower one,
 so this figure mixes the two codes and is not the static imbalance at the
 kept code, which the balance bench prints (imbalance_post, fine clear). The balance, ripple and iq benches were not run at
 the crossings.
+
+## Both arrays drawn, at c1b9b5f
+
+Since commit 7324f89 the sink array is drawn as well, and the trim,
+compliance and array benches simulate the extraction of both arrays (trim,
+compliance) or of one array alone (array for the source, sink_array for
+the sink). Each was run at all eight crossings on a clean clone at commit
+c1b9b5f (the circuit and benches of 7324f89; the commits between changed
+documents and a results-table label):
+
+    signoff sim benches/crossings.toml BENCH --corner slow_cold_high,fast_hot_low,slow_cold_fast_passives,fast_hot_slow_passives,typical_slow_passives,typical_fast_passives,slow_nmos_cold_high,slow_pmos_cold_low --samples 0 -j 2 --out build/crossings/BENCH
+
+for BENCH in trim, compliance, array and sink_array, one after another,
+with four to six other runs on the 8-core machine. No run stopped and every row was
+met at every crossing (isink_fs, low_codes, compliance_snk, compliance_src
+and the stretch rows compliance45_snk and compliance45_src; the array rows
+judge 20 mismatch seeds at tt and are printed here nominal). The trim runs
+took 7 min 30 s of wall time and 14.8 CPU minutes, compliance 6 min 36 s and
+12.7, array and sink_array 10 and 12 s each. The figures, read from the
+runs' logs:
+
+| crossing | full-scale sink | pre-trim imbalance | kept code | trim steps, nominal | low codes | compliance 0.6 V, sink / source | from 0.45 V (stretch) | source array alone, trim step | sink array alone, worst DNL or INL |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_cold_high | 186.94 uA | +0.209 % | 16 | 0.795 to 0.822 % | 0.0090 uA | 0.427 / 0.071 % | 0.646 / 0.107 % | 0.8064 % | 6.4e-07 LSB |
+| fast_hot_low | 186.87 uA | +0.079 % | 16 | 0.795 to 0.821 % | 0.0267 uA | 0.071 / 0.020 % | 0.109 / 0.037 % | 0.8064 % | 1.5e-08 LSB |
+| slow_cold_fast_passives | 186.71 uA | +0.075 % | 16 | 0.801 to 0.814 % | 0.0043 uA | 0.112 / 0.023 % | 0.149 / 0.034 % | 0.8064 % | 5.7e-07 LSB |
+| fast_hot_slow_passives | 187.08 uA | +0.257 % | 16 | 0.785 to 0.834 % | 0.0631 uA | 0.306 / 0.056 % | 0.479 / 0.091 % | 0.8064 % | 1.6e-08 LSB |
+| typical_slow_passives | 186.89 uA | +0.122 % | 16 | 0.794 to 0.822 % | 0.0293 uA | 0.171 / 0.034 % | 0.261 / 0.053 % | 0.8064 % | 1.2e-06 LSB |
+| typical_fast_passives | 186.89 uA | +0.116 % | 16 | 0.798 to 0.817 % | 0.0221 uA | 0.171 / 0.034 % | 0.261 / 0.053 % | 0.8064 % | 1.2e-06 LSB |
+| slow_nmos_cold_high | 187.02 uA | +0.265 % | 16 | 0.795 to 0.823 % | 0.0168 uA | 0.438 / 0.072 % | 0.663 / 0.106 % | 0.8064 % | 6.6e-07 LSB |
+| slow_pmos_cold_low | 186.78 uA | +0.086 % | 16 | 0.797 to 0.818 % | 0.0579 uA | 0.116 / 0.024 % | 0.155 / 0.034 % | 0.8064 % | 6.3e-07 LSB |
+
+Limits: full-scale sink 167.4 to 204.6 uA, low codes at most 1.5 uA,
+compliance at most 2% in both spans; the pre-trim imbalance, the kept code
+and the nominal trim steps are printed (the step rows, 0.4% to 1.2%, judge
+20 seeds at tt). The kept code is the trim bench's reading of the search's
+rounded code. With the sink drawn the figures hardly moved from the
+schematic sink's: at slow_cold_high the full-scale sink reads 186.94 uA
+and the sink's compliance 0.427%, as in the table below for that
+crossing. The arrays alone have no mismatch in a nominal run, so their
+DNL and INL read a few millionths of an LSB at every crossing: the rail
+drop and the wiring leave no step of their own (the DNL and INL rows are
+judged over 20 seeds at tt in CI).
 
 ## Each crossing
 

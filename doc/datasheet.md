@@ -314,7 +314,9 @@ Metal4 bus; every route is straight.
 | core | 12 x 13, trim bit 0 beside the centre, bit 4's 64 fingers in every row | 10 x 14, bit 0's four fingers at the centre, the upper five rows the lower five turned by 180 degrees |
 | ties | N-well stripe under every VDD rail, substrate ring round the well | substrate stripe under every VSS rail, ring round the whole |
 | supply feed | VDD along the bottom rail | VSS along the ring's bottom and top sides |
-| size | @@ | @@ |
+| size | 49.2 um x 241.8 um, 11,893 um2 (row area_array) | 90.2 um x 160.4 um, 14,470 um2 |
+| wiring, every net (OUT) | 2155 fF (501 fF) | 1814 fF (336 fF) |
+| LU.b, N+ outside a well to a tie | no N+ outside the well | 5.9 um (limit 20 um) |
 
 signoff/pdac_array.toml and signoff/ndac_array.toml pass DRC (the kit's
 deck), LVS and their rows on the extraction in the CI run named above;
@@ -332,7 +334,35 @@ the kit's sheet resistances (Metal1 0.110, Metal2 0.088 Ohm a square, Via1
 with ngspice. The row is the spread of the groups' mean drops, at most
 0.2 mV.
 
-@@RAIL@@
+| | source, VDD | sink, VSS |
+|---|---|---|
+| fingers on at full scale | 155 (DAC and trim), 232.5 uA | 140 (DAC and centring cell), 210 uA |
+| strap per column | Metal2 0.2 um x 234 um, 1170 squares, 103 Ohm | Metal2 2 um x 158 um, 79 squares, 6.9 Ohm |
+| feed | the bottom rail | the ring's bottom and top sides |
+| column current, estimate of the largest drop | 13 fingers, 19.5 uA; fed at one end, I R / 2 = 1.0 mV | 10 fingers, 15 uA; fed at both ends, I R / 8 = 0.013 mV |
+| largest drop, deck, tt (ss_cold, ff_hot) | 0.96 mV, top row (1.17, 0.90) | 0.020 mV, centre (0.026, 0.018) |
+| groups' mean drops, tt | 0.709 (T4) to 0.777 mV (T0) | 0.0157 (C) to 0.0197 mV (N0) |
+| spread, row source_rail_spread / sink_rail_spread (0.2 mV) | 0.068 mV (0.073, 0.067) | 0.0039 mV (0.0043, 0.0039) |
+
+The estimate takes a column's strap alone, its fingers' current drawn
+evenly along it. The deck also holds the Metal1 rails that join the columns
+in every row, the ring and the Via1 cuts: on the source it reads a little
+below the estimate, and on the sink 0.007 mV above it, the part of the
+drop that the estimate leaves out. A drop of 1 mV lowers a source finger's
+VSG by 1 mV, which at its gm/Id of about 8 /V (the unit bench, doc/crossings.md) lowers its
+current by about 0.8%. The calibration trims away what is common to every
+finger; what the balance keeps is the difference between groups, which the
+placement keeps small: every source group has fingers in every row, and
+each sink group other than bit 0's four has the core's mean squared
+distance from its centre, where the drop peaks. The spread, 0.068 mV on
+the source, is about 0.06% of a group's current, against the trim step of
+0.8%; on the sink 0.004 mV is about 0.003%.
+
+Figures from `signoff run signoff/pdac_array.toml` and `signoff run
+signoff/ndac_array.toml` in the CI run named above (bench rail_drop, one
+run a corner; the groups' means from its log at tt, for example `python3
+benches/rail_drop.py build/layout/ndac_array.gds
+layout/ndac_array_placement.txt --rail VSS --bias VBN`).
 
 ![Source array layout](pdac_array_layout.png)
 

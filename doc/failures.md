@@ -315,3 +315,25 @@ the 8-core machine. The figures moved within the deck's own numerical noise, abo
 0.0050% and 0.0003% after, and 0.0169% and 0.0200% for the same waveform
 with the pulse counts alone and the old step limit and solver, all against
 the 0.5% limit.
+
+**CI over the plan's 25 minutes with both arrays extracted.** The first
+CI run with the sink array drawn and the faster ripple deck (`bash .ci/run`
+on a clean clone at commit afa53fc, HOME unset) passed every configuration
+in 31 min 50 s of wall time and 204 CPU minutes. Its spec check took 1526 s
+and its four planted faults 292 s; the whole-circuit runs took 8.6 to 11.0
+CPU minutes each (system, balance), the model bench about 9.5, and the 23
+trim runs 1.8 to 2.2 each, 46 in all. The model bench starts after most
+others and its runs set the end of the spec check. For about three minutes
+in the middle of that run six trial runs of the trim bench shared the
+machine. Fix: a 100 ns step limit in the trim bench (1.2 to 1.4 CPU minutes
+a run; against the 20 ns runs of that CI run the same codes, and every
+figure within 0.0015 % and 0.002 uA at tt, ss_cold and ff_hot and at seeds
+1 to 5) and in the model bench's calibration and block decks (7.0 CPU
+minutes a run, three at a time; the same codes, fractions and search
+lengths at the three corners, the imbalances within 0.001 pp and every
+block figure within 0.2%), and a 200 ns step limit in the system and
+balance benches (7.6 and 9.4 CPU minutes a run, three of each at a time;
+the same codes, search lengths, first decisions and static imbalances at
+the three corners, the charge error within 0.0015 pp and the charge
+imbalance with fine set within 0.003 pp), each measured with `signoff sim`
+of the changed deck at commit afa53fc.

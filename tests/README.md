@@ -27,5 +27,8 @@
   trim steps and the sink array's DNL and INL, on stand-in arrays of known
   figures from cases/array/ and cases/sink_array/
   (`make test-array-benches`).
+- tally.py: the Python tests' shared check: each case prints 'ok' or
+  'FAIL' with its name, and a script's exit status is its count of
+  failures.
 - cases/: test inputs written for this project, one folder a script; where
   a script typed them out, it lies beside them and says so.
