@@ -253,12 +253,13 @@ and DR19 on the four channels, still to come.
 Status today
 ------------
 
-Figures from the CI run ``bash .ci/run`` on a clean clone at commit b7b02e5
-(``signoff run signoff/benstim.toml`` and ``signoff/pdac_array.toml``, both
-SIGNOFF PASS), at the corners tt, ss_cold and ff_hot, with the extracted
-source array in every bench that holds the source DAC; the mismatch rows at
-tt over signoff's 20 fixed seeds. The analog circuit is that of commit
-021fca4; the logic has the sub-step trim since b7b02e5.
+Figures from the CI run ``bash .ci/run`` on a clean clone at commit 861760a
+(``signoff run`` of signoff/benstim.toml, signoff/ndac_array.toml and
+signoff/pdac_array.toml, each SIGNOFF PASS), at the corners tt, ss_cold and
+ff_hot, with both extracted arrays in every bench that holds both DACs; the
+mismatch rows at tt over signoff's 20 fixed seeds. The analog circuit is
+that of commit 021fca4 with the sink array drawn since 7324f89; the logic
+has the sub-step trim since b7b02e5.
 
 .. list-table::
    :header-rows: 1
@@ -284,7 +285,7 @@ tt over signoff's 20 fixed seeds. The analog circuit is that of commit
    * - DR3
      - system bench (charge_error_pct, each phase's charge against its
        settled current x 20 us); switching bench (phase_edge_overlap)
-     - Met: charge error 0.005% to 0.070% with fine set; the cathodic
+     - Met: charge error 0.007% to 0.083% with fine set; the cathodic
        charge within 0.031% of its settled current x 20 us (with fine set
        the anodic phase runs at two codes, so its settled current is not
        its average); EL makes before CAL breaks by 1.41 ns at least
@@ -292,12 +293,13 @@ tt over signoff's 20 fixed seeds. The analog circuit is that of commit
    * - DR4
      - trim bench over 20 seeds (mc_step_min, mc_step_max); array bench of
        signoff/pdac_array.toml
-     - Met on the extracted array: steps 0.68% to 0.95% of the sink's full
-       scale over the seeds.
+     - Met on both extracted arrays: steps 0.70% to 0.92% of the sink's full
+       scale over the seeds (the source array alone, signoff/pdac_array.toml:
+       0.70% to 1.00% of its own full scale).
    * - DR5
      - startup bench, 1 us and 100 us ramps (row startup)
-     - Met: the rails settle within 9.38 us of VDD reaching 90% (100 us
-       ramp, ss_cold), 5.2 us at best with the 1 us ramp; no zero-current
+     - Met: the rails settle within 9.39 us of VDD reaching 90% (100 us
+       ramp, ss_cold), 5.3 us at best with the 1 us ramp; no zero-current
        state was met.
    * - DR6
      - startup bench (electrode_powerup, electrode_vmid_powerup);
@@ -313,23 +315,23 @@ tt over signoff's 20 fixed seeds. The analog circuit is that of commit
    * - DR8
      - system bench (trim code, fraction, charge error); balance bench
      - Met: rounded code 16, static imbalance +0.07% to +0.23% at it
-       (row imbalance_round, at most 0.5), charge error 0.005% to 0.070%
+       (row imbalance_round, at most 0.5), charge error 0.007% to 0.083%
        with fine set (row main_fine, at most 0.2), inside the 1.5% budget;
        rounding and the time trim are the sub-step trim of the plan's step
        4.
    * - DR9
      - bench times below
-     - Missed since the sub-step trim: with every core busy a system run
-       takes 7.0 to 7.5 CPU minutes and a balance run with its two pulses
-       8.4 to 8.7 (limit 6; 3.7 to 4.0 at commit 2cd4d4e); the model bench
-       takes 5.6 to 6.0. The whole CI run took 24 min 39 s, inside the
-       plan's 25 minutes; the next, at 2b1dbe4 with the same figures, 27
-       min 26 s, over them and inside the specification's 30
-       (doc/failures.md).
+     - Missed since the sub-step trim, and further with both arrays
+       extracted: with every core busy a system run takes 9.5 to 9.8 CPU
+       minutes, a balance run with its two pulses 11.3 to 12.3 and the
+       model bench 7.7 to 8.1 (limit 6). The whole CI run took 27 min 39 s,
+       over the plan's 25 minutes and inside the specification's aim of 30,
+       after three attempts on the bench decks (doc/attempts/ci_wall_time.md;
+       listed in signoff/pending).
    * - DR10
      - trim bench (low_codes); tests/rtl
      - Met with fine clear: anodic against cathodic at codes 1, 2 and 4
-       within 0.11 uA worst (limit 1.5 uA). With fine set the time trim's
+       within 0.095 uA worst (limit 1.5 uA). With fine set the time trim's
        scaling is checked in the logic's benches alone.
    * - DR11
      - system bench (first_decision, search_cycles); startup bench
@@ -338,14 +340,16 @@ tt over signoff's 20 fixed seeds. The analog circuit is that of commit
        reaches 90% (limit at least 10 us).
    * - DR12
      - trim bench (imbalance_pre, mc_pretrim)
-     - Met: pre-trim imbalance 0.08% to 0.25% over the corners and 2.48%
+     - Met: pre-trim imbalance 0.08% to 0.25% over the corners and 2.53%
        worst over the seeds, against 10%.
    * - DR13
-     - drc of signoff/pdac_array.toml
-     - Met: the kit's deck finds no violation.
+     - drc of signoff/pdac_array.toml and signoff/ndac_array.toml
+     - Met: the kit's deck finds no violation in either array.
    * - DR14
-     - fault pdac_array_wrong_track; tests/layout/test_placement.py
-     - Met: the fault fails lvs; the placement check's tests pass.
+     - faults pdac_array_wrong_track and ndac_array_wrong_track;
+       tests/layout/test_placement.py
+     - Met: each fault fails its array's lvs; the placement check's tests
+       pass on both tables (33 cases).
    * - DR15
      - rows model_post and model_sweep (bench model_alone); fault
        trim_lines_swapped
@@ -356,7 +360,9 @@ tt over signoff's 20 fixed seeds. The analog circuit is that of commit
    * - DR16
      - tests/tools/test_kit_rules.py; ``make kit-rules``
      - Met: the 41 um strip reads 41 um in both orientations and fails; the
-       drawn array has no N+ outside its well, and kit_rules.py says so.
+       source array has no N+ outside its well, and kit_rules.py says so; on
+       the sink array every N+ lies within 5.9 um of a substrate tie (limit
+       20 um).
    * - DR17
      - startup bench (electrode_vmid_powerup, CALN and REFN printed);
        switching bench (lshift_on with VDDL absent); search_cycles; logic
@@ -380,17 +386,25 @@ tt over signoff's 20 fixed seeds. The analog circuit is that of commit
      - Met: code 31, fraction 0 and no anodic cycle above 31 in each case;
        with the guard left out the logic bench fails 53 checks.
    * - DR22
-     - rail deck of both arrays
-     - Open: comes with the drawn sink array (step 5).
+     - rows source_rail_spread and sink_rail_spread (bench rail_drop of
+       each array's configuration)
+     - Met: the spread of the groups' mean drops is 0.067 to 0.073 mV on
+       the source's VDD rail and 0.0039 to 0.0043 mV on the sink's VSS rail
+       (limit 0.2 mV), the largest single drop 0.90 to 1.17 mV and 0.018 to
+       0.026 mV. The plan's estimate for the source, 0.7 mV at the top row
+       and about 0.06 mV of spread, took 210 uA; the deck counts all 155
+       fingers (232.5 uA) and the Via1 cuts (doc/datasheet.md, "Supply rail
+       at full scale").
 
 Bench times
 -----------
 
-Each run's time in the CI run at commit b7b02e5, from its folder under
+Each run's time in the CI run at commit 861760a, from its folder under
 build/signoff/benstim/spec (the first and last file times), on the 8-core
 machine with one simulator thread a run and every core busy; a run's wall
 time is its CPU time within a few seconds (the model bench's own cpu_s reads
-337 to 359 s against 5.6 to 6.0 minutes of wall time).
+461 to 484 s against 7.7 to 8.1 minutes of wall time). Both arrays are
+extracted in every bench that holds a DAC.
 
 .. list-table::
    :header-rows: 1
@@ -401,92 +415,100 @@ time is its CPU time within a few seconds (the model bench's own cpu_s reads
      - runs
      - minutes a run
      - minutes in all
+   * - balance
+     - whole circuit with d_cosim: calibration, then two pulses at
+       mid-supply, fine clear and set (220 us); KLU, 200 ns step
+     - 3
+     - 11.3 to 12.3
+     - 35.0
    * - system
      - whole circuit with d_cosim: ramp, reset, 20-cycle wait, search with
        its fraction, one full-scale pulse with fine set and the shorting
-       phase (165 us); KLU, 100 ns step
+       phase (165 us); KLU, 200 ns step
      - 3
-     - 7.0 to 7.5
-     - 21.8
-   * - balance
-     - whole circuit with d_cosim: calibration, then two pulses at
-       mid-supply, fine clear and set (220 us); KLU, 100 ns step
-     - 3
-     - 8.4 to 8.7
-     - 25.6
-   * - ripple
-     - bias, DACs and switches, 20 us phase averages with and without the
-       10 MHz ripple; ngspice's default solver
-     - 3
-     - 9.1 to 9.9
-     - 28.8
+     - 9.5 to 9.8
+     - 28.9
+   * - trim
+     - source staircase and sink full scale; at tt also 20 seeds; KLU,
+       100 ns step
+     - 23
+     - 1.1 to 1.6
+     - 28.6
    * - model
      - the transistors' calibration (whole circuit with d_cosim, 1 us ramp,
        80 us), the block deck (groups, sweeps, shorting switch, CALN, 200
-       us), the comparator bench, the model in Icarus; KLU
+       us), the comparator bench, the model in Icarus; KLU, 100 ns step
      - 3
-     - 5.6 to 6.0
-     - 17.4
-   * - model_alone
-     - the same without the transistors' calibration
+     - 7.7 to 8.1
+     - 23.7
+   * - ripple
+     - bias, DACs and switches, 20 us phase averages with and without the
+       10 MHz ripple, the square only in its windows; KLU with rshunt,
+       20 ns step
      - 3
-     - 1.6
-     - 4.8
-   * - trim
-     - source staircase and sink full scale; at tt also 20 seeds; KLU
-     - 23
-     - 1.1 to 1.9
-     - 31.0
-   * - startup
-     - 1 us ramp (twice: with and without the residual charge) and 100 us
-       ramp; KLU
-     - 6
-     - 1.0 to 1.6
-     - 7.6
-   * - comparator
-     - decisions at the rails and the offset search; at tt also 20 seeds
-     - 23
-     - 0.3 to 0.4
-     - 7.9
+     - 6.4 to 8.1
+     - 21.5
    * - flow
      - the logic through the stock OpenROAD flow on one thread, timed at
        both corners; run once a corner, as the row area_logic has no corner
        list
      - 3
-     - 3.1 to 3.2
-     - 9.5
+     - 3.4 to 3.6
+     - 10.3
+   * - startup
+     - 1 us ramp (twice: with and without the residual charge) and 100 us
+       ramp; KLU
+     - 6
+     - 1.3 to 2.1
+     - 10.1
+   * - comparator
+     - decisions at the rails and the offset search; at tt also 20 seeds
+     - 23
+     - 0.3 to 0.4
+     - 8.2
+   * - model_alone
+     - the model bench without the transistors' calibration
+     - 3
+     - 1.8 to 1.9
+     - 5.5
    * - compliance
      - output swept across the supply, each DAC alone; KLU
      - 3
-     - 1.2 to 1.3
-     - 3.8
+     - 1.6 to 1.7
+     - 4.9
    * - logic, switching, bias, iq
      - the logic's benches in Icarus; shifters and switches; floors (and 20
        seeds at tt); supply current
      - 28
-     - 0.9 at most
-     - 1.7
+     - 1.1 at most
+     - 2.2
 
 The budget is at most 6 CPU minutes for a whole-circuit run at one corner
-(DR9). The system and balance runs miss it since the sub-step trim, and
-every bench took longer in this run than in the CI run at 2cd4d4e (the
-ripple runs, which did not change, 9.1 to 9.9 minutes against 7.4 to 8.2),
-so part of the rise is the machine's load. The whole CI run on a clean clone
-at b7b02e5 (``bash .ci/run`` under /usr/bin/time, HOME unset) took 24 min
-39 s of wall time and 166 CPU minutes, inside the plan's 25 minutes;
-signoff's spec check took 1225 s of it, the four planted faults 192 s, and
-signoff/pdac_array.toml (drc, lvs, extraction, 21 array runs and its fault)
-about half a minute. The one at 2cd4d4e took 18 min 8 s and 118 CPU
-minutes. The CI run at 2b1dbe4 (the trim bench's kept code and documents
-changed) gave the same table to every digit in 27 min 26 s and 185 CPU
-minutes, every bench slower than at b7b02e5: system 7.2 to 7.6 minutes a
-run, balance 8.9 to 9.8, model 7.0 to 7.7, and the unchanged ripple 10.9 to
-12.2. The records outside CI at b7b02e5: ``make mc-balance``
-(doc/mismatch.md), 21 whole-circuit runs of 295 us with three pulses each,
-took 25 min 22 s and 171 CPU minutes alone on the machine; ``make
-model-mc`` (doc/model_mc.md), 63 runs of the model's block runs and search,
-14 min 48 s and 113 CPU minutes.
+(DR9), and the whole CI run at most 25 minutes. With the sink array
+extracted as well the whole-circuit runs grew again: the first CI run with
+both arrays (commit afa53fc, the ripple deck already changed) took 31 min
+50 s and 204 CPU minutes, with system runs of 8.6 to 9.4 minutes, balance
+10.5 to 11.0, model about 9.5, ripple about 7 and trim 1.8 to 2.2. The
+trim and model decks then took a 100 ns step limit and the system and
+balance decks 200 ns (doc/failures.md): the CI run at 861760a took 27 min
+39 s of wall time and 185 CPU minutes (``bash .ci/run`` on a clean clone
+under /usr/bin/time, HOME unset), signoff's spec check 1343 s of it, the
+four planted faults 222 s, and signoff/ndac_array.toml and
+signoff/pdac_array.toml (drc, lvs, extraction, 23 array runs each, the
+rail deck and a fault) about half a minute each. With every core busy the
+system and balance runs took longer than they did three at a time on the
+machine (7.6 and 9.4 minutes), so part of each run's time is the load.
+signoff starts the benches' runs in the order in which the rows first name
+them, so the model bench starts after the trim, compliance, ripple and
+startup runs and its runs set the end of the spec check. The records
+outside CI: ``make mc-balance`` (doc/mismatch.md) at 7324f89, 21
+whole-circuit runs of 295 us with three pulses each, took 1 h 17 min and
+324 CPU minutes with six at a time and other jobs on the machine; ``make
+model-mc`` (doc/model_mc.md) at c1b9b5f, 63 runs, 38 min and 149 CPU
+minutes four at a time.
 
+With only the source array drawn, the CI run took 24 min 39 s and 166 CPU
+minutes at commit b7b02e5 and 27 min 26 s and 185 CPU minutes at 2b1dbe4.
 The first circuit, with a source array of 128 four-finger devices on the schematic,
 took 4.0 CPU minutes for a system run and 3.9 for a balance run at tt
 (commit b731479), and its CI run 10 min 40 s.

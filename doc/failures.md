@@ -336,4 +336,7 @@ balance benches (7.6 and 9.4 CPU minutes a run, three of each at a time;
 the same codes, search lengths, first decisions and static imbalances at
 the three corners, the charge error within 0.0015 pp and the charge
 imbalance with fine set within 0.003 pp), each measured with `signoff sim`
-of the changed deck at commit afa53fc.
+of the changed deck at commit afa53fc. Not fixed in full: the CI run at
+commit 861760a, with these step limits, passed in 27 min 39 s and 185 CPU
+minutes, over the plan's 25 minutes and inside the specification's aim of
+30 (doc/attempts/ci_wall_time.md, signoff/pending).

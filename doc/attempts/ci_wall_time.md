@@ -1,0 +1,50 @@
+# CI wall time: the plan's 25 minutes on 8 cores
+
+The plan budgets the whole CI run at 25 minutes on the 8-core machine and
+a whole-circuit run at 6 CPU minutes a corner (DR9); the specification
+aims at 30 minutes. With only the source array drawn the CI run took
+24 min 39 s (commit b7b02e5) and 27 min 26 s (2b1dbe4). Drawing the sink
+array puts its extraction (384 transistors, 104 of them dummies, and
+1,814 fF of wiring in 1,426 capacitors) into every whole-circuit run. Each attempt below is timed by
+`bash .ci/run` on a clean clone under /usr/bin/time with HOME unset, or by
+`signoff sim` of the changed bench at the three corners; each kept the
+figures it was checked against (doc/failures.md).
+
+## Attempt 1: the ripple deck (commit afa53fc)
+
+Cause found: the ripple bench's square broke the time step every 50 ns
+through the whole 130 us run, with a 5 ns step limit and SPARSE 1.3; with
+both arrays a run took 19 to 38 CPU minutes, over its 20-minute time-out.
+Change: a pulse count a ripple window, a 20 ns step limit, KLU with rshunt.
+Result: 5.8 to 7.4 CPU minutes a run alone, 6.4 to 8.1 in CI. The CI run
+at afa53fc passed in 31 min 50 s and 204 CPU minutes: missed by 6.8 min.
+
+## Attempt 2: the trim and model decks (commit 861760a)
+
+The 23 trim runs took 46 CPU minutes in that run, and the model bench
+(whose transistor calibration is a whole-circuit run) about 9.5 a run,
+starting after most other benches. Change: a 100 ns step limit in
+benches/trim.sp, benches/model_cal.sp and benches/model_blocks.sp. Result:
+trim 1.2 to 1.4 CPU minutes a run alone, the model bench 7.0.
+
+## Attempt 3: the system and balance decks (commit 861760a)
+
+Change: a 200 ns step limit in benches/system.sp and benches/balance.sp.
+Result: 7.6 and 9.4 CPU minutes a run with six runs on the machine. The CI
+run at 861760a, with attempts 2 and 3, passed in 27 min 39 s and 185 CPU
+minutes: missed by 2 min 39 s, inside the specification's 30.
+
+## Where it stands
+
+Best figure: 27 min 39 s (861760a). In that run the benches took 179 CPU
+minutes of the spec check's 22 min 23 s, so even with the 8 cores always
+busy the check alone would take about 22 minutes, and the four planted
+faults took 222 s after it. The whole-circuit runs
+(system, balance, model, ripple) are 110 of the 179 CPU minutes; they hold
+both drawn arrays, as every whole-circuit bench must, and their step
+limits are as long as the figures allow (a 250 ns step in the trim deck
+moved the pre-trim imbalance by 0.006 pp, past the 0.005 pp held to). What
+is left: fewer devices in each whole-circuit run (the two arrays'
+extractions hold 214 dummy transistors of 804), or the model
+bench's transistor calibration shared with the balance bench, which runs
+the same search. Neither is done; the miss stays in signoff/pending.
