@@ -153,7 +153,7 @@ check("netlist with two mirrors on VB and VDD agrees", result.returncode == 0 an
 # inputs that stop the measurement: exit 2, a plain message, no figures
 stopped = {
     "a missing GDS": (run(BUILD / "no_such_layout.gds", "two_rows.txt"), "no layout file"),
-    "a file that is no GDS": (run(CASES / "garbled.gds", "two_rows.txt"), "can't read"),
+    "a file that is no GDS": (run(CASES / "not_a_layout.txt", "two_rows.txt"), "can't read"),
     "a bent strap": (run(write_gds("bent_strap.txt"), "one_slot.txt"), "is not a straight upright strap"),
     "a rail drawn as one polygon": (run(write_gds("drawn_polygon.txt"), "one_slot.txt"),
                                     "is neither straight rails nor a finger's source strip"),
@@ -165,7 +165,7 @@ stopped = {
         run(bottom, "two_rows.txt", "--bias", "VB", "--netlist", str(CASES / "one_mirror.spice")),
         "has 1 mirror fingers"),
     "a netlist without the cell": (
-        run(bottom, "two_rows.txt", "--bias", "VB", "--netlist", str(CASES / "garbled.gds")),
+        run(bottom, "two_rows.txt", "--bias", "VB", "--netlist", str(CASES / "not_a_layout.txt")),
         "no subcircuit rail_case"),
     "a netlist without --bias": (run(bottom, "two_rows.txt", "--netlist", str(CASES / "two_mirrors.spice")),
                                  "needs --bias"),
