@@ -498,6 +498,8 @@ signoff/pdac_array.toml (drc, lvs, extraction, 23 array runs each, the
 rail deck and a fault) about half a minute each. With every core busy the
 system and balance runs took longer than they did three at a time on the
 machine (7.6 and 9.4 minutes), so part of each run's time is the load.
+The CI run at e3f0fd1 (documents, record comments and a test case's file
+name changed) gave the same table in 28 min 8 s and 184 CPU minutes.
 signoff starts the benches' runs in the order in which the rows first name
 them, so the model bench starts after the trim, compliance, ripple and
 startup runs and its runs set the end of the spec check. The records

@@ -199,7 +199,10 @@ doc/attempts/ci_wall_time.md). With every core busy a system run took 9.5
 to 9.8 minutes, a balance run 11.3 to 12.3 and the model bench 7.7 to 8.1,
 over the 6 CPU minutes of the budget: both arrays are now extracted in
 every whole-circuit run. The first CI run with both arrays (commit
-afa53fc) took 31 min 50 s and 204 CPU minutes (doc/failures.md).
+afa53fc) took 31 min 50 s and 204 CPU minutes (doc/failures.md); the run
+at e3f0fd1 (documents, record comments and a test case's file name
+changed) gave the same table to every digit in 28 min 8 s and 184 CPU
+minutes.
 
 ![start-up calibration and one pulse at tt](doc/system_tt.png)
 

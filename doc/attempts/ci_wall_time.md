@@ -36,7 +36,9 @@ minutes: missed by 2 min 39 s, inside the specification's 30.
 
 ## Where it stands
 
-Best figure: 27 min 39 s (861760a). In that run the benches took 179 CPU
+Best figure: 27 min 39 s (861760a); the run at e3f0fd1, with only
+documents, comments and a test case's name changed, took 28 min 8 s and
+184 CPU minutes. In that run the benches took 179 CPU
 minutes of the spec check's 22 min 23 s, so even with the 8 cores always
 busy the check alone would take about 22 minutes, and the four planted
 faults took 222 s after it. The whole-circuit runs
