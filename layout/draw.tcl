@@ -33,6 +33,16 @@ proc draw::place {cell x y {orientation 0}} {
     getcell $cell $orientation child 0 0 parent [format %.3fum $x] [format %.3fum $y]
 }
 
+# one core column's OUT: a 0.2 um Metal2 strap from y_from up to the Metal4
+# bus at height bus, through Via2 and Via3, with a Metal3 pad of 0.3 x 0.6 um
+# under the stack (M3.d: a lone pad needs 0.144 um2)
+proc draw::out_column {x y_from bus} {
+    draw::paint_box m2 [expr {$x - 0.1}] $y_from [expr {$x + 0.1}] $bus
+    draw::via via2 m2 m3 $x $bus
+    draw::via via3 m3 m4 $x $bus
+    draw::paint_box m3 [expr {$x - 0.15}] [expr {$bus - 0.3}] [expr {$x + 0.15}] [expr {$bus + 0.3}]
+}
+
 # the three cells of a finger stack, from the kit's generator: NAME_mirror
 # (gate contact below, a Metal2 strip on its source for the supply strap),
 # NAME_cascode (gate contact above, a Metal2 strip on its drain, which

@@ -209,11 +209,7 @@ proc ndac::draw {table} {
         # OUT only over the core's columns, from the lowest core cascode's drain
         if {$column < 1 || $column > $columns} continue
         set xo [expr {$x + ([lindex $out_strap 0] + [lindex $out_strap 1]) / 2.0}]
-        draw::paint_box m2 [expr {$xo - 0.1}] [expr {$pitch_y + $cascode_y - 3.0}] [expr {$xo + 0.1}] $bus
-        draw::via via2 m2 m3 $xo $bus
-        draw::via via3 m3 m4 $xo $bus
-        # M3.d: a lone pad needs 0.144 um2
-        draw::paint_box m3 [expr {$xo - 0.15}] [expr {$bus - 0.3}] [expr {$xo + 0.15}] [expr {$bus + 0.3}]
+        draw::out_column $xo [expr {$pitch_y + $cascode_y - 3.0}] $bus
     }
     # OUT bus on Metal4 over the ring's top side
     draw::paint_box m4 $pitch_x [expr {$bus - 0.5}] [expr {$width - $pitch_x}] [expr {$bus + 0.5}]
