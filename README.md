@@ -202,7 +202,9 @@ every whole-circuit run. The first CI run with both arrays (commit
 afa53fc) took 31 min 50 s and 204 CPU minutes (doc/failures.md); the run
 at e3f0fd1 (documents, record comments and a test case's file name
 changed) gave the same table to every digit in 28 min 8 s and 184 CPU
-minutes.
+minutes, and the run at 9745a3a (a layout script's step shared, the GDS
+unchanged) the same table in 31 min 43 s and 213 CPU minutes, the same
+work on a slower machine (doc/attempts/ci_wall_time.md).
 
 ![start-up calibration and one pulse at tt](doc/system_tt.png)
 

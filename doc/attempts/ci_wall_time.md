@@ -38,7 +38,10 @@ minutes: missed by 2 min 39 s, inside the specification's 30.
 
 Best figure: 27 min 39 s (861760a); the run at e3f0fd1, with only
 documents, comments and a test case's name changed, took 28 min 8 s and
-184 CPU minutes. In that run the benches took 179 CPU
+184 CPU minutes, and the run at 9745a3a (the layout scripts' OUT strap
+drawn by one shared step, the GDS unchanged) 31 min 43 s and 213 CPU
+minutes for the same work and the same table: the machine's own speed
+moves the figure by about 3 minutes from run to run. In that run the benches took 179 CPU
 minutes of the spec check's 22 min 23 s, so even with the 8 cores always
 busy the check alone would take about 22 minutes, and the four planted
 faults took 222 s after it. The whole-circuit runs
