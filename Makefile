@@ -1,6 +1,6 @@
 # benstim: build the logic for d_cosim and the source array's layout, run the main job and the tests
 
-RTL := rtl/cal_sar.sv rtl/pulse_seq.sv rtl/benstim_ctrl.sv
+RTL := rtl/cal_sar.sv rtl/anodic_trim.sv rtl/pulse_seq.sv rtl/arbiter.sv rtl/benstim_ctrl.sv
 COSIM := build/rtl/benstim_cosim.vvp
 COUNTS := build/rtl/counts.inc
 GDS := build/layout/pdac_array.gds build/layout/ndac_array.gds

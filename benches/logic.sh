@@ -4,12 +4,16 @@
 # Compiles and runs tests/logic/ctrl_model_tb.sv (the search for every trim
 # code and fraction and at the ends of the range, the safe state, stim before
 # cal_done, amplitude 0, the anodic trim with fine set and clear, the charge
-# of a full-scale pulse) and tests/logic/ctrl_reset_tb.sv (outputs known after
-# reset from an all-X start)
+# of a full-scale pulse), tests/logic/ctrl_reset_tb.sv at one and at four
+# channels (outputs known after reset from an all-X start) and
+# tests/logic/engine_model_tb.sv (four
+# channels around four models against a scoreboard of the engine's rules:
+# balance points, staggered turn-on, spans, drops and refusals, round robin,
+# recal, reset in every phase)
 # in $SIGNOFF_DIR, or build/logic by hand. Prints, on stdout and nothing else:
-#   failures = N       failed checks of both benches
-#   checks = N         checks both benches made
-#   x_after_reset = N  output bits X or Z in reset
+#   failures = N       failed checks of every bench
+#   checks = N         checks every bench made
+#   x_after_reset = N  output bits X or Z in reset, at one and four channels
 # Each FAIL line goes to stderr. Exits non-zero when a compile or a run fails,
 # times out, or leaves a figure missing, doubled or garbled.
 set -euo pipefail
@@ -18,7 +22,7 @@ cd "$(dirname "$0")/.."
 out=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
-RTL=(rtl/cal_sar.sv rtl/pulse_seq.sv rtl/benstim_ctrl.sv)
+RTL=(rtl/cal_sar.sv rtl/anodic_trim.sv rtl/pulse_seq.sv rtl/arbiter.sv rtl/benstim_ctrl.sv)
 RUN_SECONDS=240  # a run takes about a minute
 
 stop() {
@@ -26,13 +30,14 @@ stop() {
   exit 1
 }
 
-# compile TOP FILES...: into $out/TOP.vvp, its messages in $out/TOP.compile.log
+# compile NAME TOP ARGUMENTS...: TOP into $out/NAME.vvp, its messages in
+# $out/NAME.compile.log
 compile() {
-  local top=$1
-  shift
-  if ! iverilog -g2012 -Wall -I tests/logic -o "$out/$top.vvp" -s "$top" "$@" >"$out/$top.compile.log" 2>&1; then
-    tail -n 20 "$out/$top.compile.log" >&2
-    stop "$top did not compile; see $out/$top.compile.log"
+  local name=$1 top=$2
+  shift 2
+  if ! iverilog -g2012 -Wall -I tests/logic -o "$out/$name.vvp" -s "$top" "$@" >"$out/$name.compile.log" 2>&1; then
+    tail -n 20 "$out/$name.compile.log" >&2
+    stop "$name did not compile; see $out/$name.compile.log"
   fi
 }
 
@@ -57,12 +62,15 @@ figure() {
   echo "${BASH_REMATCH[1]}"
 }
 
-compile ctrl_model_tb "${RTL[@]}" model/benstim_rnm.sv tests/logic/ctrl_model_tb.sv
-compile ctrl_reset_tb "${RTL[@]}" tests/logic/ctrl_reset_tb.sv
+compile ctrl_model_tb ctrl_model_tb "${RTL[@]}" model/benstim_rnm.sv tests/logic/ctrl_model_tb.sv
+compile ctrl_reset_tb ctrl_reset_tb -P ctrl_reset_tb.CHANNELS=1 "${RTL[@]}" tests/logic/ctrl_reset_tb.sv
+compile ctrl_reset4_tb ctrl_reset_tb -P ctrl_reset_tb.CHANNELS=4 "${RTL[@]}" tests/logic/ctrl_reset_tb.sv
+compile engine_model_tb engine_model_tb "${RTL[@]}" model/benstim_rnm.sv \
+  model/benstim_channels_rnm.sv tests/logic/engine_model_tb.sv
 
 failures=0
 checks=0
-for top in ctrl_model_tb ctrl_reset_tb; do
+for top in ctrl_model_tb ctrl_reset_tb ctrl_reset4_tb engine_model_tb; do
   run "$top"
   made=$(figure "$top" checks)
   missed=$(figure "$top" failures)
@@ -75,7 +83,7 @@ for top in ctrl_model_tb ctrl_reset_tb; do
   failures=$((failures + missed))
   checks=$((checks + made))
 done
-x_after_reset=$(figure ctrl_reset_tb x_after_reset)
+x_after_reset=$(( $(figure ctrl_reset_tb x_after_reset) + $(figure ctrl_reset4_tb x_after_reset) ))
 
 echo "failures = $failures"
 echo "checks = $checks"

@@ -60,7 +60,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ["rtl/cal_sar.sv", "rtl/pulse_seq.sv", "rtl/benstim_ctrl.sv"]
+RTL = ["rtl/cal_sar.sv", "rtl/anodic_trim.sv", "rtl/pulse_seq.sv", "rtl/arbiter.sv", "rtl/benstim_ctrl.sv"]
 MODEL = ["model/benstim_rnm.sv", "model/balance_tb.sv"]
 # ngspice's own words for a run that went wrong
 SPICE_ERRORS = re.compile(r"^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted|"

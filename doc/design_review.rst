@@ -11,7 +11,12 @@ layout, model and logic plan against the built first circuit. DR18 to DR22
 came from a reading of the next steps (the sub-step trim, the drawn sink
 array, four channels) against the built design; DR20 and DR21 bear on the
 sub-step trim and DR22 on the drawn sink array, which are built, and DR18
-and DR19 on the four channels, still to come.
+and DR19 on the four channels. DR23 to DR27 came from a reading of the
+four channels on one engine and the recalibration against the built
+design. The four-channel logic is built (lockstep search, request stage and
+arbiter, recal with working copies), so DR19, DR25 and DR26 are met in
+logic and DR18 and DR23 in the logic's share; their transistor benches
+(pair, recal, make four) are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -209,14 +214,19 @@ and DR19 on the four channels, still to come.
      - high
      - No channel's DAC or trim gates switch while another channel's EL is
        on, unless per-channel rails are shown within the Iq row.
-     - Open: the four-channel design is not built.
+     - The arbiter grants one span at a time (rtl/arbiter.sv); the engine
+       bench checks every cycle that no two spans overlap and that no EL is
+       on while another channel switches; fault arbiter_early. The
+       crosstalk record (transistors) is not made.
    * - DR19
      - Four searches one after another take 245 cycles against the 120
        allowed.
      - high
      - One engine runs the four searches in lockstep, each channel with its
        own calibration nodes and comparator.
-     - Open: the four-channel design is not built.
+     - rtl/cal_sar.sv over CHANNELS; the engine bench (every code over four
+       channels at the single channel's 77 cycles); the pair bench
+       (transistors) is not built.
    * - DR20
      - The benches raised stim and stopped at times fixed for the 71-cycle
        search; with a longer search the stim comes before cal_done and is
@@ -249,6 +259,59 @@ and DR19 on the four channels, still to come.
        sink_rail_spread (signoff/ndac_array.toml), the DC deck of each
        drawn supply rail (benches/rail_drop.py), with the largest drop
        printed beside them; tests/tools/test_rail_drop.py.
+   * - DR23
+     - Four channels' DACs turning on at one edge put about 0.75 V on VCP
+       and cut off every PMOS cascode, the bias's own too; a source still
+       low at the first window keeps bit 4.
+     - high
+     - The channels' DACs turn on one at a time, 2 cycles apart, in the
+       settle wait, the last 8 cycles before the first window; a recal
+       does the same in an 11-cycle settle.
+     - Engine bench and unit bench (the turn-on cycles from the RTL's
+       parameters); the pair bench's rails at the first window is not
+       built.
+   * - DR24
+     - VBN and VBP are referenced at the bias, and a channel far down a
+       shared supply bus draws a different rail drop in the lockstep search
+       (four channels on) than in its own phase: about 0.9% of charge
+       error.
+     - high
+     - Each channel's VDD and VSS are a branch of their own from the node
+       where bias_dist takes its references (a star).
+     - ip/benstim4.sp and the pair bench, make pair-mc: not built.
+   * - DR25
+     - A recal that re-enters the start-up search keeps stale fraction
+       bits (trial = frac | bit only ever sets bits): 0.4% off at tt.
+     - high
+     - A recal loads a working copy of each channel's code and fraction
+       with 10000 and 0 and writes the kept values at its end.
+     - Engine bench (balances moved by 1/8, 1 and 3 steps between
+       start-up and recal, across the rounding threshold, to codes 0 and
+       31); fault recal_stale; the recal bench (transistors) is not built.
+   * - DR26
+     - Stims and the recal request had no single decision point: a stim
+       and the recal at one edge could close EL while CAL and RST are on
+       with both DACs at full scale; gating an enable loses edges with no
+       flag; amp latched at the grant may have changed.
+     - high
+     - One request stage synchronises every stim and the recal once; one
+       arbiter decides on all of them each cycle; an edge judged with the
+       recal's or earlier is served first, a later one refused; amp and
+       fine are latched at the edge; a stim in its own shorting phase is
+       held; EL is forced low while the search owns the controls; dropped
+       and refused flags.
+     - Engine bench (stim edges swept around each span's end and the
+       recal's edge, amp set to 0 during a hold, four channels at 5 kHz,
+       exactly one pulse or flag an edge); unit bench; fault
+       recal_mid_pulse.
+   * - DR27
+     - The pair and recal benches add about 100 CPU minutes to a CI run
+       that already fills 8 cores.
+     - medium
+     - The recal bench is one channel; the four-channel runs, the mismatch
+       seeds and the crosstalk are records outside CI; the new planted
+       faults aim at the logic bench.
+     - The timed CI run (doc/attempts/ci_wall_time.md).
 
 Status today
 ------------

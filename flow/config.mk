@@ -9,9 +9,14 @@ export DESIGN_NICKNAME = benstim
 export PLATFORM        = ihp-sg13g2
 
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/cal_sar.sv \
+                       $(PROJECT_ROOT)/rtl/anodic_trim.sv \
                        $(PROJECT_ROOT)/rtl/pulse_seq.sv \
+                       $(PROJECT_ROOT)/rtl/arbiter.sv \
                        $(PROJECT_ROOT)/rtl/benstim_ctrl.sv
 export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
+
+# the product: four channels
+export VERILOG_TOP_PARAMS = CHANNELS 4
 
 # typedef'd enums, sized casts and functions: yosys's built-in SystemVerilog reader
 export SYNTH_HDL_FRONTEND = slang
@@ -26,10 +31,15 @@ export FAST_LIB_FILES = $(FLOW_HOME)/platforms/$(PLATFORM)/lib/sg13g2_stdcell_fa
 # per-corner timing after extraction still leave it positive
 export HOLD_SLACK_MARGIN = 0.1
 
-# 58 flip-flops and about 1,300 cells (14,100 um^2) in a square core that
-# they fill to 35%, loosely placed
+# 264 flip-flops and about 5,300 cells (60,400 um^2) in a square core of
+# 164,400 um^2 that they fill to 37%
 export CORE_UTILIZATION = 35
-export PLACE_DENSITY    = 0.60
+export PLACE_DENSITY    = 0.70
+# Two free sites are kept beside every cell. Abutting cells crowd the access
+# to their pins, and the router then needs half as long again for the same
+# clean result.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
 
 # Liberty's fanout limit of 8 binds the clock tree: leaves of 8 at most,
 # and buffers every 100 um from the root

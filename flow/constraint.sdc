@@ -14,24 +14,26 @@ set_timing_derate -late 1.05
 # Inputs. The latest arrival is the budget the neighbours get; the earliest is
 # when an input can first move after the edge, no sooner than a register and a
 # level shifter (10 ns, 1% of the period), so the input registers' hold holds.
-# cmp: the comparator is clocked by cmpclk, a register output, and decides
-#      within half a cycle; it is sampled at the next edge.
-set_input_delay -clock clk -max [expr {0.5 * $clk_period}] [get_ports cmp]
-set_input_delay -clock clk -min [expr {0.01 * $clk_period}] [get_ports cmp]
+# cmp: each comparator is clocked by its cmpclk, a register output, and
+#      decides within half a cycle; it is sampled at the next edge.
+set_input_delay -clock clk -max [expr {0.5 * $clk_period}] [get_ports {cmp[*]}]
+set_input_delay -clock clk -min [expr {0.01 * $clk_period}] [get_ports {cmp[*]}]
 # rst_n: asynchronous assertion; its release is timed (recovery) as a
 #        neighbour's register output, though a register that misses the
 #        releasing edge costs one settle cycle at most.
-# stim:  asynchronous, taken through a two-register synchroniser; the budget
-#        only keeps the wire to the first stage short.
-# amp:   static across a stim edge; timed as a neighbour's register output.
-set slow_inputs [get_ports {rst_n stim amp[*]}]
+# stim, recal: asynchronous, taken through two-register synchronisers; the
+#        budget only keeps the wire to the first stage short.
+# amp, fine: static across a stim edge and latched at it; timed as a
+#        neighbour's register output.
+set slow_inputs [get_ports {rst_n stim[*] recal amp[*] fine}]
 set_input_delay -clock clk -max [expr {0.2 * $clk_period}] $slow_inputs
 set_input_delay -clock clk -min [expr {0.01 * $clk_period}] $slow_inputs
 
 # Outputs drive level shifters (20 ns at ss_cold) and then the DAC switches,
-# which have the rest of the cycle to settle: 20% of the period outside. They
-# come straight from registers, so the hold check asks only that they do not
-# move before the edge.
+# which have the rest of the cycle to settle: 20% of the period outside. The
+# status outputs (cal_done, busy, trim, frac, dropped, refused) get the same
+# budget. Every output comes from a register, busy through a few gates, so the
+# hold check asks only that none moves before the edge.
 set_output_delay -clock clk -max [expr {0.2 * $clk_period}] [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
 

@@ -32,8 +32,9 @@ module balance_tb;
   real        v_elec = 0.0;
   real        i_elec;
 
-  benstim_ctrl ctrl (.clk, .rst_n, .cmp, .stim, .amp, .fine, .snk, .src, .trm, .ctr, .el, .sh,
-                     .cal, .rst, .cmpclk, .cmpen, .cal_done, .trim, .frac);
+  benstim_ctrl ctrl (.clk, .rst_n, .fine, .recal(1'b0), .cmp, .stim, .amp, .snk, .src, .trm, .ctr,
+                     .el, .sh, .cal, .rst, .cmpclk, .cmpen, .cal_done, .busy(), .trim, .frac,
+                     .dropped(), .refused());
 
   benstim_rnm analog (.snk, .src, .trm, .ctr, .el, .sh, .cal, .rst, .cmpclk, .cmpen,
                       .cmpo(cmp), .v_elec, .i_elec);
@@ -106,7 +107,7 @@ module balance_tb;
     // stim low through the shorting phase and into idle, so the next rise
     // is an edge that the sequencer sees
     stim = 1'b0;
-    repeat (ctrl.sequencer.SHORT_CYCLES + 5) @(negedge clk);
+    repeat (ctrl.channel[0].sequencer.SHORT_CYCLES + 5) @(negedge clk);
   endtask
 
   task automatic run(input string kind);

@@ -21,7 +21,8 @@
 // The centring cell (CTR) is part of the sink and draws from OUT, so the
 // source's net current at trim t is sum I_p + sum I_t(t) - I_ctr.
 module benstim_rnm #(
-  parameter realtime DT = 5.0  // integration step, ns: 1.5 uA into 3 pF moves CALN 2.5 mV
+  parameter realtime DT = 5.0,  // integration step, ns: 1.5 uA into 3 pF moves CALN 2.5 mV
+  parameter PARAMS_PLUSARG = "benstim_params"  // plusarg naming the parameter file
 ) (
   input  logic [4:0] snk,
   input  logic [4:0] src,
@@ -181,7 +182,7 @@ module benstim_rnm #(
     string path;
     cmpo = 1'b0;
     i_elec = 0.0;
-    if ($value$plusargs("benstim_params=%s", path)) load(path);
+    if ($value$plusargs({PARAMS_PLUSARG, "=%s"}, path)) load(path);
   end
 
   // ---- calibration nodes ----

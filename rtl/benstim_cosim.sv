@@ -1,5 +1,5 @@
 `timescale 1ns/1ps
-// benstim_ctrl for ngspice d_cosim: one input vector, one output vector
+// benstim_ctrl for ngspice d_cosim, one channel: one input vector, one output vector
 
 module benstim_cosim (
   input  logic [9:0]  din,   // {clk, rst_n, cmp, stim, fine, amp[4:0]}
@@ -15,13 +15,15 @@ module benstim_cosim (
     assign known_high[i] = (din[i] === 1'b1);
   end
 
-  benstim_ctrl ctrl (
+  // no recal: the single channel's benches calibrate at start-up alone
+  benstim_ctrl #(.CHANNELS(1)) ctrl (
     .clk      (known_high[9]),
     .rst_n    (known_high[8]),
     .cmp      (known_high[7]),
     .stim     (known_high[6]),
     .fine     (known_high[5]),
     .amp      (known_high[4:0]),
+    .recal    (1'b0),
     .snk      (dout[30:26]),
     .src      (dout[25:21]),
     .trm      (dout[20:16]),
@@ -34,7 +36,10 @@ module benstim_cosim (
     .cmpen    (dout[9]),
     .cal_done (dout[8]),
     .trim     (dout[7:3]),
-    .frac     (dout[2:0])
+    .frac     (dout[2:0]),
+    .busy     (),
+    .dropped  (),
+    .refused  ()
   );
 
 endmodule

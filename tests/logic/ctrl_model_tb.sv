@@ -44,15 +44,16 @@ module ctrl_model_tb;
   logic [4:0] snk, src, trm;                // DAC controls
   logic       ctr, el, sh, cal, rst;        // centring cell and switches
   logic       cmpclk, cmpen;                // comparator
-  logic       cal_done;
+  logic       cal_done, busy;
   logic [4:0] trim;
   logic [2:0] frac;
+  logic       dropped, refused;             // stims dropped or refused, sticky
   real        v_elec = 1.65;                // V, set to VMID once the parameters are read
   real        i_elec;                       // A, out of the IP, summed over each phase
 
   benstim_ctrl dut (
-    .clk, .rst_n, .cmp, .stim, .amp, .fine, .snk, .src, .trm, .ctr, .el, .sh, .cal, .rst,
-    .cmpclk, .cmpen, .cal_done, .trim, .frac
+    .clk, .rst_n, .fine, .recal(1'b0), .cmp, .stim, .amp, .snk, .src, .trm, .ctr, .el, .sh,
+    .cal, .rst, .cmpclk, .cmpen, .cal_done, .busy, .trim, .frac, .dropped, .refused
   );
 
   benstim_rnm analog (
@@ -81,12 +82,12 @@ module ctrl_model_tb;
     reset_len     = dut.search.RESET_CYCLES;
     window_len    = dut.search.WINDOW_CYCLES;
     fraction_bits = dut.search.FRACTION_BITS;
-    phase_len[0] = dut.sequencer.DUMP_CYCLES;
-    phase_len[1] = dut.sequencer.CATHODIC_CYCLES;
-    phase_len[2] = dut.sequencer.INTERPHASE_CYCLES;
-    phase_len[3] = dut.sequencer.DUMP_CYCLES;
-    phase_len[4] = dut.sequencer.ANODIC_CYCLES;
-    phase_len[5] = dut.sequencer.SHORT_CYCLES;
+    phase_len[0] = dut.channel[0].sequencer.DUMP_CYCLES;
+    phase_len[1] = dut.channel[0].sequencer.CATHODIC_CYCLES;
+    phase_len[2] = dut.channel[0].sequencer.INTERPHASE_CYCLES;
+    phase_len[3] = dut.channel[0].sequencer.DUMP_CYCLES;
+    phase_len[4] = dut.channel[0].sequencer.ANODIC_CYCLES;
+    phase_len[5] = dut.channel[0].sequencer.SHORT_CYCLES;
     // the settling wait; each of the five integer bits: reset, integration
     // window and one comparator cycle; each fraction bit b: reset, a window
     // of 2^b cycles and one comparator cycle; then one edge that raises
@@ -178,6 +179,9 @@ module ctrl_model_tb;
     if (trim !== 5'b10000) s = {s, $sformatf(" trim %b (want 10000)", trim)};
     if (frac !== 3'b000) s = {s, $sformatf(" frac %b (want 000)", frac)};
     if (cal_done !== 1'b0) s = {s, $sformatf(" cal_done %b (want 0)", cal_done)};
+    if (busy !== 1'b1) s = {s, $sformatf(" busy %b (want 1)", busy)};
+    if (dropped !== 1'b0) s = {s, $sformatf(" dropped %b (want 0)", dropped)};
+    if (refused !== 1'b0) s = {s, $sformatf(" refused %b (want 0)", refused)};
     return s;
   endfunction
 
@@ -229,7 +233,8 @@ module ctrl_model_tb;
   //   0 rises in the settling wait and stays up past cal_done
   //   1 rises in the search and stays up past cal_done
   //   2 rises and falls within the search
-  //   3 rises two cycles before cal_done and stays up
+  //   3 rises three cycles before cal_done and stays up, so the request
+  //     stage judges it in the search's last cycle
   task automatic search(int plan);
     int    rise, fall;
     int    cycles = 0;
@@ -240,7 +245,7 @@ module ctrl_model_tb;
       0:       begin rise = settle_len / 2;      fall = -1;              end
       1:       begin rise = settle_len + 7;      fall = -1;              end
       2:       begin rise = settle_len + 3;      fall = settle_len + 12; end
-      default: begin rise = search_len - 2;      fall = -1;              end
+      default: begin rise = search_len - 3;      fall = -1;              end
     endcase
     @(negedge clk);
     amp         = 5'd20;
@@ -264,14 +269,18 @@ module ctrl_model_tb;
     tally(trim === 5'(code) && frac === 3'(fraction),
           $sformatf("%s: the search kept %b and %0d/8 (want %b and %0d/8)", point, trim, frac,
                     5'(code), fraction));
-    // the stim that came before cal_done, held and then dropped, starts nothing
+    // the stim that came before cal_done, held up and then let go, is
+    // refused and starts nothing
     repeat (20) @(negedge clk);
     stim = 1'b0;
-    repeat (20) @(negedge clk);
+    repeat (40) @(negedge clk);
     watching = 1'b0;
     tally(pulse_signs == 0,
           $sformatf("%s: stim before cal_done (plan %0d) started a pulse: %0d cycles",
                     point, plan, pulse_signs));
+    tally(refused === 1'b1 && dropped === 1'b0 && busy === 1'b0,
+          $sformatf("%s: stim before cal_done (plan %0d): refused %b, dropped %b, busy %b (want 1, 0, 0)",
+                    point, plan, refused, dropped, busy));
   endtask
 
   // ---- amplitude 0 ----
@@ -290,6 +299,8 @@ module ctrl_model_tb;
     tally(pulse_signs == 0,
           $sformatf("trim %0d fine %0d: stim at amplitude 0 started a pulse: %0d cycles", trim,
                     fine_on, pulse_signs));
+    tally(dropped === 1'b0,
+          $sformatf("trim %0d fine %0d: stim at amplitude 0 set dropped", trim, fine_on));
   endtask
 
   // ---- anodic trim, from the design's description ----

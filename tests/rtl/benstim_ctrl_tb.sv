@@ -1,19 +1,23 @@
 `timescale 1ns/1ps
-// Self-checking bench of benstim_ctrl
+// Self-checking bench of benstim_ctrl, one channel
 
 module benstim_ctrl_tb;
 
   localparam realtime PERIOD = 1000.0;  // 1 MHz
+  localparam int CHANNELS = 1;
 
   // expected timeline: the search's primary parameters are read at time 0
   // (a hierarchical name is not a constant), the rest is counted here
   int SETTLE;
+  int RECAL_SETTLE;
   int RESET;
   int WINDOW;                                     // integer decisions
   int FRACTION;                                   // fraction decisions
   int DECISIONS;
-  int SEARCH_END;                                 // edge that ends the search
-  int DONE_EDGE;
+  int START_ON;                                   // settle count of the DACs' turn-on
+  int RECAL_ON;
+  int DONE_EDGE;                                  // reset release to cal_done
+  int RECAL_END;                                  // a recal's first settle edge to its end
   localparam int INTEGER_BITS = 5;
 
   function automatic int window_of(int d);
@@ -24,30 +28,38 @@ module benstim_ctrl_tb;
     return RESET + window_of(d) + 1;
   endfunction
 
-  // edge after which decision d's first cycle runs
-  function automatic int start_of(int d);
-    int n = SETTLE;
+  // settle count 0 to decision d's first cycle
+  function automatic int start_of(int settle, int d);
+    int n = settle;
     for (int e = 0; e < d; e++) n += length_of(e);
     return n;
   endfunction
 
+  function automatic int turn_on(int settle);
+    return settle + RESET - dut.search.TURN_ON_LEAD - dut.search.TURN_ON_SPACING * (CHANNELS - 1);
+  endfunction
+
   initial begin
-    SETTLE     = dut.search.SETTLE_CYCLES;
-    RESET      = dut.search.RESET_CYCLES;
-    WINDOW     = dut.search.WINDOW_CYCLES;
-    FRACTION   = dut.search.FRACTION_BITS;
-    DECISIONS  = INTEGER_BITS + FRACTION;
-    SEARCH_END = start_of(DECISIONS);
-    DONE_EDGE  = SEARCH_END + 1;
+    SETTLE       = dut.search.SETTLE_CYCLES;
+    RECAL_SETTLE = dut.search.RECAL_SETTLE_CYCLES;
+    RESET        = dut.search.RESET_CYCLES;
+    WINDOW       = dut.search.WINDOW_CYCLES;
+    FRACTION     = dut.search.FRACTION_BITS;
+    DECISIONS    = INTEGER_BITS + FRACTION;
+    START_ON     = turn_on(SETTLE);
+    RECAL_ON     = turn_on(RECAL_SETTLE);
+    DONE_EDGE    = start_of(SETTLE, DECISIONS) + 1;
+    RECAL_END    = start_of(RECAL_SETTLE, DECISIONS) + 1;
   end
   localparam int DUMP        = 2;
   localparam int CATHODIC    = 20;
   localparam int INTERPHASE  = 5;
   localparam int ANODIC      = 20;
   localparam int SHORT       = 20;
-  localparam int START_DELAY = 3;                 // stim edge to first pulse edge
+  localparam int START_DELAY = 3;                 // input edge to its first effect at the outputs
   localparam int LENGTH      = DUMP + CATHODIC + INTERPHASE + DUMP + ANODIC + SHORT;
   localparam int SOURCE_ON   = DUMP + CATHODIC + INTERPHASE;  // first dump cycle before the anodic phase
+  localparam int SHORTING    = LENGTH - SHORT;                // first shorting cycle
 
   logic       clk = 1'b0;
   logic       rst_n;
@@ -55,11 +67,13 @@ module benstim_ctrl_tb;
   logic       stim = 1'b0;
   logic [4:0] amp = 5'd0;
   logic       fine = 1'b0;
+  logic       recal = 1'b0;
   logic [4:0] snk, src, trm, trim;
   logic [2:0] frac;
   logic       ctr, el, sh, cal, rst, cmpclk, cmpen, cal_done;
+  logic       busy, dropped, refused;
 
-  benstim_ctrl dut (.*);
+  benstim_ctrl #(.CHANNELS(CHANNELS)) dut (.*);
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -79,6 +93,10 @@ module benstim_ctrl_tb;
   localparam word_t SAFE = {5'd0, 5'd0, 5'd0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0,
                             1'b0, 5'b10000, 3'd0};
 
+  function automatic word_t idle_word(int code, int fraction);
+    return word(0, 0, 0, 0, 0, 1, 0, 1, 0, 0, 1, code, fraction);
+  endfunction
+
   function automatic string differences(word_t got, word_t want);
     string      names[13] = '{"snk", "src", "trm", "ctr", "el", "sh", "cal", "rst", "cmpclk",
                               "cmpen", "cal_done", "trim", "frac"};
@@ -95,6 +113,27 @@ module benstim_ctrl_tb;
     return text;
   endfunction
 
+  // status flags
+  typedef logic [2:0] flags_t;
+  flags_t flags;
+  assign flags = {busy, dropped, refused};
+  localparam flags_t RESET_FLAGS = 3'b100;
+  bit dropped_now = 1'b0;
+  bit refused_now = 1'b0;
+
+  function automatic flags_t flag_word(bit busy_on);
+    return {busy_on, dropped_now, refused_now};
+  endfunction
+
+  function automatic string flag_differences(flags_t got, flags_t want);
+    string names[3] = '{"busy", "dropped", "refused"};
+    string text = "";
+    for (int i = 0; i < 3; i++)
+      if (got[2 - i] !== want[2 - i])
+        text = {text, $sformatf(" %s=%b (want %b)", names[i], got[2 - i], want[2 - i])};
+    return text;
+  endfunction
+
   // checks
   int passed = 0;
   int failed = 0;
@@ -105,6 +144,31 @@ module benstim_ctrl_tb;
       failed++;
       $display("FAIL at %t: %s", $realtime, what);
     end
+  endtask
+
+  // bad cycles of a sequence
+  int     bad_cycles = 0;
+  int     first_bad;
+  word_t  first_got, first_want;
+  flags_t first_flags, first_flags_want;
+
+  task automatic compare(int cycle, word_t want, flags_t want_flags);
+    if (outputs !== want || flags !== want_flags) begin
+      if (bad_cycles++ == 0) begin
+        first_bad        = cycle;
+        first_got        = outputs;
+        first_want       = want;
+        first_flags      = flags;
+        first_flags_want = want_flags;
+      end
+    end
+  endtask
+
+  task automatic report(string what);
+    check(bad_cycles == 0, $sformatf("%s: %0d bad cycles, first at %0d:%s%s", what, bad_cycles,
+                                     first_bad, differences(first_got, first_want),
+                                     flag_differences(first_flags, first_flags_want)));
+    bad_cycles = 0;
   endtask
 
   // Bench comparator: the balance point in trim steps, and a node that sums
@@ -150,7 +214,7 @@ module benstim_ctrl_tb;
   int      off_edge_changes = 0;
   always @(posedge clk) last_edge = $realtime;
   always @(negedge rst_n) last_reset = $realtime;
-  always @(outputs)
+  always @(outputs or flags)
     if ($realtime != last_edge && $realtime != last_reset && $realtime != 0.0) begin
       if (off_edge_changes++ == 0) first_off_edge = $realtime;
     end
@@ -173,23 +237,34 @@ module benstim_ctrl_tb;
     sh_up.delete();  sh_down.delete();
   endtask
 
-  // Expected search for a balance point, after each edge n from reset
-  // release: the integer trials from the kept bits, then each fraction
-  // window's cycles in sigma-delta order, window cycle i at k + 1 when
-  // floor((i + 1) x / 2^F) > floor(i x / 2^F) for the trial x in 2^-F steps,
-  // and each decision from the window's mean trim against the balance.
+  // Expected search for a balance point, after each edge n from its settle
+  // count 0 (reset release for the start-up search): the settle wait with
+  // the DACs on from their turn-on count, the integer trials from the kept
+  // bits, then each fraction window's cycles in sigma-delta order, window
+  // cycle i at k + 1 when floor((i + 1) x / 2^F) > floor(i x / 2^F) for the
+  // trial x in 2^-F steps, and each decision from the window's mean trim
+  // against the balance. The kept trim and fraction stay until the end.
   word_t plan[];
+  int    plan_last;                               // edge that ends the search
   int    plan_k;                                  // integer search's code
-  int    plan_raw;                                // fraction before the end
-  int    plan_trim;                               // kept code after rounding
-  int    plan_frac;                               // fraction after the end
+  int    plan_trim = 16;                          // kept code after rounding
+  int    plan_frac = 0;                           // fraction after the end
 
-  task automatic plan_search(real balance);
-    int n = SETTLE;
+  task automatic plan_search(real balance, bit recalibrate);
+    int settle      = recalibrate ? RECAL_SETTLE : SETTLE;
+    int dacs_on     = recalibrate ? RECAL_ON : START_ON;
+    int trim_before = recalibrate ? plan_trim : 16;
+    int frac_before = recalibrate ? plan_frac : 0;
+    int n = settle;
     int kept = 0, fraction = 0;
-    plan = new[DONE_EDGE + 1];
-    plan[0] = SAFE;
-    for (int i = 1; i < SETTLE; i++) plan[i] = word(0, 0, 0, 0, 0, 1, 1, 1, 0, 1, 0, 16, 0);
+    plan_last = start_of(settle, DECISIONS) + 1;
+    plan = new[plan_last + 1];
+    for (int i = 0; i < settle; i++) begin
+      bit on = (i >= dacs_on);
+      plan[i] = word(on ? 31 : 0, on ? 31 : 0, on ? 16 : 0, on, 0, 1, 1, 1, 0, 1, recalibrate,
+                     trim_before, frac_before);
+    end
+    if (!recalibrate) plan[0] = SAFE;
     for (int d = 0; d < DECISIONS; d++) begin
       int  w = window_of(d);
       int  trial, up = 0;
@@ -204,8 +279,8 @@ module benstim_ctrl_tb;
           code = kept + 1;
           up++;
         end
-        plan[n++] = word(31, 31, code, 1, 0, 1, 1, s < RESET, s == RESET + w, 1, 0,
-                         (d < INTEGER_BITS) ? trial : kept, fraction);
+        plan[n++] = word(31, 31, code, 1, 0, 1, 1, s < RESET, s == RESET + w, 1, recalibrate,
+                         trim_before, frac_before);
       end
       mean = (d < INTEGER_BITS) ? real'(trial) : kept + real'(up) / w;
       if (!(mean > balance)) begin
@@ -213,8 +288,7 @@ module benstim_ctrl_tb;
         else fraction = trial;
       end
     end
-    plan_k   = kept;
-    plan_raw = fraction;
+    plan_k = kept;
     if (kept == 31) begin
       plan_trim = 31;
       plan_frac = 0;
@@ -222,15 +296,41 @@ module benstim_ctrl_tb;
       plan_trim = kept + (fraction >= (1 << (FRACTION - 1)));
       plan_frac = fraction;
     end
-    plan[SEARCH_END] = word(0, 0, 0, 0, 0, 1, 0, 1, 0, 0, 0, plan_k, plan_raw);
-    plan[DONE_EDGE]  = word(0, 0, 0, 0, 0, 1, 0, 1, 0, 0, 1, plan_trim, plan_frac);
+    plan[plan_last - 1] = word(0, 0, 0, 0, 0, 1, 0, 1, 0, 0, recalibrate, trim_before,
+                               frac_before);
+    plan[plan_last]     = idle_word(plan_trim, plan_frac);
   endtask
 
   function automatic word_t search_word(int n);
-    if (n <= 0) return SAFE;
-    if (n >= DONE_EDGE) return plan[DONE_EDGE];
+    if (n <= 0) return plan[0];
+    if (n >= plan_last) return plan[plan_last];
     return plan[n];
   endfunction
+
+  // the balance point in words
+  function automatic string at(real balance);
+    return $sformatf("balance %0.4f", balance);
+  endfunction
+
+  // the plan against the description's result: k the integer part clamped
+  // to the range, the fraction floor(2^F (balance - k)), none at the ends
+  task automatic check_plan(real balance);
+    int k_want, frac_want;
+    if (balance < 0.0) begin
+      k_want    = 0;
+      frac_want = 0;
+    end else if (balance > 31.0) begin
+      k_want    = 31;
+      frac_want = 0;
+    end else begin
+      k_want    = $rtoi($floor(balance));
+      frac_want = $rtoi($floor((balance - k_want) * (1 << FRACTION)));
+    end
+    check(plan_k == k_want && plan_frac == frac_want &&
+          plan_trim == (k_want == 31 ? 31 : k_want + (frac_want >= (1 << (FRACTION - 1)))),
+          $sformatf("bench plan, %s: k %0d frac %0d trim %0d (want k %0d frac %0d)", at(balance),
+                    plan_k, plan_frac, plan_trim, k_want, frac_want));
+  endtask
 
   // anodic trim reference, code only (fine = 0), in real arithmetic
   function automatic int trm_reference(int code, int amplitude);
@@ -273,13 +373,27 @@ module benstim_ctrl_tb;
   function automatic word_t pulse_word(int j, int amplitude, int code, int fraction);
     int a = DUMP, b = a + CATHODIC, c = b + INTERPHASE, d = c + DUMP, e = d + ANODIC;
     int f = e + SHORT;
-    if (j < 0 || j >= f) return word(0, 0, 0, 0, 0, 1, 0, 1, 0, 0, 1, code, fraction);
+    if (j < 0 || j >= f) return idle_word(code, fraction);
     if (j < a) return word(amplitude, 0, 0, 0, 0, 0, 1, 1, 0, 0, 1, code, fraction);
     if (j < b) return word(amplitude, 0, 0, 0, 1, 0, 0, 1, 0, 0, 1, code, fraction);
     if (j < c) return word(0, 0, 0, 0, 0, 0, 1, 1, 0, 0, 1, code, fraction);
     if (j < d) return word(0, amplitude, want_dump, 1, 0, 0, 1, 1, 0, 0, 1, code, fraction);
     if (j < e) return word(0, amplitude, want_anodic[j - d], 1, 1, 0, 0, 1, 0, 0, 1, code, fraction);
     return word(0, 0, 0, 0, 0, 1, j == e, 1, 0, 0, 1, code, fraction);
+  endfunction
+
+  // pulse p's edges from t0
+  function automatic bit pulse_edges(int p, realtime t0);
+    int pair = 2 * p, triple = 3 * p;
+    return sh_down[p] == t0 && snk_on[p] == t0 && cal_up[triple] == t0 &&
+           el_up[pair] == cal_down[triple] && el_up[pair] == t0 + DUMP * PERIOD &&
+           el_down[pair] == cal_up[triple + 1] && el_down[pair] == snk_off[p] &&
+           el_down[pair] - el_up[pair] == CATHODIC * PERIOD &&
+           src_on[p] - el_down[pair] == INTERPHASE * PERIOD &&
+           el_up[pair + 1] == cal_down[triple + 1] && el_up[pair + 1] - src_on[p] == DUMP * PERIOD &&
+           el_down[pair + 1] == cal_up[triple + 2] && el_down[pair + 1] == src_off[p] &&
+           el_down[pair + 1] == sh_up[p] && el_down[pair + 1] - el_up[pair + 1] == ANODIC * PERIOD &&
+           cal_down[triple + 2] - sh_up[p] == PERIOD;
   endfunction
 
   function automatic bit known(word_t w);
@@ -289,26 +403,37 @@ module benstim_ctrl_tb;
   // reset now, wherever the clock is
   task automatic reset_now(string where);
     rst_n = 1'b0;
+    dropped_now = 1'b0;
+    refused_now = 1'b0;
     #1;
-    check(outputs === SAFE, {"safe state at once on reset ", where, differences(outputs, SAFE)});
+    check(outputs === SAFE && flags === RESET_FLAGS,
+          {"safe state at once on reset ", where, differences(outputs, SAFE),
+           flag_differences(flags, RESET_FLAGS)});
   endtask
 
-  // hold reset across edges with busy inputs, then release at a falling edge
-  task automatic hold_and_release(string where);
-    int bad = 0;
-    word_t first_bad;
+  // reset across busy edges, then release
+  task automatic hold_and_release(string where, bit high = 1'b0);
+    int     bad = 0;
+    word_t  first_bad;
+    flags_t first_bad_flags;
     for (int i = 0; i < 4; i++) begin
       @(negedge clk);
-      if (outputs !== SAFE && bad++ == 0) first_bad = outputs;
-      stim = ~stim;
-      cmp  = ~cmp;
-      fine = ~fine;
-      amp  = 5'(7 * i + 3);
+      if ((outputs !== SAFE || flags !== RESET_FLAGS) && bad++ == 0) begin
+        first_bad       = outputs;
+        first_bad_flags = flags;
+      end
+      stim  = ~stim;
+      cmp   = ~cmp;
+      fine  = ~fine;
+      recal = ~recal;
+      amp   = 5'(7 * i + 3);
     end
-    check(bad == 0, {"safe state held in reset ", where, differences(first_bad, SAFE)});
-    stim = 1'b0;
-    cmp  = 1'b0;
-    amp  = 5'd0;
+    check(bad == 0, {"safe state held in reset ", where, differences(first_bad, SAFE),
+                     flag_differences(first_bad_flags, RESET_FLAGS)});
+    stim  = high;
+    recal = high;
+    cmp   = 1'b0;
+    amp   = high ? 5'd12 : 5'd0;
     @(negedge clk);
     rst_n = 1'b1;
     // one cycle after reset: no unknown output
@@ -319,105 +444,90 @@ module benstim_ctrl_tb;
     for (int i = 15; i >= 8; i--) check(known(outputs[i]), $sformatf("output bit %0d known after reset %s", i, where));
     check(known(outputs[7:3]), {"trim known after reset ", where});
     check(known(outputs[2:0]), {"frac known after reset ", where});
+    check(!$isunknown(flags), {"busy, dropped and refused known after reset ", where});
   endtask
 
-  // the balance point in words
-  function automatic string at(real balance);
-    return $sformatf("balance %0.4f", balance);
-  endfunction
-
-  // one search from reset release; the first sample is already taken (edge 1)
-  task automatic search(real balance, bit busy_stim, int abort_at = 0);
-    int    bad = 0;
-    int    first_n = 0;
-    word_t first_got, first_want;
+  // one search from reset release, edge 1 already past
+  task automatic search(real balance, int stims = 0, bit fine_on = 1'b0,
+                        bit recal_during = 1'b0, int abort_at = 0);
+    int    last = (stims == 1) ? DONE_EDGE + 1 + LENGTH + 3 : DONE_EDGE + 3;
     bit    done_low = 1'b0, done_high = 1'b0;
-    int    k_want, frac_want;
     target = balance;
-    plan_search(balance);
-    // the plan against the description's result: k the integer part clamped
-    // to the range, the fraction floor(2^F (balance - k)), none at the ends
-    if (balance < 0.0) begin
-      k_want    = 0;
-      frac_want = 0;
-    end else if (balance > 31.0) begin
-      k_want    = 31;
-      frac_want = 0;
-    end else begin
-      k_want    = $rtoi($floor(balance));
-      frac_want = $rtoi($floor((balance - k_want) * (1 << FRACTION)));
-    end
-    check(plan_k == k_want && plan_frac == frac_want &&
-          plan_trim == (k_want == 31 ? 31 : k_want + (frac_want >= (1 << (FRACTION - 1)))),
-          $sformatf("bench plan, %s: k %0d frac %0d trim %0d (want k %0d frac %0d)", at(balance),
-                    plan_k, plan_frac, plan_trim, k_want, frac_want));
-    for (int n = 1; n <= DONE_EDGE + 3; n++) begin
+    plan_search(balance, 1'b0);
+    check_plan(balance);
+    if (stims == 1) plan_pulse(plan_k, plan_trim, plan_frac, 20, fine_on);
+    for (int n = 1; n <= last; n++) begin
+      int j = n - DONE_EDGE - 1;                  // the pulse's cycle, with stims 1
       if (n > 1) @(negedge clk);
       if (abort_at != 0 && n == abort_at) begin
         #200;
         reset_now($sformatf("during the search at cycle %0d", n));
         return;
       end
-      if (outputs !== search_word(n)) begin
-        if (bad++ == 0) begin
-          first_n = n;
-          first_got = outputs;
-          first_want = search_word(n);
-        end
-      end
+      if (stims == 1 && n == 10 + START_DELAY) refused_now = 1'b1;
+      if (stims == 2 && n == DONE_EDGE - 3 + START_DELAY) refused_now = 1'b1;
+      compare(n, (stims == 1 && j >= 0) ? pulse_word(j, 20, plan_trim, plan_frac) : search_word(n),
+              flag_word(n < DONE_EDGE));
       if (n == DONE_EDGE - 1) done_low = (cal_done === 1'b0);
       if (n == DONE_EDGE) done_high = (cal_done === 1'b1);
-      // stim edges during settle, during the search and just before cal_done
-      if (busy_stim) begin
-        amp = 5'd20;
+
+      // stims 1: refused, then a pulse from cal_done
+      if (stims == 1) begin
+        if (j < 0) begin
+          amp  = 5'd20;
+          fine = fine_on;
+        end
         if (n == 10 || n == SETTLE + 4 || n == DONE_EDGE - 2) stim = 1'b1;
         if (n == SETTLE - 2 || n == SETTLE + 9) stim = 1'b0;
+        if (j == 5) begin
+          stim = 1'b0;
+          amp  = 5'd0;
+          fine = !fine_on;
+        end
+      end
+      // stims 2: refused in the final cycle
+      if (stims == 2) begin
+        amp = 5'd20;
+        if (n == DONE_EDGE - 3) stim = 1'b1;
+      end
+
+      // recal edges, merged
+      if (recal_during) begin
+        if (n == SETTLE + 10 || n == DONE_EDGE - 3) recal = 1'b1;
+        if (n == SETTLE + 20) recal = 1'b0;
       end
     end
-    check(bad == 0, $sformatf("search sequence, %s: %0d bad cycles, first after edge %0d:%s",
-                              at(balance), bad, first_n, differences(first_got, first_want)));
+    report($sformatf("search sequence, %s, stims %0d, recal %0d", at(balance), stims,
+                     recal_during));
     check(done_low && done_high, $sformatf("cal_done rises at edge %0d, %s", DONE_EDGE, at(balance)));
     check(trim === 5'(plan_trim) && frac === 3'(plan_frac),
           $sformatf("trim %0d frac %0d for %s (want %0d and %0d)", trim, frac, at(balance),
                     plan_trim, plan_frac));
-    if (busy_stim) begin
-      // stim held high across cal_done, then dropped: still no pulse
-      bad = 0;
-      for (int i = 0; i < 10; i++) begin
-        @(negedge clk);
-        if (i == 5) begin
-          stim = 1'b0;
-          amp  = 5'd0;
-        end
-        if (outputs !== search_word(DONE_EDGE + 4 + i)) bad++;
-      end
-      check(bad == 0, $sformatf("stim before cal_done ignored, %s", at(balance)));
-    end
   endtask
 
   // stim with amp = 0: nothing happens
-  task automatic zero_amplitude(real balance);
-    int bad = 0;
+  task automatic zero_amplitude();
     amp  = 5'd0;
     stim = 1'b1;
     for (int i = 0; i < 80; i++) begin
       @(negedge clk);
       if (i == 10) stim = 1'b0;
-      if (outputs !== search_word(DONE_EDGE + 10)) bad++;
+      compare(i, idle_word(plan_trim, plan_frac), flag_word(1'b0));
     end
-    check(bad == 0, $sformatf("amp = 0 ignored, %s", at(balance)));
+    report($sformatf("amp = 0 ignored, trim %0d frac %0d", plan_trim, plan_frac));
   endtask
 
-  // one pulse after the planned search, checked cycle by cycle and by its
-  // edge times; busy moves amp and fine after the start and stims again
-  task automatic pulse(int amplitude, bit fine_on, bit busy, int abort_at = -1000);
-    int    bad = 0, trm_bad = 0;
-    int    first_j = 0;
-    word_t first_got, first_want;
-    realtime t0;
-    bit    ok;
-    string what = $sformatf("trim %0d frac %0d amp %0d fine %0d", plan_trim, plan_frac,
-                            amplitude, fine_on);
+  // one pulse, cycle by cycle and by edge times
+  task automatic pulse(int amplitude, bit fine_on, bit disturb, int abort_at = -1000);
+    int      trm_bad = 0;
+    int      second = LENGTH + 1;                 // held pulse's first cycle
+    int      last = disturb ? second + LENGTH + 8 : LENGTH + 8;
+    int      held_amp = 31 - amplitude;          // ~amp
+    bit      held_fine = !fine_on;
+    realtime t0, t1;
+    bit      ok;
+    string   what = $sformatf("trim %0d frac %0d amp %0d fine %0d", plan_trim, plan_frac,
+                              amplitude, fine_on);
     plan_pulse(plan_k, plan_trim, plan_frac, amplitude, fine_on);
     stim = 1'b0;
     repeat (3) @(negedge clk);
@@ -425,8 +535,9 @@ module benstim_ctrl_tb;
     amp  = 5'(amplitude);
     fine = fine_on;
     stim = 1'b1;
-    for (int e = 1; e <= START_DELAY + LENGTH + 8; e++) begin
+    for (int e = 1; e <= START_DELAY + last; e++) begin
       int j = e - START_DELAY;
+      int p = (disturb && j >= second) ? j - second : j;  // cycle of the present pulse
       @(negedge clk);
       if (j == abort_at) begin
         #200;
@@ -434,21 +545,20 @@ module benstim_ctrl_tb;
         return;
       end
       if (j == 0) t0 = last_edge;
-      if (outputs !== pulse_word(j, amplitude, plan_trim, plan_frac)) begin
-        if (bad++ == 0) begin
-          first_j = j;
-          first_got = outputs;
-          first_want = pulse_word(j, amplitude, plan_trim, plan_frac);
-        end
+      if (disturb && j == second) begin
+        t1 = last_edge;
+        plan_pulse(plan_k, plan_trim, plan_frac, held_amp, held_fine);
       end
-      if (j >= SOURCE_ON && j < SOURCE_ON + DUMP + ANODIC &&
-          trm !== (j < SOURCE_ON + DUMP ? 5'(want_dump) : 5'(want_anodic[j - SOURCE_ON - DUMP])))
+      if (disturb && e == 30 + START_DELAY) dropped_now = 1'b1;
+      compare(j, pulse_word(p, (disturb && j >= second) ? held_amp : amplitude, plan_trim,
+                            plan_frac),
+              flag_word(1'b0));
+      if (p >= SOURCE_ON && p < SOURCE_ON + DUMP + ANODIC &&
+          trm !== (p < SOURCE_ON + DUMP ? 5'(want_dump) : 5'(want_anodic[p - SOURCE_ON - DUMP])))
         trm_bad++;
       if (e == 5) stim = 1'b0;
-      if (busy) begin
-        // amp and fine change just after the start and fine again inside the
-        // anodic phase; a second stim mid-pulse; the stim rises again near
-        // the end of the shorting phase and stays high past it
+      if (disturb) begin
+        // inputs moved, a stim dropped, one held
         if (e == START_DELAY) begin
           amp  = ~5'(amplitude);
           fine = !fine_on;
@@ -457,49 +567,186 @@ module benstim_ctrl_tb;
         if (j == SOURCE_ON + DUMP + 9) fine = !fine_on;
         if (e == 30) stim = 1'b1;
         if (e == 40) stim = 1'b0;
-        if (j == LENGTH - 2) stim = 1'b1;
+        if (j == LENGTH - 5) stim = 1'b1;
+        if (j == LENGTH - 2) begin
+          amp  = 5'(amplitude);
+          fine = fine_on;
+        end
       end
     end
     stim = 1'b0;
-    check(bad == 0, $sformatf("pulse sequence, %s: %0d bad cycles, first %0d after start:%s",
-                              what, bad, first_j, differences(first_got, first_want)));
+    report($sformatf("pulse sequence, %s, disturb %0d", what, disturb));
     check(trm_bad == 0, $sformatf("TRM while the source is on, %s: %0d cycles wrong (want %0d in the dump, then %0d cycles at %0d)",
                                   what, trm_bad, want_dump,
                                   fine_on ? time_cycles : 0, fine_on ? time_code + 1 : 0));
-    // swaps at one edge, phase lengths from edge times
-    ok = el_up.size() == 2 && el_down.size() == 2 && cal_up.size() == 3 && cal_down.size() == 3 &&
-         snk_on.size() == 1 && snk_off.size() == 1 && src_on.size() == 1 && src_off.size() == 1 &&
-         sh_down.size() == 1 && sh_up.size() == 1;
-    if (ok)
-      ok = sh_down[0] == t0 && snk_on[0] == t0 && cal_up[0] == t0 &&
-           el_up[0] == cal_down[0] && el_up[0] == t0 + DUMP * PERIOD &&
-           el_down[0] == cal_up[1] && el_down[0] == snk_off[0] &&
-           el_down[0] - el_up[0] == CATHODIC * PERIOD &&
-           src_on[0] - el_down[0] == INTERPHASE * PERIOD &&
-           el_up[1] == cal_down[1] && el_up[1] - src_on[0] == DUMP * PERIOD &&
-           el_down[1] == cal_up[2] && el_down[1] == src_off[0] && el_down[1] == sh_up[0] &&
-           el_down[1] - el_up[1] == ANODIC * PERIOD &&
-           cal_down[2] - sh_up[0] == PERIOD;
-    check(ok, $sformatf("pulse edges at one clock edge and phase lengths, %s", what));
+    ok = el_up.size() == 2 * (1 + disturb) && el_down.size() == 2 * (1 + disturb) &&
+         cal_up.size() == 3 * (1 + disturb) && cal_down.size() == 3 * (1 + disturb) &&
+         snk_on.size() == 1 + disturb && snk_off.size() == 1 + disturb &&
+         src_on.size() == 1 + disturb && src_off.size() == 1 + disturb &&
+         sh_down.size() == 1 + disturb && sh_up.size() == 1 + disturb;
+    if (ok) ok = pulse_edges(0, t0) && (!disturb || pulse_edges(1, t1));
+    check(ok, $sformatf("pulse edges at one clock edge and phase lengths, %s, disturb %0d", what,
+                        disturb));
+  endtask
+
+  // scene: inputs and expected outputs by cycle
+  localparam int STIM  = 0;
+  localparam int AMP   = 1;
+  localparam int FINE  = 2;
+  localparam int RECAL = 3;
+  localparam int DROPPED = 0;
+  localparam int REFUSED = 1;
+  int scene_at[$], scene_input[$], scene_value[$];
+  int pulse_at[$], pulse_amp[$], pulse_fine[$];
+  int flag_at[$], flag_name[$], flag_value[$];
+  int recal_at = -1;                              // cycle showing the recal's settle count 0
+  int busy_from = -1, busy_to = -1;
+
+  task automatic drive(int cycle, int name, int value);
+    scene_at.push_back(cycle);
+    scene_input.push_back(name);
+    scene_value.push_back(value);
+  endtask
+
+  task automatic stim_at(int cycle, int amplitude, bit fine_on);
+    drive(cycle, AMP, amplitude);
+    drive(cycle, FINE, fine_on);
+    drive(cycle, STIM, 1);
+  endtask
+
+  task automatic expect_pulse(int cycle, int amplitude, bit fine_on);
+    pulse_at.push_back(cycle);
+    pulse_amp.push_back(amplitude);
+    pulse_fine.push_back(fine_on);
+  endtask
+
+  task automatic expect_flag(int cycle, int name, bit value);
+    flag_at.push_back(cycle);
+    flag_name.push_back(name);
+    flag_value.push_back(value);
+  endtask
+
+  // recal taken, then its search
+  task automatic expect_recal(int taken, int first);
+    busy_from = taken;
+    recal_at  = first;
+    busy_to   = first + RECAL_END;
+  endtask
+
+  task automatic play(string what, int cycles, real balance = 0.0, int abort_at = -1);
+    int    k = plan_k, code = plan_trim, fraction = plan_frac;
+    int    present = -1;                          // pulse under way
+    bit    aborted = 1'b0;
+    string name = what;
+    if (recal_at >= 0) begin
+      name = $sformatf("%s, %s", what, at(balance));
+      plan_search(balance, 1'b1);
+      check_plan(balance);
+      target         = balance;
+      decision_index = 0;
+    end
+    // A flag in the loop's condition ends it after a reset, because Icarus
+    // 13 runs on past a break that follows a delay.
+    for (int e = 0; e <= cycles && !aborted; e++) begin
+      word_t want;
+      if (e > 0) @(negedge clk);
+      if (e == abort_at) begin
+        #200;
+        reset_now($sformatf("%s, at cycle %0d", name, e));
+        aborted = 1'b1;
+      end else begin
+        // expected outputs
+        for (int i = 0; i < flag_at.size(); i++)
+          if (flag_at[i] == e) begin
+            if (flag_name[i] == DROPPED) dropped_now = flag_value[i];
+            else refused_now = flag_value[i];
+          end
+        for (int p = 0; p < pulse_at.size(); p++)
+          if (pulse_at[p] == e) begin
+            present = p;
+            plan_pulse(k, code, fraction, pulse_amp[p], pulse_fine[p]);
+          end
+        if (recal_at >= 0 && e >= recal_at) want = search_word(e - recal_at);
+        else if (present >= 0) want = pulse_word(e - pulse_at[present], pulse_amp[present], code,
+                                                 fraction);
+        else want = idle_word(code, fraction);
+        if (e > 0) compare(e, want, flag_word(e >= busy_from && e < busy_to));
+
+        // inputs
+        for (int i = 0; i < scene_at.size(); i++)
+          if (scene_at[i] == e)
+            case (scene_input[i])
+              STIM:    stim  = scene_value[i];
+              AMP:     amp   = 5'(scene_value[i]);
+              FINE:    fine  = scene_value[i];
+              default: recal = scene_value[i];
+            endcase
+      end
+    end
+    report(name);
+    stim  = 1'b0;
+    recal = 1'b0;
+    scene_at.delete();
+    scene_input.delete();
+    scene_value.delete();
+    pulse_at.delete();
+    pulse_amp.delete();
+    pulse_fine.delete();
+    flag_at.delete();
+    flag_name.delete();
+    flag_value.delete();
+    recal_at  = -1;
+    busy_from = -1;
+    busy_to   = -1;
+  endtask
+
+  // recal from idle, the balance moved
+  task automatic recal_idle(real balance, bit refuse, int abort_at = -1);
+    drive(0, RECAL, 1);
+    drive(10, RECAL, 0);
+
+    // stim in its search, amp 0 unless refused
+    stim_at(20, refuse ? 9 : 0, 1'b1);
+    drive(24, STIM, 0);
+
+    // recal in its search, merged
+    drive(40, RECAL, 1);
+    drive(45, RECAL, 0);
+
+    expect_recal(START_DELAY, START_DELAY + 1);
+    expect_flag(START_DELAY, REFUSED, 0);
+    if (refuse) expect_flag(20 + START_DELAY, REFUSED, 1);
+    play($sformatf("recal from idle, refuse %0d", refuse), START_DELAY + 1 + RECAL_END + 8,
+         balance, abort_at);
   endtask
 
   int  pulse_aborts[6]  = '{1, 10, 24, 28, 35, 55};
   int  search_aborts[4];  // settle, the third integer bit, the first and the last fraction window
+  int  recal_aborts[3];   // settle, the third integer bit, the last fraction window
   real balance;
   int  searches = 0;
 
   initial begin
     $timeformat(-6, 3, " us", 1);
-    #0 search_aborts = '{SETTLE - 10, start_of(2) + 2, start_of(INTEGER_BITS) + RESET + 1,
-                         start_of(DECISIONS - 1) + RESET + 5};
+    #0 search_aborts = '{SETTLE - 10, start_of(SETTLE, 2) + 2,
+                         start_of(SETTLE, INTEGER_BITS) + RESET + 1,
+                         start_of(SETTLE, DECISIONS - 1) + RESET + 5};
+    recal_aborts = '{RECAL_SETTLE - 5, start_of(RECAL_SETTLE, 2) + 2,
+                     start_of(RECAL_SETTLE, DECISIONS - 1) + RESET + 5};
 
     // the timeline against the lengths the design hands to the decks
     check(dut.search.DONE_CYCLES == DONE_EDGE,
           $sformatf("search length: cal_done at edge %0d, the design's DONE_CYCLES %0d", DONE_EDGE,
                     dut.search.DONE_CYCLES));
-    check(dut.sequencer.PULSE_CYCLES == LENGTH,
+    check(dut.search.RECAL_CYCLES == RECAL_END,
+          $sformatf("recal length: %0d cycles, the design's RECAL_CYCLES %0d", RECAL_END,
+                    dut.search.RECAL_CYCLES));
+    check(dut.channel[0].sequencer.PULSE_CYCLES == LENGTH,
           $sformatf("pulse length: %0d cycles, the design's PULSE_CYCLES %0d", LENGTH,
-                    dut.sequencer.PULSE_CYCLES));
+                    dut.channel[0].sequencer.PULSE_CYCLES));
+    check(dut.channel[0].sequencer.SPAN_CYCLES == SHORTING + 1,
+          $sformatf("span: %0d cycles, the design's SPAN_CYCLES %0d", SHORTING + 1,
+                    dut.channel[0].sequencer.SPAN_CYCLES));
 
     // the references against worked examples and full scale
     check(trm_reference(9, 1) == 15, "trm reference: trim 9, amp 1 gives 15");
@@ -522,7 +769,9 @@ module benstim_ctrl_tb;
     rst_n = 1'bx;
     #1 rst_n = 1'b0;
     #10;
-    check(outputs === SAFE, {"safe state in reset from power-up", differences(outputs, SAFE)});
+    check(outputs === SAFE && flags === RESET_FLAGS,
+          {"safe state in reset from power-up", differences(outputs, SAFE),
+           flag_differences(flags, RESET_FLAGS)});
     hold_and_release("from power-up");
 
     // every code and fraction, the ends of the range beyond them, every
@@ -537,8 +786,8 @@ module benstim_ctrl_tb;
         reset_now($sformatf("before %s", at(balance)));
         hold_and_release($sformatf("before %s", at(balance)));
       end
-      search(balance, point % 2);
-      zero_amplitude(balance);
+      search(balance, point % 2, (point / 2) % 2);
+      zero_amplitude();
       for (int amplitude = 1; amplitude < 32; amplitude++)
         for (int f = 0; f < 2; f++) pulse(amplitude, (amplitude + f) % 2, amplitude % 4 == 1);
     end
@@ -548,10 +797,10 @@ module benstim_ctrl_tb;
       @(negedge clk);
       reset_now("before a pulse to abort");
       hold_and_release("before a pulse to abort");
-      search(9.4375, 1'b0);
+      search(9.4375);
       pulse(17, i % 2, 1'b0, pulse_aborts[i]);
       hold_and_release($sformatf("after a reset %0d cycles into a pulse", pulse_aborts[i]));
-      search(9.4375, 1'b0);
+      search(9.4375);
       pulse(1, 1'b1, 1'b0);
       pulse(1, 1'b0, 1'b0);
     end
@@ -561,11 +810,127 @@ module benstim_ctrl_tb;
       @(negedge clk);
       reset_now("before a search to abort");
       hold_and_release("before a search to abort");
-      search(22.8125, 1'b0, search_aborts[i]);
+      search(22.8125, .abort_at(search_aborts[i]));
       hold_and_release($sformatf("after a reset at cycle %0d of the search", search_aborts[i]));
-      search(22.8125, 1'b0);
+      search(22.8125);
       pulse(31, 1'b1, 1'b0);
       pulse(31, 1'b0, 1'b0);
+    end
+
+    // stim and recal already high at release: no edge
+    @(negedge clk);
+    reset_now("before a release with stim and recal high");
+    hold_and_release("with stim and recal high", 1'b1);
+    search(5.0625);
+    zero_amplitude();
+    recal = 1'b0;
+    pulse(1, 1'b1, 1'b0);
+
+    // amp 0 in a pulse and in its shorting phase: no request
+    stim_at(0, 7, 1'b1);
+    drive(5, STIM, 0);
+    stim_at(10, 0, 1'b0);
+    drive(12, STIM, 0);
+    drive(SHORTING + 2, STIM, 1);
+    drive(LENGTH + 5, STIM, 0);
+    expect_pulse(START_DELAY, 7, 1'b1);
+    play("amp 0 in a pulse and in its shorting phase", LENGTH + 20);
+
+    // stim in the pulse's last cycle before its shorting phase: dropped
+    stim_at(0, 9, 1'b0);
+    drive(5, STIM, 0);
+    stim_at(SHORTING, 21, 1'b1);
+    drive(SHORTING + 4, STIM, 0);
+    expect_pulse(START_DELAY, 9, 1'b0);
+    expect_flag(SHORTING + START_DELAY, DROPPED, 1);
+    play("stim before the shorting phase", LENGTH + 20);
+
+    // recal in the start-up search merged, a stim in its final cycle refused
+    @(negedge clk);
+    reset_now("before a search with recal edges");
+    hold_and_release("before a search with recal edges");
+    search(20.5625, 2, 1'b0, 1'b1);
+    zero_amplitude();
+    recal = 1'b0;
+
+    // stim in the first shorting cycle held, the next one dropped
+    stim_at(0, 11, 1'b1);
+    drive(5, STIM, 0);
+    stim_at(SHORTING + 1, 26, 1'b0);
+    drive(SHORTING + 3, STIM, 0);
+    stim_at(SHORTING + 4, 3, 1'b1);
+    drive(SHORTING + 6, STIM, 0);
+    expect_pulse(START_DELAY, 11, 1'b1);
+    expect_pulse(START_DELAY + LENGTH + 1, 26, 1'b0);
+    expect_flag(SHORTING + 4 + START_DELAY, DROPPED, 1);
+    play("stim held in the shorting phase, the next dropped", 2 * LENGTH + 20);
+
+    // recal from idle clears refused; dropped stays
+    recal_idle(25.6875, 1'b0);
+    pulse(13, 1'b1, 1'b0);
+    pulse(13, 1'b0, 1'b0);
+    recal_idle(3.1875, 1'b1);
+
+    // recal in a pulse waits for its shorting phase's end; a recal edge
+    // while it waits is merged, a stim then refused
+    stim_at(0, 17, 1'b1);
+    drive(5, STIM, 0);
+    drive(10, RECAL, 1);
+    drive(20, RECAL, 0);
+    drive(30, RECAL, 1);
+    stim_at(40, 4, 1'b0);
+    drive(45, STIM, 0);
+    drive(50, RECAL, 0);
+    expect_pulse(START_DELAY, 17, 1'b1);
+    expect_recal(10 + START_DELAY, START_DELAY + LENGTH + 1);
+    expect_flag(10 + START_DELAY, REFUSED, 0);
+    expect_flag(40 + START_DELAY, REFUSED, 1);
+    play("recal in a pulse", START_DELAY + LENGTH + 1 + RECAL_END + 8, 16.9375);
+
+    // recal judged with a stim held in the shorting phase: the held pulse
+    // first, amp and fine from its edge; a stim in it refused
+    stim_at(0, 30, 1'b0);
+    drive(5, STIM, 0);
+    stim_at(SHORTING + 8, 6, 1'b1);
+    drive(SHORTING + 8, RECAL, 1);
+    stim_at(SHORTING + 11, 19, 1'b0);
+    drive(SHORTING + 12, STIM, 0);
+    drive(SHORTING + 12, RECAL, 0);
+    drive(LENGTH + 30, STIM, 1);
+    drive(LENGTH + 35, STIM, 0);
+    expect_pulse(START_DELAY, 30, 1'b0);
+    expect_pulse(START_DELAY + LENGTH + 1, 6, 1'b1);
+    expect_recal(SHORTING + 8 + START_DELAY, START_DELAY + 2 * LENGTH + 2);
+    expect_flag(SHORTING + 8 + START_DELAY, REFUSED, 0);
+    expect_flag(LENGTH + 30 + START_DELAY, REFUSED, 1);
+    play("recal with a stim held", START_DELAY + 2 * LENGTH + 2 + RECAL_END + 8, 7.5625);
+
+    // recal a cycle ahead of a stim in the shorting phase: the stim refused
+    stim_at(0, 14, 1'b1);
+    drive(5, STIM, 0);
+    drive(LENGTH - 3, RECAL, 1);
+    stim_at(LENGTH - 2, 22, 1'b0);
+    drive(LENGTH + 3, STIM, 0);
+    drive(LENGTH + 3, RECAL, 0);
+    expect_pulse(START_DELAY, 14, 1'b1);
+    expect_recal(LENGTH, START_DELAY + LENGTH + 1);
+    expect_flag(LENGTH, REFUSED, 0);
+    expect_flag(LENGTH + 1, REFUSED, 1);
+    play("recal a cycle ahead of a stim", START_DELAY + LENGTH + 1 + RECAL_END + 8, 29.8125);
+
+    // next recal clears refused, the top of the range
+    recal_idle(31.9375, 1'b0);
+    pulse(31, 1'b1, 1'b0);
+    pulse(31, 1'b0, 1'b0);
+
+    // reset during a recal's settle, integer search and last fraction window
+    for (int i = 0; i < 3; i++) begin
+      recal_idle(12.8125, 1'b1, START_DELAY + 1 + recal_aborts[i]);
+      hold_and_release($sformatf("after a reset at cycle %0d of a recal", recal_aborts[i]));
+      search(22.8125);
+      pulse(31, 1'b1, 1'b0);
+      recal_idle(18.0625, 1'b0);
+      pulse(5, 1'b1, 1'b0);
     end
 
     check(bad_decisions == 0, $sformatf("comparator clocked only after a full window: %0d bad decisions",

@@ -60,20 +60,27 @@ The analog part, `benstim` (ip/benstim.sp):
 | CMPCLK, CMPEN | input | 1.2 V logic | comparator clock and enable |
 | CMPO | output | 1.2 V logic | high when CALN is above REFN: the source is the stronger |
 
-The logic, `benstim_ctrl` (rtl/benstim_ctrl.sv), drives every control above
-from a flip-flop and adds:
+The logic, `benstim_ctrl #(CHANNELS)` (rtl/benstim_ctrl.sv), drives every
+control above from a flip-flop, one set a channel, and adds the pins below.
+CHANNELS is 1 for the single channel that the analog benches simulate and 4
+for the product; a pin marked [c] is one a channel (packed, channel 0 in the
+low bits).
 
 | pin | direction | function |
 |---|---|---|
 | clk | input | 1 MHz clock |
 | rst_n | input | asynchronous reset, low active: the safe state at once |
-| cmp | input | from CMPO |
-| stim | input | a rising edge starts one pulse (synchronised inside) |
-| amp[4:0] | input | pulse amplitude code, static across the stim edge; 0 starts nothing |
-| fine | input | anodic trim of the next pulse: 1 carries the fraction in time, 0 holds the kept code; static across the stim edge |
-| cal_done | output | high once the start-up search has ended |
-| trim[4:0] | output | the trim code that the search kept, rounded by the fraction |
-| frac[2:0] | output | the fraction in eighths of a step above k, the integer search's code |
+| cmp[c] | input | from each channel's CMPO |
+| stim[c] | input | a rising edge requests one pulse on that channel (synchronised inside) |
+| amp[c][4:0] | input | pulse amplitude code, static across the stim edge; an edge at 0 is no request |
+| fine | input | anodic trim of a pulse: 1 carries the fraction in time, 0 holds the kept code; latched at the stim edge |
+| recal | input | a rising edge requests a recalibration of every channel (synchronised inside) |
+| cal_done | output | high once the start-up search has ended, through any recal |
+| busy | output | a search runs or a recal waits for the pulses to end; high in reset |
+| trim[c][4:0] | output | the trim code that the last search kept, rounded by the fraction |
+| frac[c][2:0] | output | the fraction in eighths of a step above k, the integer search's code |
+| dropped[c] | output | sticky: a stim came while its channel held one or was in its own pulse; cleared by reset |
+| refused[c] | output | sticky: a stim came while a search ran or a recal waited; cleared by reset and by a recal request |
 
 ## Operating conditions
 
@@ -95,7 +102,7 @@ doc/crossings.md.
 ## Sequences
 
 Safe state, held while rst_n is low: EL 0, SH 1, every DAC control 0, CAL 0,
-RST 1, CMPEN 0, CMPCLK 0, trim 10000. With VDDL absent the level shifters
+RST 1, CMPEN 0, CMPCLK 0, trim 10000, on every channel. With VDDL absent the level shifters
 give the same state: the shorting and reset switches power up closed and
 every other switch open.
 
@@ -104,10 +111,10 @@ parameters):
 
 | cycles | what happens |
 |---|---|
-| 1 to 20 | settle: CMPEN, CAL and RST on; the bias rails settle (SETTLE_CYCLES = 20) |
+| 1 to 20 | settle: CMPEN, CAL and RST on; the bias rails settle (SETTLE_CYCLES = 20); from cycle 15 both DACs at full scale into the dump path (SNK 11111, SRC 11111, CTR, TRM 10000), channel after channel (below) |
 | then 5 x 6 | integer search, trim bit 4 down to 0: the trial bit set, both DACs at full scale (SNK 11111, SRC 11111, CTR, TRM the trial) into CALN, RST on for 3 cycles (RESET_CYCLES), off for 2 (WINDOW_CYCLES), one comparator cycle; the bit is cleared if CMPO is high |
 | then 6 + 8 + 12 | fraction search, bits 1/2, 1/4 and 1/8 of a step (FRACTION_BITS = 3): RST on for 3 cycles at code k, then a window of 2, 4 and 8 cycles in which TRM is k + 1 for the trial share of the cycles and k for the rest, one comparator cycle; the bit is kept if CMPO is low |
-| 77 | trim = k, or k + 1 when the fraction is 1/2 or more; cal_done; the DACs, CAL and CMPEN off |
+| 77 | trim = k, or k + 1 when the fraction is 1/2 or more, written from the search's working copy; cal_done; the DACs, CAL and CMPEN off |
 
 The integer search keeps k, the largest code whose source is not above the
 sink. CALN leaves VMID at (I_src - I_snk) / C_caln, about 0.5 V/us for one
@@ -150,8 +157,14 @@ The anodic trim depends on fine, latched with amp at the pulse's start:
   cascode gates alone. At k = 31 neither the fraction nor the half LSB is
   added, and no cycle runs above code 31.
 
-A stim edge before cal_done, during a pulse, or with amp = 0 starts
-nothing.
+The request stage judges a stim edge two clock edges after it first
+samples it, and its pulse shows at the outputs one edge later (3 cycles in
+the table above). An edge judged while a search runs (before cal_done, or
+during a recal) starts nothing and sets refused. One judged while its own
+channel is in a pulse, before the shorting phase, starts nothing and sets
+dropped. One judged in its own shorting phase is held with its amp and
+fine, and its pulse starts as soon as that phase ends. An edge at amp = 0
+is no request and sets no flag.
 
 ![Calibration and pulse at tt](system_tt.png)
 
@@ -174,6 +187,72 @@ to 16 (trim code 16; the first, 186.92 uA, still settling) and 185.54 to
 185.60 uA in the last three (code 15; the first of the four at code 15,
 185.77 uA, settling), one finger apart, as u = round(20 (15 + 6/8 +
 1/16)) = 316 gives 16 cycles at code 15 + 1 and four at 15.
+
+## Four channels on one engine
+
+The product is four channels on one bias and one block of logic,
+`benstim_ctrl` with CHANNELS = 4. Each channel keeps everything that
+carries or compares its own current: both DAC arrays, the switches, its
+calibration node pair and comparator, its level shifters, and in the logic
+its trim, fraction and pulse sequencer. The bias rails are gate lines, so
+they are shared, and so are the reference current and the search's
+sequence. The channel split of the netlists (ip/channel.sp, ip/benstim4.sp)
+and the benches of two and four channels in transistors are not built yet
+(signoff/pending); what follows is the logic, checked around four
+real-number model channels.
+
+**Lockstep search.** One search calibrates every channel at once (DR19):
+the same settle wait, resets, windows and comparator cycles on every
+channel, with each channel's own trial code, fraction pattern and decision
+on its own cmp. Four searches in a row would take 245 cycles against the
+120 allowed; in lockstep the four take the single channel's 77. Each
+channel's kept trim and fraction are written from its working copy at the
+search's end, so they never move during a search.
+
+**Staggered turn-on.** A channel's DACs turning on at full scale kick the
+shared cascode rails (VCP +189 mV, VCN -148 mV on one channel at tt); four
+at one edge would put about 0.75 V on VCP and cut off every PMOS cascode
+(DR23). The channels' DACs therefore turn on one at a time, 2 cycles apart
+(TURN_ON_SPACING), in the settle wait, the last 8 cycles (TURN_ON_LEAD)
+before the first window, into the dump path with RST holding CALN:
+
+| CHANNELS | start-up (settle cycle) | recal (settle cycle) |
+|---|---|---|
+| 1 | 15 | 6 |
+| 4 | 9, 11, 13, 15 | 0, 2, 4, 6 |
+
+**One driving span at a time.** A channel's span runs from the first cycle
+of its cathodic dump to the first cycle of its shorting phase (50 cycles).
+Inside it every DAC and trim gate of the channel switches, and no other
+channel may switch or drive, because the shared rails would carry one
+channel's edges into another's phase (DR18). The arbiter decides on every
+request once a cycle:
+
+| the stim edge is judged | outcome |
+|---|---|
+| while a search runs or a recal waits | refused: refused[c] set, no pulse |
+| while its channel holds a stim or is in its own span (before its shorting phase) | dropped: dropped[c] set, no pulse |
+| while no channel drives and its own channel is idle | its pulse starts at once, unless another channel wins the same cycle |
+| otherwise | held, with the amp and fine of its edge; one a channel |
+
+Held stims start in turn, round robin from the channel served last, each
+as the running span ends, so a stim waits at most three spans (150 cycles)
+and four busy channels can each pulse at 5 kHz. Every stim edge at a
+nonzero amplitude gives exactly one pulse or one flag.
+
+**Recalibration.** The search trims the balance at start-up only, and
+what moves after it is the balance's dependence on supply and temperature.
+The host knows where a pulse train ends, so a rising edge on recal
+requests a new search of every channel. It is taken after cal_done: it
+clears refused and raises busy, stims judged in its cycle or earlier are
+served first (held stims included), and stims judged after it are
+refused. The search starts once no channel runs a pulse or holds one, with
+SH on and EL off on every channel, from working copies loaded with 10000
+and fraction 0 (a search that kept the old bits would keep stale fraction
+bits, DR25). It takes RECAL_CYCLES = 68 cycles: an 11-cycle settle wait
+for the staggered turn-on, the same eight decisions, and the final cycle;
+the new codes replace the old at its end and busy falls. A recal edge
+during a search or while a recal waits is merged into it.
 
 ## Electrical characteristics
 

@@ -93,6 +93,25 @@ known to fit in 5 bits, and the dividend is kept in units of one anodic
 cycle's share rather than multiplied by the phase's 20 cycles: 14,109 um2
 in the same flow.
 
+**Recal's settle wait ran the trim one code up.** In the first lockstep
+search a recal's settle wait showed TRM at 10001 in one cycle on every
+channel (a four-channel run of the engine with a bench comparator, not
+kept). The fraction window's trial pattern read the decision index, which
+still held the last fraction decision of the search before, and nothing
+tied it to the search phase. Fix: TRM runs one code up only in a search
+cycle (rtl/cal_sar.sv, next_code); the unit and engine benches check the
+recal's settle words cycle by cycle.
+
+**Icarus 13 and packed arrays of channels.** A bit select of a packed
+two-dimensional array with both indices variable (work_next[c][bit])
+failed to elaborate, and a constant select inside an always_comb made
+Icarus warn that the process is sensitive to the whole vector. Fix: each
+channel's registers and decision logic sit in a generate block of their
+own (cal_sar's lane[c], benstim_ctrl's channel[c]), written with the
+channel's index as a constant, and the round robin walks the channels with
+a function rather than a variable declared inside the always_comb, which
+Yosys read as a latch loop.
+
 ## Layout
 
 **Lone Metal3 pad under minimum area.** The first 2 x 2 trial of the source

@@ -1,17 +1,26 @@
 # tests
 
-- rtl/: the logic's own unit bench (benstim_ctrl_tb.sv) against a bench
-  comparator that weighs each window's mean trim against a balance point,
-  run by `make test-rtl`: every code and fraction and the ends of the range,
-  cycle by cycle, with every amplitude and fine set and clear.
-- logic/: the logic's self-checking bench around the real-number model
-  (ctrl_model_tb.sv: balance points inside an eighth for every trim code,
-  the ends of the range, the safe state, stim before cal_done, reset in
-  every pulse phase, amplitude 0, the anodic trim with fine set and clear,
-  the charge of a full-scale pulse) and its reset test from an unknown
-  state (ctrl_reset_tb.sv); benches/logic.sh runs both as the signoff bench
-  `logic`. tally.svh (checks and their count) and time_trim.svh (the anodic
-  time trim worked in real arithmetic) are shared with rtl/'s bench.
+- rtl/: the logic's own unit bench (benstim_ctrl_tb.sv) for one channel
+  against a bench comparator that weighs each window's mean trim against a
+  balance point, run by `make test-rtl`: every code and fraction and the
+  ends of the range, cycle by cycle, with every amplitude and fine set and
+  clear; the settle words with the DACs' turn-on, stims refused in a
+  search, dropped in a pulse and held in the shorting phase, and recals
+  from idle, during a pulse, beside a held stim and during a search.
+- logic/: the logic's self-checking benches around the real-number model:
+  ctrl_model_tb.sv, one channel (balance points inside an eighth for every
+  trim code, the ends of the range, the safe state, stims refused before
+  cal_done, reset in every pulse phase, amplitude 0, the anodic trim with
+  fine set and clear, the charge of a full-scale pulse);
+  engine_model_tb.sv, four channels around four model channels
+  (model/benstim_channels_rnm.sv: the lockstep search over different
+  balance points, the staggered turn-on, one span at a time checked every
+  cycle, stims swept around each span's end and the recal's edge, every
+  stim edge one pulse or one flag, recals that follow moved balances); and
+  the reset test from an unknown state (ctrl_reset_tb.sv, at one and four
+  channels). benches/logic.sh runs them as the signoff bench `logic`.
+  tally.svh (checks and their count) and time_trim.svh (the anodic time
+  trim worked in real arithmetic) are shared with rtl/'s bench.
 - flow/: tests of flow/figures.py, the reader of the OpenROAD flow's
   reports, run by `make test-flow`.
 - layout/: the placement check of both arrays' tables, with swapped
@@ -19,7 +28,8 @@
 - faults/: planted faults, each a patch whose first lines say that it is a
   deliberate test bug; signoff applies each to a copy of the tree
   (sink_bits_reversed, pdac_array_wrong_track, ndac_array_wrong_track,
-  trim_lines_swapped, logic_wrong_sense, fraction_wraps).
+  trim_lines_swapped, logic_wrong_sense, fraction_wraps, arbiter_early,
+  recal_stale, recal_mid_pulse).
 - tools/: tests of the project's measurement, report and plot scripts
   (benches/model.py, tools/*.py), run by `make test-tools`, and of
   tools/kit_rules.py (`make test-kit-rules`), of benches/rail_drop.py
