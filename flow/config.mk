@@ -31,8 +31,8 @@ export FAST_LIB_FILES = $(FLOW_HOME)/platforms/$(PLATFORM)/lib/sg13g2_stdcell_fa
 # per-corner timing after extraction still leave it positive
 export HOLD_SLACK_MARGIN = 0.1
 
-# 264 flip-flops and about 5,300 cells (60,400 um^2) in a square core of
-# 164,400 um^2 that they fill to 37%
+# 264 flip-flops and about 3,000 cells (38,900 um^2) in a square core of
+# 101,700 um^2 that they fill to 38%
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.70
 # Two free sites are kept beside every cell. Abutting cells crowd the access

@@ -523,29 +523,46 @@ doc/model_mc.png` from that run.
 
 ## Logic
 
-benstim_ctrl (rtl/) is 58 flip-flops: the search with its fraction
-(cal_sar), the pulse sequencer with the anodic time trim (pulse_seq) and
-the output register that holds every control. Most of its area is the time
-trim's arithmetic, t x 560 split into a code and a count of cycles by two
-five-stage restoring divisions. The `flow` bench (flow/run_flow.sh) takes
-it through the kit's stock OpenROAD flow (platform ihp-sg13g2), repaired at
-the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, and
+benstim_ctrl (rtl/) holds the lockstep search with its working copies
+(cal_sar), the request stage and arbiter (arbiter), one pulse sequencer a
+channel (pulse_seq), one anodic trim unit (anodic_trim) and one output
+register a channel that holds every control. At four channels it is 264
+flip-flops, at one channel 79 (58 before the recal and the request stage,
+against the plan's 60 for the single channel). The anodic trim's
+arithmetic, t x 560 split into a code and a count of cycles by two
+five-stage restoring divisions, is the largest block; only the channel that
+drives needs it, and one channel drives at a time, so one unit serves all
+four. With one unit a channel the routed four-channel logic was 5,315
+cells and 60,430 um2; with one shared unit it is 3,001 cells and 38,874
+um2 (two runs of the flow bench on the working tree, before and after the
+unit was shared).
+
+The `flow` bench (flow/run_flow.sh) takes the product's logic, CHANNELS =
+4, through the kit's stock OpenROAD flow (platform ihp-sg13g2), repaired
+at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, and
 times the routed design at each corner alone with a 5% derate on cells and
 nets (flow/sta.tcl); the clock is 1 MHz and every input and output has a
-budget in flow/constraint.sdc. The `logic` bench runs the self-checking
-bench around the model (balance points inside an eighth for every trim code
-and beyond both ends of the range, the cycle count from the RTL's
-parameters, the safe state, stim before cal_done, a reset in every pulse
-phase, amplitude 0, the anodic trim cycle by cycle with fine set and clear,
-the charge of a full-scale pulse) and the reset test from an unknown state
-in Icarus. Their figures are rows of the electrical table: no failed check
-of 5533, no output unknown after reset, no DRC, antenna or unrouted-net
-violation after routing, and a worst slack of +0.321 ns at the slow corner
-and +0.108 ns at the fast one, both hold (setup has 497 ns to spare at
-1 MHz). The routed logic is 1,318 cells, 14,109 um2 of them in a 37,847 um2
-core (flow.area_um2 is the cells' area; 7,499 um2 before the sub-step
-trim). The flow bench takes about 3 CPU minutes; with a row that has no
-corner list (area_logic) signoff runs it once a corner.
+budget in flow/constraint.sdc (stim and recal through their synchronisers,
+amp and fine as a neighbour's register outputs, cmp half a cycle). The
+`logic` bench runs the self-checking benches around the model, one channel
+(balance points inside an eighth for every trim code and beyond both ends
+of the range, the cycle count from the RTL's parameters, the safe state,
+stims refused before cal_done, a reset in every pulse phase, amplitude 0,
+the anodic trim cycle by cycle with fine set and clear, the charge of a
+full-scale pulse) and four channels (four model channels at different
+balance points, the staggered turn-on, every cycle checked for one span at
+a time, stims swept around each span's end and the recal's edge, every
+stim edge one pulse or one flag, recals that follow moved balance points,
+a reset in every phase of every channel), and the reset test from an
+unknown state at one and at four channels, in Icarus. Their figures are
+rows of the electrical table: no failed check of 7441, no output unknown
+after reset, no DRC, antenna or unrouted-net violation after routing, and
+a worst slack of +0.382 ns at the slow corner and +0.132 ns at the fast
+one, both hold (setup has 497 ns to spare at 1 MHz). The routed logic is
+3,001 cells, 38,874 um2 of them in a 101,657 um2 core (flow.area_um2 is the
+cells' area; the single channel's logic was 14,109 um2). The flow bench
+takes about 5 CPU minutes; with a row that has no corner list (area_logic)
+signoff runs it once a corner.
 
 ## What these figures are not
 

@@ -93,6 +93,15 @@ known to fit in 5 bits, and the dividend is kept in units of one anodic
 cycle's share rather than multiplied by the phase's 20 cycles: 14,109 um2
 in the same flow.
 
+**Four-channel logic at four times the area.** With the anodic trim's
+arithmetic inside each pulse sequencer, the routed four-channel logic came
+out at 5,315 cells and 60,430 um2, and the flow took 423 to 474 CPU
+seconds a run (the flow bench on the working tree). Only the channel that
+drives needs the arithmetic, and the arbiter lets one channel drive at a
+time. Fix: one anodic_trim unit, fed by the driving channel's code,
+fraction and amplitude: 3,001 cells, 38,874 um2 and 291 CPU seconds in the
+same flow, the benches unchanged cycle by cycle.
+
 **Recal's settle wait ran the trim one code up.** In the first lockstep
 search a recal's settle wait showed TRM at 10001 in one cycle on every
 channel (a four-channel run of the engine with a bench comparator, not
