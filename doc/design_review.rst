@@ -322,7 +322,12 @@ signoff/pdac_array.toml, each SIGNOFF PASS), at the corners tt, ss_cold and
 ff_hot, with both extracted arrays in every bench that holds both DACs; the
 mismatch rows at tt over signoff's 20 fixed seeds. The analog circuit is
 that of commit 021fca4 with the sink array drawn since 7324f89; the logic
-has the sub-step trim since b7b02e5.
+has the sub-step trim since b7b02e5. The four-channel logic came at
+2a84ef3, whose CI run (SIGNOFF PASS on all three configurations) gave the
+same figures but for the charge errors of the system bench (0.008%, 0.084%
+and 0.041% at tt, ss_cold and ff_hot, against 0.007%, 0.083% and 0.042%)
+and the logic's rows; the rows DR18, DR19 and DR23 to DR27 quote that
+run.
 
 .. list-table::
    :header-rows: 1
@@ -436,9 +441,20 @@ has the sub-step trim since b7b02e5.
        logic bench finds 77 cycles for every balance point, as the RTL's
        parameters give (no failed check of 5533), and the datasheet gives
        the sequences as built.
-   * - DR18, DR19
-     - four-channel bench
-     - Open: not built (step 6).
+   * - DR18
+     - logic bench (engine_model_tb.sv, every cycle); fault arbiter_early;
+       make crosstalk
+     - Met in logic: no two spans overlap and no EL is on while another
+       channel switches, in every cycle of the engine bench (no failed check
+       of 7441 over the logic bench); with the arbiter one cycle early the
+       bench fails 297 checks. The crosstalk record on transistors is not
+       made (signoff/pending).
+   * - DR19
+     - logic bench (every code 0 to 31 and both range ends over four
+       channels); pair bench
+     - Met in logic: four channels at different balance points keep the
+       single channel's codes and fractions, cal_done at cycle 77. The pair
+       bench on transistors is not built (signoff/pending).
    * - DR20
      - system, balance and model benches at every corner
      - Met: stim and stop times come from build/rtl/counts.inc; every
@@ -458,6 +474,38 @@ has the sub-step trim since b7b02e5.
        and about 0.06 mV of spread, took 210 uA; the deck counts all 155
        fingers (232.5 uA) and the Via1 cuts (doc/datasheet.md, "Supply rail
        at full scale").
+   * - DR23
+     - logic and unit benches (turn-on cycles from the RTL's parameters);
+       system bench; pair bench
+     - Met in logic: one channel's DACs at a time, 2 cycles apart, the last
+       8 cycles before the first window, at start-up and in every recal.
+       The single channel's DACs now turn on at settle cycle 15 instead of
+       20; the system bench at tt keeps search_cycles 77, the first
+       decision at 24.5 us and a charge error of 0.0078% (0.0074% before).
+       The rails at the first window with two channels (pair) are not
+       built.
+   * - DR24
+     - pair bench, make pair-mc
+     - Open: ip/benstim4.sp, the pair bench and the record are not built.
+   * - DR25
+     - logic bench (balances moved between start-up and recal); fault
+       recal_stale
+     - Met in logic: every recal follows balances moved by 1/8, 1 and 3
+       steps, across the rounding threshold both ways and to codes 0 and
+       31; with the kept bits reused the logic bench fails 117 checks. The recal
+       bench on transistors is not built.
+   * - DR26
+     - logic and unit benches; fault recal_mid_pulse
+     - Met in logic: every stim edge at a nonzero amplitude gives exactly
+       one pulse or one flag, with stim edges swept from -4 to +4 cycles
+       around each span's end and the recal's edge, four channels at 5 kHz
+       with no drop, EL never on with its channel's CAL, CMPEN, CMPCLK or
+       an open RST; with the recal taken during a pulse the bench fails 107
+       checks.
+   * - DR27
+     - the timed CI run
+     - See doc/attempts/ci_wall_time.md: the new logic benches and faults
+       are in CI, the pair and recal benches are not built yet.
 
 Bench times
 -----------
@@ -545,6 +593,12 @@ extracted in every bench that holds a DAC.
      - 28
      - 1.1 at most
      - 2.2
+
+In the CI run at 2a84ef3, with the four-channel logic, the logic bench took
+1.5 minutes (the engine bench and the reset test at four channels added)
+and the flow bench 4.8 to 4.9 minutes a run (the four-channel logic, one
+shared anodic trim unit); the other benches took what the table gives,
+within the machine's spread, and the seven planted faults 390 s.
 
 The budget is at most 6 CPU minutes for a whole-circuit run at one corner
 (DR9), and the whole CI run at most 25 minutes. With the sink array

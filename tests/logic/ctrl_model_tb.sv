@@ -98,26 +98,7 @@ module ctrl_model_tb;
   endtask
 
   // ---- what the search keeps, from the description ----
-  // k the largest code with the source not above the sink, 0 and 31 at the
-  // ends; the fraction in 2^-F steps above k, none at the ends; the kept code
-  // k + 1 from half a step up
-  function automatic int integer_code(real balance);
-    if (balance < 0.0) return 0;
-    if (balance > 31.0) return 31;
-    return $rtoi($floor(balance));
-  endfunction
-
-  function automatic int kept_fraction(real balance);
-    int k = integer_code(balance);
-    if (balance < 0.0 || k == 31) return 0;
-    return $rtoi($floor((balance - k) * (1 << fraction_bits)));
-  endfunction
-
-  function automatic int kept_code(real balance);
-    int k = integer_code(balance);
-    if (k == 31) return 31;
-    return k + (kept_fraction(balance) >= (1 << (fraction_bits - 1)));
-  endfunction
+  `include "search_reference.svh"
 
   // ---- the model's parameters for one case ----
   string run_dir = ".";
@@ -303,15 +284,8 @@ module ctrl_model_tb;
           $sformatf("trim %0d fine %0d: stim at amplitude 0 set dropped", trim, fine_on));
   endtask
 
-  // ---- anodic trim, from the design's description ----
-  // TRM = 16 + round((trim - 16) (amp + 4) / 35), to the nearest integer
-  // (35 is odd, so no value falls on a half)
-  function automatic int scaled_trm(int code, int amplitude);
-    real x = (code - 16) * (amplitude + 4) / 35.0;
-    return 16 + $rtoi(x + (x < 0.0 ? -0.5 : 0.5));
-  endfunction
-
-  // in time (fine set), from the integer search's k and the fraction f:
+  // ---- anodic trim in time, from the design's description ----
+  // from the integer search's k and the fraction f (fine set):
   // t = 16 + (k + f + 2^-(F+1) - 16) (amp + 4) / 35 (k = 31: t from k alone),
   // u = round(N t) with halves up for an anodic phase of N cycles, and the
   // phase runs u mod N cycles at floor(u / N) + 1, the rest at floor(u / N),

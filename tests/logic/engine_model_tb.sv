@@ -112,29 +112,7 @@ module engine_model_tb;
   endtask
 
   // ---- what the search keeps, from the description ----
-  function automatic int integer_code(real point);
-    if (point < 0.0) return 0;
-    if (point > 31.0) return 31;
-    return $rtoi($floor(point));
-  endfunction
-
-  function automatic int kept_fraction(real point);
-    int k = integer_code(point);
-    if (point < 0.0 || k == 31) return 0;
-    return $rtoi($floor((point - k) * (1 << fraction_bits)));
-  endfunction
-
-  function automatic int kept_code(real point);
-    int k = integer_code(point);
-    if (k == 31) return 31;
-    return k + (kept_fraction(point) >= (1 << (fraction_bits - 1)));
-  endfunction
-
-  // anodic trim with fine clear: 16 + round((trim - 16) (amp + 4) / 35), no ties
-  function automatic int scaled_trm(int code, int amplitude);
-    real x = (code - 16) * (amplitude + 4) / 35.0;
-    return 16 + $rtoi(x + (x < 0.0 ? -0.5 : 0.5));
-  endfunction
+  `include "search_reference.svh"
 
   // ---- each channel's model parameters ----
   // the source groups put the balance point B between two codes,

@@ -20,7 +20,9 @@
   the reset test from an unknown state (ctrl_reset_tb.sv, at one and four
   channels). benches/logic.sh runs them as the signoff bench `logic`.
   tally.svh (checks and their count) and time_trim.svh (the anodic time
-  trim worked in real arithmetic) are shared with rtl/'s bench.
+  trim worked in real arithmetic) are shared with rtl/'s bench,
+  search_reference.svh (the code and fraction that the search keeps, and
+  the anodic code trim) by the two benches around the model.
 - flow/: tests of flow/figures.py, the reader of the OpenROAD flow's
   reports, run by `make test-flow`.
 - layout/: the placement check of both arrays' tables, with swapped

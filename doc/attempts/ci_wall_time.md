@@ -53,3 +53,22 @@ is left: fewer devices in each whole-circuit run (the two arrays'
 extractions hold 214 dummy transistors of 804), or the model
 bench's transistor calibration shared with the balance bench, which runs
 the same search. Neither is done; the miss stays in signoff/pending.
+
+## The four-channel logic (commit 2a84ef3)
+
+The four-channel engine put the engine bench and the reset test at four
+channels into the logic bench, the four-channel logic into the flow bench
+and three planted faults on the logic bench into CI. Measured in the CI
+run at 2a84ef3 (`bash .ci/run` on a clean clone under /usr/bin/time, HOME
+unset): 33 min 5 s of wall time and 211 CPU minutes, SIGNOFF PASS on all
+three configurations; signoff's spec check 1478 s and its seven faults
+390 s. From the run folders: the logic bench 1.5 minutes (run once), the
+flow bench 4.8 to 4.9 minutes a run against 3.4 to 3.6 (run once a corner),
+the logic faults about 2 minutes each, all seven faults started together,
+and trim_lines_swapped's three model_alone runs ending last, 6.5 minutes
+after the start. The whole-circuit benches took 8.5 to 11.3 minutes a run,
+as before. The one change in this step that cut time is the shared anodic
+trim unit: with the arithmetic in each channel's sequencer a flow run took
+423 to 474 CPU seconds, with one unit 291 (doc/failures.md). This run
+misses the specification's aim of 30 minutes by 3 min 5 s; no attempt at
+this miss is recorded yet, and the row stays in signoff/pending.
