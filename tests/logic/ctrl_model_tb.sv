@@ -104,34 +104,14 @@ module ctrl_model_tb;
   string run_dir = ".";
   real   balance;             // of the loaded case, in trim steps
 
+  `include "balance_params.svh"
+
   task automatic load_case(real point);
     string path = $sformatf("%s/params_%.5f.txt", run_dir, point);
-    int    fd;
     real   sink = 0.0;
-    real   centre = 16.0 * I_UNIT;
-    real   dac;
     balance = point;
     for (int k = 0; k < 5; k++) sink += 4.0 * (1 << k) * I_UNIT;
-    dac = sink + centre - point * I_UNIT;
-    fd = $fopen(path, "w");
-    if (fd == 0) $fatal(1, "ctrl_model_tb: cannot write %s", path);
-    $fdisplay(fd, "# ctrl_model_tb: the source's net current crosses the sink");
-    $fdisplay(fd, "# at trim %.5f", point);
-    $fdisplay(fd, "vdd 3.3");
-    for (int k = 0; k < 5; k++) begin
-      $fdisplay(fd, "i_n%0d %.12e", k, 4.0 * (1 << k) * I_UNIT);
-      $fdisplay(fd, "i_p%0d %.12e", k, dac * (1 << k) / 31.0);
-      $fdisplay(fd, "i_t%0d %.12e", k, (1 << k) * I_UNIT);
-    end
-    $fdisplay(fd, "i_ctr %.12e", centre);
-    $fdisplay(fd, "g_snk 0.00076   # 1/V, the transistors' at tt");
-    $fdisplay(fd, "g_src -0.00015  # 1/V, the transistors' at tt");
-    $fdisplay(fd, "vk_snk 0.35     # V");
-    $fdisplay(fd, "vk_src 0.45     # V");
-    $fdisplay(fd, "c_caln 3e-12    # F");
-    $fdisplay(fd, "v_os 0          # decisions rest on the current's sign");
-    $fdisplay(fd, "r_sh 2000       # Ohm");
-    $fclose(fd);
+    write_balance_params(path, "ctrl_model_tb", point, I_UNIT);
     analog.load(path);
     v_elec = analog.vdd / 2.0;
     // the file must mean what this bench says: (t - B) I_u above the sink at every code

@@ -129,34 +129,14 @@ module engine_model_tb;
     endcase
   endfunction
 
+  `include "balance_params.svh"
+
   task automatic load_point(int c, real point);
     string path = $sformatf("%s/params_channel%0d_%.5f.txt", run_dir, c, point);
-    int    fd;
     real   sink = 0.0;
-    real   centre = 16.0 * I_UNIT;
-    real   dac;
     real   error;
     for (int k = 0; k < 5; k++) sink += 4.0 * (1 << k) * I_UNIT;
-    dac = sink + centre - point * I_UNIT;
-    fd = $fopen(path, "w");
-    if (fd == 0) $fatal(1, "engine_model_tb: cannot write %s", path);
-    $fdisplay(fd, "# engine_model_tb, channel %0d: the source's net current crosses the sink", c);
-    $fdisplay(fd, "# at trim %.5f", point);
-    $fdisplay(fd, "vdd 3.3");
-    for (int k = 0; k < 5; k++) begin
-      $fdisplay(fd, "i_n%0d %.12e", k, 4.0 * (1 << k) * I_UNIT);
-      $fdisplay(fd, "i_p%0d %.12e", k, dac * (1 << k) / 31.0);
-      $fdisplay(fd, "i_t%0d %.12e", k, (1 << k) * I_UNIT);
-    end
-    $fdisplay(fd, "i_ctr %.12e", centre);
-    $fdisplay(fd, "g_snk 0.00076   # 1/V, the transistors' at tt");
-    $fdisplay(fd, "g_src -0.00015  # 1/V, the transistors' at tt");
-    $fdisplay(fd, "vk_snk 0.35     # V");
-    $fdisplay(fd, "vk_src 0.45     # V");
-    $fdisplay(fd, "c_caln 3e-12    # F");
-    $fdisplay(fd, "v_os 0          # decisions rest on the current's sign");
-    $fdisplay(fd, "r_sh 2000       # Ohm");
-    $fclose(fd);
+    write_balance_params(path, $sformatf("engine_model_tb, channel %0d", c), point, I_UNIT);
     case (c)
       0:       chip.channel[0].analog.load(path);
       1:       chip.channel[1].analog.load(path);

@@ -22,7 +22,8 @@
   tally.svh (checks and their count) and time_trim.svh (the anodic time
   trim worked in real arithmetic) are shared with rtl/'s bench,
   search_reference.svh (the code and fraction that the search keeps, and
-  the anodic code trim) by the two benches around the model.
+  the anodic code trim) and balance_params.svh (the model's parameter file
+  for a balance point) by the two benches around the model.
 - flow/: tests of flow/figures.py, the reader of the OpenROAD flow's
   reports, run by `make test-flow`.
 - layout/: the placement check of both arrays' tables, with swapped
