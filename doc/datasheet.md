@@ -211,13 +211,17 @@ channel's kept trim and fraction are written from its working copy at the
 search's end, so they never move during a search.
 
 **Staggered turn-on.** A channel's DACs turning on at full scale kick the
-shared cascode rails (VCP +189 mV, VCN -148 mV on one channel at tt); four
-at one edge would put about 0.75 V on VCP and cut off every PMOS cascode
-(DR23). The channels' DACs therefore turn on one at a time, 2 cycles apart
+shared cascode rails, about 140 source cascode gates swinging from VDD to
+VCP and about as many sink gates from VSS to VCN. One channel's kick
+recovers within the reset cycles before its window, but four at one edge
+would take VCP close enough to VDD to cut off every PMOS cascode, the
+bias's own too (DR23).
+The channels' DACs therefore turn on one at a time, 2 cycles apart
 (TURN_ON_SPACING), in the settle wait, the last 8 cycles (TURN_ON_LEAD)
-before the first window, into the dump path with RST holding CALN:
+before the first window, into the dump path with RST holding CALN. The
+pair bench, not built yet, is to measure the rails at the first window.
 
-| CHANNELS | start-up (settle cycle) | recal (settle cycle) |
+| CHANNELS | DACs on at start-up (settle cycle) | DACs on in a recal (settle cycle) |
 |---|---|---|
 | 1 | 15 | 6 |
 | 4 | 9, 11, 13, 15 | 0, 2, 4, 6 |
