@@ -501,7 +501,10 @@ run.
        around each span's end and the recal's edge, four channels at 5 kHz
        with no drop, EL never on with its channel's CAL, CMPEN, CMPCLK or
        an open RST; with the recal taken during a pulse the bench fails 107
-       checks.
+       checks. The plan's other recal fault, a recal search that leaves EL
+       as it was, is not planted: a recal starts only when no pulse runs,
+       so EL is already low, and a patch that drops the EL gate changes no
+       output that any bench could see.
    * - DR27
      - the timed CI run
      - See doc/attempts/ci_wall_time.md: the new logic benches and faults
