@@ -219,7 +219,9 @@ run once), a flow of four channels (4.8 to 4.9 minutes a run against 3.4 to
 every core busy a system run took 8.5 to 9.3 minutes, a balance run 10.9 to
 11.3 and the model bench 8.2 to 8.7, over the 6 CPU minutes of the
 budget: both arrays are extracted in every whole-circuit run. The CI run at
-861760a, before the four-channel logic, took 27 min 39 s and 185 CPU
+e01b673, with two of the logic benches' helpers shared and the same
+checks, gave the same table in 30 min 35 s and 194 CPU minutes. The CI run
+at 861760a, before the four-channel logic, took 27 min 39 s and 185 CPU
 minutes; the runs at e3f0fd1 and 9745a3a, with the same work, 28 min 8 s
 and 31 min 43 s (doc/attempts/ci_wall_time.md).
 

@@ -70,5 +70,9 @@ after the start. The whole-circuit benches took 8.5 to 11.3 minutes a run,
 as before. The one change in this step that cut time is the shared anodic
 trim unit: with the arithmetic in each channel's sequencer a flow run took
 423 to 474 CPU seconds, with one unit 291 (doc/failures.md). This run
-misses the specification's aim of 30 minutes by 3 min 5 s; no attempt at
+misses the specification's aim of 30 minutes by 3 min 5 s. The CI run at
+e01b673 (the logic benches' parameter files and the search's reference
+shared between two benches, the same checks) gave the same table in
+30 min 35 s and 194 CPU minutes, the spec check 1367 s and the faults
+346 s: the machine's own spread is again about 3 minutes. No attempt at
 this miss is recorded yet, and the row stays in signoff/pending.
