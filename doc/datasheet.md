@@ -539,8 +539,8 @@ five-stage restoring divisions, is the largest block; only the channel that
 drives needs it, and one channel drives at a time, so one unit serves all
 four. With one unit a channel the routed four-channel logic was 5,315
 cells and 60,430 um2; with one shared unit it is 3,001 cells and 38,874
-um2 (two runs of the flow bench on the working tree, before and after the
-unit was shared).
+um2 (before: a run of the flow bench on the working tree, not committed;
+after: the flow bench in the CI run at e01b673).
 
 The `flow` bench (flow/run_flow.sh) takes the product's logic, CHANNELS =
 4, through the kit's stock OpenROAD flow (platform ihp-sg13g2), repaired

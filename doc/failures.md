@@ -99,8 +99,9 @@ out at 5,315 cells and 60,430 um2, and the flow took 423 to 474 CPU
 seconds a run (the flow bench on the working tree). Only the channel that
 drives needs the arithmetic, and the arbiter lets one channel drive at a
 time. Fix: one anodic_trim unit, fed by the driving channel's code,
-fraction and amplitude: 3,001 cells, 38,874 um2 and 291 CPU seconds in the
-same flow, the benches unchanged cycle by cycle.
+fraction and amplitude: 3,001 cells, 38,874 um2 and 250 to 255 CPU
+seconds a run (the flow bench in the CI run at e01b673), the benches
+unchanged cycle by cycle.
 
 **Recal's settle wait ran the trim one code up.** In the first lockstep
 search a recal's settle wait showed TRM at 10001 in one cycle on every

@@ -69,7 +69,7 @@ and trim_lines_swapped's three model_alone runs ending last, 6.5 minutes
 after the start. The whole-circuit benches took 8.5 to 11.3 minutes a run,
 as before. The one change in this step that cut time is the shared anodic
 trim unit: with the arithmetic in each channel's sequencer a flow run took
-423 to 474 CPU seconds, with one unit 291 (doc/failures.md). This run
+423 to 474 CPU seconds, with one unit 250 to 255 in the CI run at e01b673 (doc/failures.md). This run
 misses the specification's aim of 30 minutes by 3 min 5 s. The CI run at
 e01b673 (the logic benches' parameter files and the search's reference
 shared between two benches, the same checks) gave the same table in
