@@ -42,7 +42,7 @@ Rct e1 vmid 10Meg
 
 .control
 save v(vdd) v(xdut.vbn) v(xdut.vcn) v(xdut.vbp) v(xdut.vcp) i(vsense) v(elec) v(vmid)
-+ v(xdut.caln) v(xdut.refn)
++ v(xdut.xch.caln) v(xdut.xch.refn)
 run
 
 * time of VDD at 90%
@@ -72,8 +72,8 @@ let elec_vddl_off_na = abs(i_elec) * 1e9
 
 * the calibration nodes, held at VMID by the reset switches (DR17)
 meas tran vmid_last find v(vmid) at=$&tlast
-meas tran caln_last find v(xdut.caln) at=$&tlast
-meas tran refn_last find v(xdut.refn) at=$&tlast
+meas tran caln_last find v(xdut.xch.caln) at=$&tlast
+meas tran refn_last find v(xdut.xch.refn) at=$&tlast
 let caln_vmid_mv = abs(caln_last - vmid_last) * 1e3
 let refn_vmid_mv = abs(refn_last - vmid_last) * 1e3
 

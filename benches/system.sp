@@ -22,7 +22,7 @@ Rct e1 vmid 10Meg
 
 .control
 save i(vsense) v(rst_n) v(cal_done) v(el) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
-+ v(frac0) v(frac1) v(frac2) v(xdut.caln) v(vddl) v(cmpclk) v(vdd)
++ v(frac0) v(frac1) v(frac2) v(xdut.xch.caln) v(vddl) v(cmpclk) v(vdd)
 run
 
 * search cycles: clock edges from reset release up to cal_done
@@ -95,7 +95,7 @@ let i_cat_ua = abs(i_cat) * 1e6
 let i_an_ua = abs(i_an) * 1e6
 
 * waveforms for the datasheet plot (tools/plot_system.py), in the run folder
-wrdata system_waves.txt v(xdut.caln) v(el) i(vsense) v(cal_done)
+wrdata system_waves.txt v(xdut.xch.caln) v(el) i(vsense) v(cal_done)
 
 echo "search_cycles = $&search_cycles"
 echo "trim_code = $&trim_code"
