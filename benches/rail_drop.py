@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""IR drop on a drawn DAC array's common supply rail at full scale, solved by ngspice."""
+"""IR drop on a drawn DAC array's supply rail, and the sink's path to the star in its three states, by ngspice."""
 import argparse
 import os
 import re
@@ -31,6 +31,15 @@ SHEET = {
 # TC1=0.00353); given for the metals, used for the cuts too
 TC1 = 3.53e-3
 NOMINAL_TEMP = 27
+
+# TopMetal2 (metal7 in the same rules), the supply branch's main metal.
+# The kit's Rparasitic has no corner of its own (res_rpara is 1 in every
+# section of cornerRES.lib), so the branch is scaled by this metal's sets.
+# The rules round the high and low sheets (14.5 and 7.5) to whole milliohms.
+BRANCH_SHEET = {"typ": 0.011, "wcs": 0.015, "bcs": 0.007}
+
+# the source's step in the gm/I deck
+GM_STEP = 1e-3
 
 # a finger at full scale
 FINGER_CURRENT = 1.5e-6
@@ -275,6 +284,47 @@ def count_mirrors(netlist, cell, rail, bias):
     return count
 
 
+def spice_number(text):
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?(?:ohms?)?", text, re.I)
+    if not match:
+        return None
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+             "f": 1e-15}.get((match[2] or "").lower(), 1)
+    return float(match[1]) * scale
+
+
+def read_branch(path, name):
+    """The supply branch's Rparasitic instance: its r in Ohm and its TC1."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise Stop(f"can't read the netlist {path} for the branch {name}: {error.strerror}")
+    found = []
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = re.sub(r"\s*=\s*", "=", re.split(r"\s\$|;", line)[0]).split()
+        if words and words[0].lower() == name.lower():
+            found.append(words)
+    if not found:
+        raise Stop(f"no element {name} in {path}")
+    if len(found) > 1:
+        raise Stop(f"{path} has {len(found)} elements named {name}")
+    words = found[0]
+    nodes = [word for word in words[1:] if "=" not in word]
+    settings = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+    if len(nodes) != 3 or nodes[2].lower() != "rparasitic":
+        raise Stop(f"{name} in {path} is not an instance of the kit's Rparasitic")
+    unknown = sorted(set(settings) - {"r", "tc1"})
+    if unknown:
+        raise Stop(f"{name} in {path} sets {', '.join(unknown)}, which the deck does not apply")
+    ohms = spice_number(settings.get("r", ""))
+    if ohms is None or ohms <= 0:
+        raise Stop(f"{name} in {path} has no resistance that reads as a number (r={settings.get('r', '')})")
+    coefficient = spice_number(settings.get("tc1", str(TC1)))
+    if coefficient is None:
+        raise Stop(f"{name} in {path} has tc1={settings['tc1']}, not a number")
+    return ohms, coefficient
+
+
 class Nodes:
     """Node names; where rail pieces meet, their two nodes are one."""
 
@@ -296,7 +346,7 @@ class Nodes:
         return self.names[key]
 
 
-def write_deck(path, stripes, joints, nodes, feeds, sheet, temp, title):
+def write_deck(path, stripes, joints, nodes, feeds, sheet, temp, title, branch):
     lines = [f"* {title}", f".options tnom={NOMINAL_TEMP}", f".temp {temp:g}"]
     count = 0
     for stripe in stripes:
@@ -318,9 +368,16 @@ def write_deck(path, stripes, joints, nodes, feeds, sheet, temp, title):
                 sources += 1
                 lines.append(f"I{sources} 0 {nodes(stripe, position)} "
                              f"{stripe.current / len(stripe.positions):.10g}")
+
+    # feeds, joined at the array's pin
     fed = sorted({nodes(feed, position) for feed in feeds for position in feed.positions},
                  key=lambda name: int(name[1:]))
-    lines += [f"Vfeed{index} {name} 0 0" for index, name in enumerate(fed, 1)]
+    lines += [f"Vfeed{index} {name} pin 0" for index, name in enumerate(fed, 1)]
+    if branch:
+        _, ohms, coefficient = branch
+        lines.append(f"Rbranch pin 0 {ohms:.6g} tc1={coefficient:g}")
+    else:
+        lines.append("Vstar pin 0 0")
     lines += [".control", "op", "set filetype=ascii", f"write {path.with_suffix('.raw')}", ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
 
@@ -341,7 +398,7 @@ def joined(joints, ties, feeds):
 
 
 def read_raw(path):
-    """Node voltages and source currents from ngspice's ascii raw file."""
+    """Each vector of ngspice's ascii raw file, a value a point."""
     try:
         text = path.read_text()
     except OSError:
@@ -352,9 +409,55 @@ def read_raw(path):
         raise Stop(f"can't read ngspice's results {path}")
     names = [line.split()[1].lower() for line in body[0].splitlines() if line.strip()]
     values = body[1].split()
-    if len(names) != int(variables[1]) or len(values) != len(names) + 1:
+    width = len(names) + 1
+    if len(names) != int(variables[1]) or not values or len(values) % width:
         raise Stop(f"ngspice's results {path} hold {len(values)} values for {len(names)} names")
-    return {name: float(value) for name, value in zip(names, values[1:])}
+    return {name: [float(value) for value in values[column::width]]
+            for column, name in enumerate(names, 1)}
+
+
+def run_ngspice(deck):
+    log = deck.with_suffix(".log")
+    try:
+        run = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], capture_output=True, text=True)
+    except OSError as error:
+        raise Stop(f"can't run ngspice: {error.strerror}")
+    text = log.read_text() if log.exists() else ""
+    if run.returncode != 0 or re.search(r"^Error|singular|no convergence", text, re.M | re.I):
+        raise Stop(f"ngspice failed on {deck} (exit {run.returncode}); see {log}")
+    return read_raw(deck.with_suffix(".raw"))
+
+
+def measure_gm(circuit, header, netlist, out):
+    """The sink's gm/I at the corner: its current against its own VSS, stepped either side of the star."""
+    if not header:
+        raise Stop("the gm/I deck needs the corner's models: $SIGNOFF_HEADER or --header")
+    if not netlist:
+        raise Stop("the gm/I deck needs the array's netlist: $SIGNOFF_NETLIST or --netlist")
+    try:
+        lines = Path(circuit).read_text().splitlines()
+    except OSError as error:
+        raise Stop(f"can't read the gm/I deck {circuit}: {error.strerror}")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise Stop(f"no file {path} for the gm/I deck")
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    deck = out / "rail_drop_gm.sp"
+    raw = deck.with_suffix(".raw")
+    deck.write_text("\n".join([
+        lines[0] if lines else "* gm/I", f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
+        *body, ".control", "save i(vout)", f"dc Vsnk {-GM_STEP:g} {GM_STEP:g} {GM_STEP:g}", "set filetype=ascii",
+        f"write {raw}", ".endc", ".end"]) + "\n")
+    results = run_ngspice(deck)
+    current = [-value for value in results.get("i(vout)", [])]
+    if len(current) != 3:
+        raise Stop(f"the gm/I deck {circuit} gave {len(current)} points of i(vout), not 3")
+    if not current[1] > 0:
+        raise Stop(f"the array in the gm/I deck {circuit} draws no current ({current[1]:.4g} A)")
+    gm_over_i = (current[0] - current[2]) / (2 * GM_STEP) / current[1]
+    if not gm_over_i > 0:
+        raise Stop(f"the gm/I deck {circuit} gives {gm_over_i:.4g} /V: the current does not fall as VSS rises")
+    return gm_over_i, current[1]
 
 
 def main():
@@ -369,6 +472,12 @@ def main():
     parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP") or NOMINAL_TEMP)
     parser.add_argument("--res", default=os.environ.get("SIGNOFF_RES") or "typ", help="typ, wcs or bcs")
     parser.add_argument("--finger-current", type=float, default=FINGER_CURRENT, help="A")
+    parser.add_argument("--branch", help="the Rparasitic instance from the array's pin to the star")
+    parser.add_argument("--branch-netlist", help="the netlist that holds --branch")
+    parser.add_argument("--centring", help="the group on alone in the anodic phase and off in the cathodic one")
+    parser.add_argument("--gm-deck", help="circuit whose Vsnk steps the array's VSS, for gm/I")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
+                        help="the corner's models, temperature and supply for --gm-deck")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or "build/rail_drop")
     arguments = parser.parse_args()
     try:
@@ -410,8 +519,6 @@ def measure(arguments):
     on = [f for f in fingers if f.slot[2] != SPARE]
     if not on:
         raise Stop("no slot of the placement table is on")
-    for finger in on:
-        finger.current = arguments.finger_current
     reached = joined(joints, ties, feeds)
     for finger in fingers:
         if id(finger) not in reached:
@@ -424,34 +531,60 @@ def measure(arguments):
             raise Stop(f"the extracted {top.name} has {mirrors} mirror fingers on {arguments.bias} "
                        f"and {arguments.rail}, the layout {len(on)} slots that are on")
 
+    # the sink's three states
+    states = {"search": on}
+    branch = None
+    if arguments.branch:
+        for option, meaning in (("branch_netlist", "the netlist that holds it"),
+                                ("centring", "the group on alone in the anodic phase"),
+                                ("gm_deck", "the circuit that measures gm/I")):
+            if not getattr(arguments, option):
+                raise Stop(f"--branch needs --{option.replace('_', '-')}, {meaning}")
+        centring = [f for f in on if f.slot[2] == arguments.centring]
+        if not centring:
+            raise Stop(f"no slot of the centring group {arguments.centring} in the placement table")
+        if len(centring) == len(on):
+            raise Stop(f"every slot that is on is in {arguments.centring}: the cathodic phase has no finger")
+        states["cathodic"] = [f for f in on if f.slot[2] != arguments.centring]
+        states["anodic"] = centring
+        ohms, coefficient = read_branch(arguments.branch_netlist, arguments.branch)
+        branch = (ohms, ohms * BRANCH_SHEET[arguments.res] / BRANCH_SHEET["typ"], coefficient)
+    elif arguments.branch_netlist or arguments.centring or arguments.gm_deck:
+        raise Stop("--branch-netlist, --centring and --gm-deck go with --branch")
+
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    deck = out / "rail_drop.sp"
     title = f"{arguments.rail} rail of {top.name} as drawn in {arguments.layout}"
     nodes = Nodes(ties)
-    write_deck(deck, stripes, joints, nodes, feeds, sheet, arguments.temp, title)
-    try:
-        run = subprocess.run(["ngspice", "-b", "-o", str(out / "rail_drop.log"), str(deck)],
-                             capture_output=True, text=True)
-    except OSError as error:
-        raise Stop(f"can't run ngspice: {error.strerror}")
-    log = (out / "rail_drop.log").read_text() if (out / "rail_drop.log").exists() else ""
-    if run.returncode != 0 or re.search(r"^Error|singular|no convergence", log, re.M | re.I):
-        raise Stop(f"ngspice failed on {deck} (exit {run.returncode}); see {out / 'rail_drop.log'}")
-    results = read_raw(deck.with_suffix(".raw"))
 
-    total = sum(f.current for f in on)
-    fed = sum(value for name, value in results.items() if name.startswith("i(vfeed"))
-    if abs(fed - total) > 1e-6 * total:
-        raise Stop(f"the feed carries {fed * 1e6:.4f} uA, the fingers draw {total * 1e6:.4f} uA")
+    def solve(state):
+        """Each finger's drop against the star, and the array pin's, with the state's fingers on."""
+        drawing = {id(finger) for finger in states[state]}
+        for finger in fingers:
+            finger.current = arguments.finger_current if id(finger) in drawing else 0.0
+        deck = out / ("rail_drop.sp" if state == "search" else f"rail_drop_{state}.sp")
+        named = f"{title}, {state} state" if branch else title
+        write_deck(deck, stripes, joints, nodes, feeds, sheet, arguments.temp, named, branch)
+        results = {name: values[0] for name, values in run_ngspice(deck).items()}
+        total = len(drawing) * arguments.finger_current
+        fed = sum(value for name, value in results.items() if name.startswith("i(vfeed"))
+        if abs(fed - total) > 1e-6 * total:
+            raise Stop(f"the feed carries {fed * 1e6:.4f} uA, the fingers draw {total * 1e6:.4f} uA ({state})")
+        drops = {}
+        for finger in states[state]:
+            voltages = [results.get(f"v({nodes(finger, p)})") for p in finger.positions]
+            if None in voltages:
+                raise Stop(f"ngspice gave no voltage on the finger strip at {finger.where()}")
+            drops[id(finger)] = sum(voltages) / len(voltages)
+        if "v(pin)" not in results:
+            raise Stop("ngspice gave no voltage at the array's pin")
+        return drops, results["v(pin)"]
 
-    def drop(finger):
-        voltages = [results.get(f"v({nodes(finger, p)})") for p in finger.positions]
-        if None in voltages:
-            raise Stop(f"ngspice gave no voltage on the finger strip at {finger.where()}")
-        return sum(voltages) / len(voltages)
+    solved = {state: solve(state) for state in states}
 
-    drops = {id(finger): drop(finger) for finger in on}
+    # the drawn rail at full scale, against its own feed
+    star_drops, pin = solved["search"]
+    drops = {key: value - pin for key, value in star_drops.items()}
     groups = defaultdict(list)
     for finger in on:
         groups[finger.slot[2]].append(drops[id(finger)])
@@ -470,7 +603,7 @@ def measure(arguments):
         f"Via1 {sheet['via1']:g} Ohm a cut, at {arguments.temp:g} C",
         f"on at {arguments.finger_current * 1e6:g} uA a finger: {counts}; {spares} dummies off",
         f"fingers_on = {len(on)}",
-        f"current_ua = {total * 1e6:.4f}",
+        f"current_ua = {len(on) * arguments.finger_current * 1e6:.4f}",
     ]
     lines += [f"mean_{group}_mv = {value * 1e3:.6f}" for group, value in means.items()]
     lines += [
@@ -478,6 +611,53 @@ def measure(arguments):
         f"largest drop at row {row} from the top, column {column} of the table ({group})",
         f"spread_mv = {(means[highest] - means[lowest]) * 1e3:.6f}",
         f"drop_max_mv = {drops[id(worst)] * 1e3:.6f}",
+    ]
+    if not branch:
+        return lines
+    return lines + charge_error(arguments, states, solved, branch, out)
+
+
+def charge_error(arguments, states, solved, branch, out):
+    """Each state's drops against the star, and the phases' charge against the trimmed search state."""
+    read, ohms, coefficient = branch
+    here = ohms * (1 + coefficient * (arguments.temp - NOMINAL_TEMP))
+    gm_over_i, sink = measure_gm(arguments.gm_deck, arguments.header, arguments.netlist, out)
+    lines = [
+        f"branch {arguments.branch} of {arguments.branch_netlist}: {read:g} Ohm as written, "
+        f"{here:.4f} Ohm on TopMetal2's {arguments.res} set at {arguments.temp:g} C (TC1 {coefficient:g}/K)",
+        f"branch_ohm = {here:.6f}",
+        f"gm/I of the sink from {arguments.gm_deck} at this corner, {sink * 1e6:.2f} uA at full scale, "
+        f"its VSS {GM_STEP * 1e3:g} mV either side of the star",
+        f"gm_over_i = {gm_over_i:.6f}",
+    ]
+
+    def mean(state, fingers):
+        drops = solved[state][0]
+        return sum(drops[id(finger)] for finger in fingers) / len(fingers)
+
+    # The trim balances the source against the whole sink in the search. A
+    # DAC finger whose source sits dV lower in the cathodic phase carries
+    # gm/I dV more; the anodic phase is the source less the centring cell, so
+    # the cell's gain is that phase's loss, over the DAC's current.
+    dac, centring = states["cathodic"], states["anodic"]
+    cathodic = gm_over_i * (mean("search", dac) - mean("cathodic", dac))
+    anodic = -gm_over_i * len(centring) / len(dac) * (mean("search", centring) - mean("anodic", centring))
+    shifts = {"cathodic": cathodic, "anodic": anodic}
+    for state, fingers in states.items():
+        drops = solved[state][0]
+        names = " ".join(sorted({finger.slot[2] for finger in fingers}))
+        lines += [
+            f"{state}: {len(fingers)} finger{'s' * (len(fingers) != 1)} on ({names}), "
+            f"{len(fingers) * arguments.finger_current * 1e6:g} uA, "
+            "drops against the star",
+            f"{state}_mean_mv = {mean(state, fingers) * 1e3:.6f}",
+            f"{state}_max_mv = {max(drops.values()) * 1e3:.6f}",
+        ]
+        if state in shifts:
+            lines.append(f"{state}_charge_pct = {shifts[state] * 100:.6f}")
+    lines += [
+        "charge error, cathodic less anodic, of the phase's charge",
+        f"charge_error_pct = {(cathodic - anodic) * 100:.6f}",
     ]
     return lines
 

@@ -53,9 +53,10 @@ def write_gds(case, cell_name="rail_case"):
     return path
 
 
-def run(layout, table, *options):
-    out = BUILD / (Path(layout).stem + "_" + Path(table).stem + "_" + "_".join(o.strip("-") for o in options))
+def run(layout, table, *options, name=None, settings=None):
+    out = BUILD / (name or Path(layout).stem + "_" + Path(table).stem + "_" + "_".join(o.strip("-") for o in options))
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment.update(settings or {})
     result = subprocess.run([sys.executable, str(SCRIPT), str(layout), str(CASES / table), "--rail", "VDD",
                              "--out", str(out), *options],
                             cwd=ROOT, capture_output=True, text=True, timeout=600, env=environment)
@@ -150,7 +151,90 @@ result, figures = run(bottom, "two_rows.txt", "--bias", "VB", "--netlist", str(C
 check("netlist with two mirrors on VB and VDD agrees", result.returncode == 0 and figures.get("fingers_on") == 2,
       result.stdout + result.stderr)
 
+# the sink's path in three states
+def path(netlist="pair_branches.spice", gm="gm_resistor.sp", centring="U", mirrors="three_mirrors.spice"):
+    return ["--bias", "VB", "--netlist", str(CASES / mirrors), "--header", str(CASES / "header_stand_in.spice"),
+            "--branch", "XRVSSF", "--branch-netlist", str(CASES / netlist), "--centring", centring,
+            "--gm-deck", str(CASES / gm)]
+
+
+# Three fingers up one strap, 5, 10 and 15 um from the feed cut, the far one
+# the centring group U; 10 Ohm of branch from the feed to the star; a 1 kOhm
+# resistor from 0.125 V as the gm/I deck's array, 8 /V. Search, 4.5 uA: the
+# branch 45 uV, the feed cut 40.5, the strap 9.9, 6.6 and 3.3, each finger's
+# cut 13.5: 108.9, 115.5 and 118.8 uV. Cathodic, the two near fingers: 77.1
+# and 80.4 uV. Anodic, the far one alone: 51.9 uV. The cathodic phase gains
+# 8 x (31.8 + 35.1) / 2 uV = 0.02676%; the anodic phase loses the cell's gain,
+# 8 x 66.9 uV, times one finger over two: 0.02676%. Charge error 0.05352%,
+# the cathodic phase the stronger. The top-fed strap with the table upside
+# down is the same circuit with the fingers in the other order.
+ring = write_gds("ring_of_dummies.txt")
+top_fed = write_gds("three_fingers_top_feed.txt")
+for layout, table in ((ring, "three_rows.txt"), (top_fed, "centring_below.txt")):
+    result, figures = run(layout, table, *path(), name=f"states_{layout.stem}")
+    case = f"three states, {layout.stem}"
+    check(f"{case}: gm/I 8 /V, branch 10 Ohm", near(figures.get("gm_over_i"), 8.0, 0.001)
+          and near(figures.get("branch_ohm"), 10.0, 0.001), result.stdout + result.stderr)
+    check(f"{case}: search mean 114.4 uV, largest 118.8 uV",
+          near(uv(figures, "search_mean_mv"), 114.4) and near(uv(figures, "search_max_mv"), 118.8), result.stdout)
+    check(f"{case}: cathodic mean 78.75 uV, largest 80.4 uV",
+          near(uv(figures, "cathodic_mean_mv"), 78.75) and near(uv(figures, "cathodic_max_mv"), 80.4), result.stdout)
+    check(f"{case}: anodic 51.9 uV", near(uv(figures, "anodic_mean_mv"), 51.9)
+          and near(uv(figures, "anodic_max_mv"), 51.9), result.stdout)
+    check(f"{case}: cathodic +0.02676%, anodic -0.02676%, charge error +0.05352%",
+          near(figures.get("cathodic_charge_pct"), 0.02676) and near(figures.get("anodic_charge_pct"), -0.02676)
+          and near(figures.get("charge_error_pct"), 0.05352), result.stdout)
+    check(f"{case}: the drawn rail's rows against the feed: largest 73.8 uV, spread 73.8 - 67.2 = 6.6 uV",
+          near(uv(figures, "drop_max_mv"), 73.8) and near(uv(figures, "spread_mv"), 6.6), result.stdout)
+
+# the branch's value with a suffix on a continuation line, at the corners
+# of TopMetal2 (x 15/11 high, x 7/11 low) and at 127 C (x 1.353)
+result, figures = run(ring, "three_rows.txt", *path("pair_branch_milliohm.spice"), name="branch_suffix")
+check("r=10000m on a continuation line: 10 Ohm, charge error 0.05352%",
+      near(figures.get("branch_ohm"), 10.0, 0.001) and near(figures.get("charge_error_pct"), 0.05352),
+      result.stdout + result.stderr)
+for options, ohms in ((("--res", "wcs"), 13.6364), (("--res", "bcs"), 6.3636), (("--temp", "127"), 13.53)):
+    result, figures = run(ring, "three_rows.txt", *path(), *options, name=f"branch_{options[1]}")
+    check(f"branch at {' '.join(options)}: {ohms:g} Ohm", near(figures.get("branch_ohm"), ohms, 0.001),
+          result.stdout + result.stderr)
+
+# the product's netlist: the far channel's branch is the longer one
+sys.path.insert(0, str(ROOT / "benches"))
+import rail_drop  # noqa: E402
+
+try:
+    near_branch = rail_drop.read_branch(ROOT / "ip" / "channel_pair.sp", "XRVSSN")[0]
+    far_branch = rail_drop.read_branch(ROOT / "ip" / "channel_pair.sp", "XRVSSF")[0]
+except rail_drop.Stop as error:
+    check("ip/channel_pair.sp: both VSS branches read", False, error)
+else:
+    check("ip/channel_pair.sp: XRVSSF is longer than XRVSSN", far_branch > near_branch > 0, (near_branch, far_branch))
+
+# the real gm/I deck with a resistor as the array, on the kit's bias at
+# tt: 1 kOhm from VDD/2 = 1.65 V gives 1 / 1.65 V = 0.60606 /V
+kit_models = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+osdi = sorted((kit_models / "osdi").glob("*.osdi"))
+if not osdi:
+    check("the kit's OSDI models are present", False, kit_models)
+else:
+    start = BUILD / "kit"
+    start.mkdir(parents=True, exist_ok=True)
+    (start / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {model}\n" for model in osdi))
+    header = start / "header_tt.spice"
+    header.write_text("".join(f".lib {kit_models / 'models' / library} {section}\n" for library, section in (
+        ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ")))
+        + ".temp 27\n.param vdd=3.3\n")
+    options = path(gm="gm_resistor.sp", mirrors="resistor_sink.spice")
+    options[options.index("--gm-deck") + 1] = str(ROOT / "benches" / "rail_drop_gm.sp")
+    options[options.index("--header") + 1] = str(header)
+    result, figures = run(ring, "three_rows.txt", *options, name="gm_deck_kit",
+                          settings={"SPICE_USERINIT_DIR": str(start)})
+    check("benches/rail_drop_gm.sp, a 1 kOhm array: gm/I 0.60606 /V", near(figures.get("gm_over_i"), 0.60606, 0.001),
+          result.stdout + result.stderr)
+
 # inputs that stop the measurement: exit 2, a plain message, no figures
+without_header = path()
+without_header[without_header.index("--header") + 1] = ""
 stopped = {
     "a missing GDS": (run(BUILD / "no_such_layout.gds", "two_rows.txt"), "no layout file"),
     "a file that is no GDS": (run(CASES / "not_a_layout.txt", "two_rows.txt"), "can't read"),
@@ -170,6 +254,39 @@ stopped = {
     "a netlist without --bias": (run(bottom, "two_rows.txt", "--netlist", str(CASES / "two_mirrors.spice")),
                                  "needs --bias"),
     "an unknown resistor corner": (run(bottom, "two_rows.txt", "--res", "slow"), "unknown resistor corner"),
+    "a netlist without the branch": (run(ring, "three_rows.txt", *path("pair_near_only.spice"), name="no_branch"),
+                                     "no element XRVSSF"),
+    "a missing branch netlist": (run(ring, "three_rows.txt", *path("no_such_pair.spice"), name="no_pair"),
+                                 "can't read the netlist"),
+    "a branch whose value is an expression": (
+        run(ring, "three_rows.txt", *path("pair_branch_expression.spice"), name="branch_expression"),
+        "no resistance that reads as a number"),
+    "a branch that is no Rparasitic": (run(ring, "three_rows.txt", *path("pair_branch_rppd.spice"), name="rppd"),
+                                       "is not an instance of the kit's Rparasitic"),
+    "a branch with tc2": (run(ring, "three_rows.txt", *path("pair_branch_tc2.spice"), name="tc2"), "sets tc2"),
+    "a branch written twice": (run(ring, "three_rows.txt", *path("pair_branch_twice.spice"), name="twice"),
+                               "has 2 elements named XRVSSF"),
+    "a branch without the centring group": (
+        run(ring, "three_rows.txt", *path()[:-4], "--gm-deck", str(CASES / "gm_resistor.sp"), name="no_centring"),
+        "--branch needs --centring"),
+    "a branch without the gm/I deck": (run(ring, "three_rows.txt", *path()[:-2], name="no_gm_deck"),
+                                       "--branch needs --gm-deck"),
+    "a centring group with no slot": (run(ring, "three_rows.txt", *path(centring="C"), name="centring_c"),
+                                      "no slot of the centring group C"),
+    "a centring group that is every slot": (
+        run(ring, "one_slot.txt", *path(centring="A", mirrors="one_mirror.spice"), name="centring_all"),
+        "the cathodic phase has no finger"),
+    "a centring group without a branch": (run(ring, "three_rows.txt", "--centring", "U"), "go with --branch"),
+    "a gm/I deck without the corner's models": (run(ring, "three_rows.txt", *without_header, name="no_header"),
+                                                "needs the corner's models"),
+    "a missing gm/I deck": (run(ring, "three_rows.txt", *path(gm="no_such_deck.sp"), name="no_deck"),
+                            "can't read the gm/I deck"),
+    "a gm/I deck whose array draws nothing": (run(ring, "three_rows.txt", *path(gm="gm_dead.sp"), name="dead"),
+                                              "draws no current"),
+    "a gm/I deck whose current rises with VSS": (
+        run(ring, "three_rows.txt", *path(gm="gm_reversed.sp"), name="reversed"), "does not fall as VSS rises"),
+    "a gm/I deck with no Vsnk": (run(ring, "three_rows.txt", *path(gm="gm_no_step.sp"), name="no_step"),
+                                 "ngspice failed"),
 }
 for name, ((result, figures), said) in stopped.items():
     check(f"stop: {name} exits 2 and says '{said}'",
@@ -177,10 +294,6 @@ for name, ((result, figures), said) in stopped.items():
           f"{result.returncode}\n{result.stdout}{result.stderr}")
 
 # the typed-in kit values against the kit's own files
-sys.path.insert(0, str(ROOT / "benches"))
-import rail_drop  # noqa: E402
-
-
 kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech"
 try:
     extract = (kit / "magic" / "ihp-sg13g2-extract.tech").read_text()
@@ -202,6 +315,16 @@ else:
     for corner, variant in (("typ", ""), ("wcs", "hrhc"), ("bcs", "lrhc")):
         check(f"kit: the {corner} set is Magic's ({variant or 'nominal'}) set",
               sets.get(variant) == rail_drop.SHEET[corner], (sets.get(variant), rail_drop.SHEET[corner]))
+    top_metal = {}
+    for block in re.split(r"^variants ", extract, flags=re.M)[1:]:
+        header, _, body = block.partition("\n")
+        sheet = re.search(r"^\s*resist \(allm7\)/metal7\s+(\d+)", body, re.M)
+        for name in re.findall(r"\((\w*)\)", header) if sheet else ():
+            top_metal.setdefault(name, int(sheet[1]) / 1000)
+    for corner, variant in (("typ", ""), ("wcs", "hrhc"), ("bcs", "lrhc")):
+        check(f"kit: TopMetal2's {corner} sheet is Magic's ({variant or 'nominal'})",
+              top_metal.get(variant) == rail_drop.BRANCH_SHEET[corner],
+              (top_metal.get(variant), rail_drop.BRANCH_SHEET[corner]))
     coefficient = re.search(r"\.subckt Rparasitic.*?TC1=([\d.eE+-]+)", models, re.S)
     check("kit: Rparasitic's TC1", coefficient is not None and float(coefficient[1]) == rail_drop.TC1, coefficient)
     numbers = {}
