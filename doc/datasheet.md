@@ -448,6 +448,55 @@ run a corner; the groups' means from its log at tt, for example `python3
 benches/rail_drop.py build/layout/ndac_array.gds
 layout/ndac_array_placement.txt --rail VSS --bias VBN`).
 
+### The sink's path to the star (DR28)
+
+The trim balances the source against the whole sink in the search, when
+the sink's VSS path carries 210 uA. In the cathodic phase the path carries
+the DAC's 186 uA, and in the anodic phase only the centring cell's 24 uA, so
+the fingers' sources sit lower in both phases than where the balance was
+trimmed. The DAC fingers then run stronger in the cathodic phase, and the
+centring cell runs stronger in the anodic phase, which makes that phase
+weaker because the cell's current is taken from the source's. For a lumped
+resistance R between the fingers' sources and the star, each phase moves
+by gm/I x R x 24 uA and the charge error is twice that, with the cathodic
+phase the stronger at every corner. The whole path, strap and branch, is
+held to 0.5 Ohm, which is 0.02% of charge at 8 /V.
+
+The same deck (bench rail_drop of signoff/ndac_array.toml) adds the far
+channel's VSS branch from the array's pin to the star, XRVSSF of
+ip/channel_pair.sp (0.31 Ohm as written, the longer of the two), and solves
+the drawn rail with the search's 140 fingers, the DAC's 124 and the
+centring cell's 16 on. The kit's Rparasitic has no resistor corner, so the
+branch is scaled by TopMetal2's sheet in the kit's Magic extraction rules
+(11, 15 and 7 mOhm a square) and by its TC1. gm/I is measured at each
+corner by benches/rail_drop_gm.sp, the extracted array at full scale on
+bias_dist with its VSS stepped 1 mV either side of the star. Drops are
+against the star.
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| branch XRVSSF | 0.310 Ohm | 0.382 Ohm | 0.238 Ohm |
+| gm/I of the sink, measured | 8.29 /V | 8.49 /V | 7.64 /V |
+| search (210 uA): mean drop, largest | 0.0810, 0.0848 mV | 0.1025, 0.1067 mV | 0.0638, 0.0675 mV |
+| cathodic (186 uA): mean drop, largest | 0.0721, 0.0754 mV | 0.0914, 0.0950 mV | 0.0567, 0.0600 mV |
+| anodic (24 uA): mean drop, largest | 0.0115, 0.0118 mV | 0.0158, 0.0161 mV | 0.0089, 0.0093 mV |
+| cathodic phase against the trimmed balance | +0.0074% | +0.0095% | +0.0054% |
+| anodic phase against the trimmed balance | -0.0074% | -0.0095% | -0.0054% |
+| charge error, row sink_path_charge (at most 0.02%) | +0.0148% | +0.0190% | +0.0108% |
+| the path as a lumped R, error / (2 gm/I x 24 uA) | 0.373 Ohm | 0.465 Ohm | 0.294 Ohm |
+
+The two phases move by equal and opposite amounts, as they must in a
+network of resistors with one gm/I. The drawn rail adds 0.056 to
+0.083 Ohm to the branch. ss_cold is the tight corner, with 5% of margin,
+because gm/I is highest there and Magic's high-end TopMetal2 sheet is
+rounded up from 14.5 to 15 mOhm a square. The figure is first order, with
+one gm/I for every finger and the bias's lines held at the star.
+
+Figures from `signoff run signoff/ndac_array.toml` at commit 2f7eca5
+(SIGNOFF PASS), one run of bench rail_drop a corner, read from each
+corner's command.log under build/signoff/ndac_array/spec/rail_drop/. The
+lumped R is worked out from the printed figures.
+
 ![Source array layout](pdac_array_layout.png)
 
 ![Sink array layout](ndac_array_layout.png)
