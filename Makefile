@@ -1,7 +1,7 @@
 # benstim: build the logic for d_cosim and the source array's layout, run the main job and the tests
 
 RTL := rtl/cal_sar.sv rtl/anodic_trim.sv rtl/pulse_seq.sv rtl/arbiter.sv rtl/benstim_ctrl.sv
-COSIM := build/rtl/benstim_cosim.vvp
+COSIM := build/rtl/benstim_cosim.vvp build/rtl/benstim_cosim4.vvp
 COUNTS := build/rtl/counts.inc
 GDS := build/layout/pdac_array.gds build/layout/ndac_array.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -17,9 +17,14 @@ all: rtl layout
 
 rtl: $(COSIM) $(COUNTS)
 
-$(COSIM): $(RTL) rtl/benstim_cosim.sv
+# the logic for d_cosim: one channel (the single channel's benches) and four
+build/rtl/benstim_cosim.vvp: $(RTL) rtl/benstim_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s benstim_cosim $^
+
+build/rtl/benstim_cosim4.vvp: $(RTL) rtl/benstim_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -P benstim_cosim.CHANNELS=4 -o $@ -s benstim_cosim $^
 
 # the logic's search and pulse lengths as ngspice parameters: the decks take
 # their stim and stop times from them
@@ -28,7 +33,7 @@ $(COUNTS): $(RTL) benches/counts.sv
 	iverilog -g2012 -o build/rtl/counts.vvp -s counts $^
 	vvp -n build/rtl/counts.vvp | grep -v '^benches/counts.sv:.*\$$finish' > $@.tmp
 	grep -q '^\.param search_cycles=[0-9]' $@.tmp && grep -q '^\.param pulse_cycles=[0-9]' $@.tmp \
-	  && grep -q '^\.param short_cycles=[0-9]' $@.tmp
+	  && grep -q '^\.param short_cycles=[0-9]' $@.tmp && grep -q '^\.param span_cycles=[0-9]' $@.tmp
 	mv $@.tmp $@
 
 # the DAC netlists are typed out by a script
@@ -90,6 +95,7 @@ test: rtl layout test-generated test-rtl test-tools test-layout test-kit-rules t
 
 test-generated:
 	python3 ip/gen_arrays.py --check
+	python3 benches/gen_cosim.py --check
 
 test-rtl:
 	mkdir -p build/rtl

@@ -18,7 +18,7 @@
 XRVDDN VDDS VDDN Rparasitic r=0.17     $ TopMetal2 125u x 20u (0.069) + TopMetal1 strap 100u x 20u (0.09) + vias
 XRVSSN VSSS VSSN Rparasitic r=0.17     $ as VDD: the sink's path, 0.20 Ohm at 85 C
 XRVDDF VDDS VDDF Rparasitic r=0.31     $ TopMetal2 375u x 20u (0.206) + the same strap and vias
-XRVSSF VSSS VSSF Rparasitic r=0.31     $ the sink's path, 0.36 Ohm at 85 C, under 0.5
+XRVSSF VSSS VSSF Rparasitic r=0.31     $ the sink's path, 0.37 Ohm at 85 C, under 0.5
 
 * bias rails' run, daisy-chained past both channels
 * Gate lines carry no DC current; the run's RC and capacitance shape each

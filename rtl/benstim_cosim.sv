@@ -1,45 +1,69 @@
 `timescale 1ns/1ps
-// benstim_ctrl for ngspice d_cosim, one channel: one input vector, one output vector
+// benstim_ctrl for ngspice d_cosim: one input port, a status port and a port a channel
 
-module benstim_cosim (
-  input  logic [9:0]  din,   // {clk, rst_n, cmp, stim, fine, amp[4:0]}
-  output logic [30:0] dout   // {snk, src, trm, ctr, el, sh, cal, rst, cmpclk, cmpen, cal_done, trim, frac}
+// d_cosim's Icarus shim carries 32 bits a port and reads garbage above
+// bit 31, so every port stays within 32 bits: the inputs fit up to four
+// channels, and each channel's outputs are a port of their own. A port of
+// a channel that the logic does not have is one bit, tied low.
+module benstim_cosim #(
+  parameter int CHANNELS = 1,
+  localparam int IN_BITS = 4 + 7 * CHANNELS,
+  localparam int WIDTH_1 = CHANNELS > 1 ? 32 : 1,
+  localparam int WIDTH_2 = CHANNELS > 2 ? 32 : 1,
+  localparam int WIDTH_3 = CHANNELS > 3 ? 32 : 1
+) (
+  input  logic [IN_BITS-1:0] din,     // {clk, rst_n, fine, recal, cmp, stim, amp}
+  output logic [1:0]         status,  // {cal_done, busy}
+  output logic [31:0]        ch0,     // {snk, src, trm, ctr, el, sh, cal, rst, cmpclk, cmpen,
+  output logic [WIDTH_1-1:0] ch1,     //  trim, frac, dropped, refused}
+  output logic [WIDTH_2-1:0] ch2,
+  output logic [WIDTH_3-1:0] ch3
 );
+
+  if (CHANNELS < 1 || CHANNELS > 4) begin : too_many
+    $error("benstim_cosim: %0d channels; the ports carry 1 to 4", CHANNELS);
+  end
 
   // An input crossing the adc_bridge threshold band reads unknown for a moment,
   // and 0 -> x -> 1 on clk is two rising edges: each input is taken as 1 only
   // when it is a known 1, so an edge through the band is one edge and an
   // unknown rst_n holds reset.
-  logic [9:0] known_high;
-  for (genvar i = 0; i < 10; i++) begin : resolve
+  logic [IN_BITS-1:0] known_high;
+  for (genvar i = 0; i < IN_BITS; i++) begin : resolve
     assign known_high[i] = (din[i] === 1'b1);
   end
 
-  // no recal: the single channel's benches calibrate at start-up alone
-  benstim_ctrl #(.CHANNELS(1)) ctrl (
-    .clk      (known_high[9]),
-    .rst_n    (known_high[8]),
-    .cmp      (known_high[7]),
-    .stim     (known_high[6]),
-    .fine     (known_high[5]),
-    .amp      (known_high[4:0]),
-    .recal    (1'b0),
-    .snk      (dout[30:26]),
-    .src      (dout[25:21]),
-    .trm      (dout[20:16]),
-    .ctr      (dout[15]),
-    .el       (dout[14]),
-    .sh       (dout[13]),
-    .cal      (dout[12]),
-    .rst      (dout[11]),
-    .cmpclk   (dout[10]),
-    .cmpen    (dout[9]),
-    .cal_done (dout[8]),
-    .trim     (dout[7:3]),
-    .frac     (dout[2:0]),
-    .busy     (),
-    .dropped  (),
-    .refused  ()
+  // inputs, channel C-1 first in each field
+  logic                     clk, rst_n, fine, recal;
+  logic [CHANNELS-1:0]      cmp, stim;
+  logic [CHANNELS-1:0][4:0] amp;
+  assign {clk, rst_n, fine, recal, cmp, stim, amp} = known_high;
+
+  logic [CHANNELS-1:0][4:0] snk, src, trm, trim;
+  logic [CHANNELS-1:0][2:0] frac;
+  logic [CHANNELS-1:0]      ctr, el, sh, cal, rst, cmpclk, cmpen, dropped, refused;
+  logic                     cal_done, busy;
+
+  benstim_ctrl #(.CHANNELS(CHANNELS)) ctrl (
+    .clk, .rst_n, .fine, .recal, .cmp, .stim, .amp, .snk, .src, .trm, .ctr, .el, .sh, .cal,
+    .rst, .cmpclk, .cmpen, .cal_done, .busy, .trim, .frac, .dropped, .refused
   );
+
+  // each channel's port
+  logic [3:0][31:0] port;
+  for (genvar c = 0; c < 4; c++) begin : pack
+    if (c < CHANNELS) begin : used
+      assign port[c] = {snk[c], src[c], trm[c], ctr[c], el[c], sh[c], cal[c], rst[c], cmpclk[c],
+                        cmpen[c], trim[c], frac[c], dropped[c], refused[c]};
+    end else begin : absent
+      assign port[c] = '0;
+    end
+  end
+
+  assign status = {cal_done, busy};
+  assign ch0    = port[0];
+  assign ch1    = port[1][WIDTH_1-1:0];
+  assign ch2    = port[2][WIDTH_2-1:0];
+  assign ch3    = port[3][WIDTH_3-1:0];
 
 endmodule
