@@ -10,7 +10,7 @@ CROSSINGS = $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' benche
 CROSSING_BENCHES := unit bias switching comparator compliance trim startup array sink_array
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl arrays layout system model logic flow crossings mc-balance model-mc kit-rules test \
+.PHONY: all rtl arrays layout system model logic flow crossings mc-balance model-mc four pair-mc kit-rules test \
 	test-rtl test-generated test-tools test-layout test-kit-rules test-rail-drop test-array-benches test-flow signoff clean
 
 all: rtl layout
@@ -87,6 +87,18 @@ model-mc: rtl layout
 	  "$$(git rev-parse --short HEAD)" || status=$$?; \
 	exit $$status
 
+# the four-channel top at the three corners, outside CI (doc/four.md): each
+# run is four channels for 320 us, about 60 CPU minutes
+four: rtl layout
+	signoff sim benches/four.toml four --corner tt,ss_cold,ff_hot -j 3 --out build/four
+
+# the pair bench over 4 mismatch seeds at typical, channel 0 searching beside
+# channel 1 and held off, outside CI (doc/pair_mc.md); misses are in the table
+pair-mc: rtl layout
+	@status=0; signoff sim benches/pair_mc.toml pair --corner tt -j 8 --out build/pair-mc || status=$$?; \
+	python3 tools/pair_mc_table.py build/pair-mc/spec/values.csv "$$(git rev-parse --short HEAD)" || status=$$?; \
+	exit $$status
+
 # the project's own measurement of LU.b and the wide-line spaces
 kit-rules: layout
 	@set -e; for gds in $(GDS); do $(PYTHON_EXE) tools/kit_rules.py $$gds; done
@@ -108,6 +120,8 @@ test-tools:
 	python3 tests/tools/test_model_bench.py
 	python3 tests/tools/test_model_mc_table.py
 	python3 tests/tools/test_plots.py
+	python3 tests/tools/test_channels_ctl.py
+	python3 tests/tools/test_pair_mc_table.py
 
 # the flow bench's report reader
 test-flow:

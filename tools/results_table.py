@@ -72,8 +72,9 @@ def made_on(figure, benches):
     text = Path(deck).read_text()
     for include in re.findall(r"^\.include (\S+\.inc)$", text, flags=re.MULTILINE):
         text += Path(include).read_text()
-    includes = set(re.findall(r"^\.include ip/(pdac|ndac|benstim)\.sp$", text, flags=re.MULTILINE))
-    if "benstim" in includes or {"pdac", "ndac"} <= includes:
+    includes = set(re.findall(r"^\.include ip/(pdac|ndac|benstim|benstim4|channel|channel_pair)\.sp$",
+                              text, flags=re.MULTILINE))
+    if includes & {"benstim", "benstim4", "channel", "channel_pair"} or {"pdac", "ndac"} <= includes:
         return "transistors, both arrays extracted"
     if "pdac" in includes:
         return "transistors, extracted source array"

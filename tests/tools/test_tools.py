@@ -65,6 +65,8 @@ check("made on: a deck with the source DAC alone", rows.get("| Source current")
       == "transistors, extracted source array |", rows)
 check("made on: a deck with the sink DAC alone", rows.get("| Sink current")
       == "transistors, extracted sink array |", rows)
+check("made on: a deck with two channels of the four-channel top", rows.get("| Charge of channel 0 of two")
+      == "transistors, both arrays extracted |", rows)
 check("made on: a deck without it", rows.get("| Comparator threshold") == "transistors, schematic |",
       rows)
 check("made on: the model's agreement", rows.get("| Model against the transistors")

@@ -45,3 +45,13 @@ name = "sink_current"
 figure = "sink.current_ua"
 max = 200
 about = "Sink current"
+
+[[bench]]
+name = "pair"
+deck = "tests/cases/made_on/pair.sp"
+
+[[spec]]
+name = "pair_charge"
+figure = "pair.charge_error_pct_0"
+max = 0.2
+about = "Charge of channel 0 of two"

@@ -162,6 +162,19 @@ Fix: compare and keep.
 **Comparisons inside `let`.** ngspice reads `<` and `>` in a `.control` line
 as redirection. Fix: `lt`, `gt`, `le` and `ge`.
 
+**A d_cosim port wider than 32 bits.** The first d_cosim wrapper for
+CHANNELS channels had one output vector of 32 x CHANNELS + 2 bits (34 for
+one channel). The system bench at tt with it ran past its 15-minute limit,
+where the same deck had taken 7.3 minutes, and a 14 us stretch of it took
+over 2.5 minutes against 44 seconds. A copy of the old 31-bit wrapper with
+three more output bits, left unbridged, was as slow; with one more bit (32)
+it took 48 seconds. d_cosim's Icarus shim holds one 32-bit vector value for
+each port, so what it passes above bit 31 is not the logic's output, and in
+that wrapper those bits were the sink's two top bits. Fix: every port of
+rtl/benstim_cosim.sv stays within 32 bits (the inputs of up to four
+channels, a status port, and a port for each channel), and the system bench
+at tt gives its earlier figures again (charge error 0.0077638%).
+
 **d_cosim could not open the logic.** A path relative to the project root
 does not hold in the run folder. Fix: the decks name `$ROOT/build/rtl/...`.
 

@@ -6,3 +6,4 @@
 | Model alone | at most 1.5 | 0.7 | % | tt | 0.7 | 0.7 | met on the schematic |
 | Source current | at most 200 | 187 | uA | tt | 187 | 187 | met on the schematic |
 | Sink current | at most 200 | 186 | uA | tt | 186 | 186 | met on the schematic |
+| Charge of channel 0 of two | at most 0.2 | 0.01 | % | tt | 0.01 | 0.01 | met on the schematic |
