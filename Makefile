@@ -10,7 +10,7 @@ CROSSINGS = $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' benche
 CROSSING_BENCHES := unit bias switching comparator compliance trim startup array sink_array
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl arrays layout system model logic flow crossings mc-balance model-mc kit-rules test \
+.PHONY: all rtl arrays layout system model logic flow crossings mc-balance model-mc crosstalk kit-rules test \
 	test-rtl test-generated test-tools test-layout test-kit-rules test-rail-drop test-array-benches test-flow signoff clean
 
 all: rtl layout
@@ -85,6 +85,16 @@ model-mc: rtl layout
 	  --out build/model-mc || status=$$?; \
 	python3 tools/model_mc_table.py build/model-mc/spec/values.csv doc/mismatch.md \
 	  "$$(git rev-parse --short HEAD)" || status=$$?; \
+	exit $$status
+
+# channel 1's DACs switching inside channel 0's phases, idle and kicked
+# runs in one deck, at the three corners outside CI (doc/crosstalk.md);
+# the table is printed even when a run stopped, and a stopped run fails
+# the target
+crosstalk: rtl layout
+	@status=0; signoff sim benches/crosstalk.toml crosstalk --corner tt,ss_cold,ff_hot -j 3 \
+	  --out build/crosstalk || status=$$?; \
+	cat build/crosstalk/spec/table.md || status=1; \
 	exit $$status
 
 # the project's own measurement of LU.b and the wide-line spaces
