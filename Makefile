@@ -118,6 +118,7 @@ test-tools:
 	python3 tests/tools/test_model_bench.py
 	python3 tests/tools/test_model_mc_table.py
 	python3 tests/tools/test_plots.py
+	python3 tests/tools/test_crosstalk_ctl.py
 
 # the flow bench's report reader
 test-flow:
