@@ -307,12 +307,13 @@ doc/NAME_layout.png` from the GDS that `make layout` writes.
     make test       # the project's tests and `signoff run` on each configuration in signoff/
     bash .ci/run    # what CI runs: checks the tools, builds from source, make test
 
-Three records are kept outside CI, because they take longer than CI's aim;
+Four records are kept outside CI, because they take longer than CI's aim;
 each prints its table, misses included:
 
     make crossings  # each block's shortest bench at eight crossings of the ranges (doc/crossings.md)
     make mc-balance # 20 whole-circuit calibrations under mismatch at tt, seed by seed (doc/mismatch.md)
     make model-mc   # the model's block runs and search for 20 seeds at each corner (doc/model_mc.md)
+    make crosstalk  # one channel's DAC edges inside another's phases, at three corners (doc/crosstalk.md)
 
 One bench at one corner, while working:
 
@@ -327,8 +328,8 @@ One bench at one corner, while working:
 | model/ | benstim_rnm.sv, the real-number model of one channel's analog part; benstim_channels_rnm.sv, the logic and CHANNELS model channels, the top that a chip simulation drops in; balance_tb.sv, the model's calibration and pulse that the model bench runs |
 | layout/ | pdac_array.tcl and ndac_array.tcl (the source and sink arrays in Magic Tcl), their placement tables, placement.tcl (the tables' check) and draw.tcl (the painting steps both scripts share) |
 | flow/ | the logic's OpenROAD flow: config.mk, constraint.sdc, run_flow.sh (the `flow` bench), sta.tcl (timing at one corner) and figures.py (the reports' reader) |
-| benches/ | ngspice decks: system, balance, trim, compliance, ripple, iq, startup, comparator, switching, bias, unit, array, sink_array; rail_drop.py, the DC deck of a drawn array's supply rail and of the sink's path to the star, with rail_drop_gm.sp, the sink's gm/I at the corner; model.py with model_cal.sp and model_blocks.sp (the `model` bench); logic.sh (the `logic` bench); harness.inc, the whole-circuit decks' common part, and counts.sv, which `make` runs into build/rtl/counts.inc so that the decks take their stim and stop times from the logic's own counts; crossings.toml, mc_balance.toml and model_mc.toml, the configurations of the records kept outside CI |
+| benches/ | ngspice decks: system, balance, trim, compliance, ripple, iq, startup, comparator, switching, bias, unit, array, sink_array; rail_drop.py, the DC deck of a drawn array's supply rail and of the sink's path to the star, with rail_drop_gm.sp, the sink's gm/I at the corner; model.py with model_cal.sp and model_blocks.sp (the `model` bench); logic.sh (the `logic` bench); harness.inc, the whole-circuit decks' common part, and counts.sv, which `make` runs into build/rtl/counts.inc so that the decks take their stim and stop times from the logic's own counts; crosstalk.sp with crosstalk.ctl, the two-channel deck of make crosstalk; crossings.toml, mc_balance.toml, model_mc.toml and crosstalk.toml, the configurations of the records kept outside CI |
 | signoff/ | benstim.toml (the project's configuration), benstim.limits.toml (an equal copy of the locked limits), pdac_array.toml and ndac_array.toml (each drawn array alone), pending (open items) |
 | tests/ | rtl/ and logic/: the logic's unit bench and its benches around the model, one channel and four; flow/: the flow reader's tests; faults/: planted faults that signoff applies to a copy; layout/: the placement check's tests; tools/ and cases/: tests of the scripts and benches and their inputs; tally.py, the Python tests' shared check |
 | tools/ | results_table.py puts signoff's own results table into this README and the datasheet; plot_*.py draw the PNGs under doc/; kit_rules.py measures LU.b and the wide-line spaces of a GDS; mc_table.py and model_mc_table.py print the seed tables of `make mc-balance` and `make model-mc` |
-| doc/ | datasheet.md; design_review.rst (the findings on the plan, their status today and the bench times); sizing.md (unit sizing); crossings.md, mismatch.md and model_mc.md (the records outside CI); failures.md; attempts/ (a budget still missed, with its three attempts); the PNG plots |
+| doc/ | datasheet.md; design_review.rst (the findings on the plan, their status today and the bench times); sizing.md (unit sizing); crossings.md, mismatch.md, model_mc.md and crosstalk.md (the records outside CI); failures.md; attempts/ (a budget still missed, with its three attempts); the PNG plots |

@@ -245,6 +245,20 @@ as the running span ends, so a stim waits at most three spans (150 cycles)
 and four busy channels can each pulse at 5 kHz. Every stim edge at a
 nonzero amplitude gives exactly one pulse or one flag.
 
+**Crosstalk on the shared rails.** One channel's DAC edge inside another
+channel's phase moves that phase's charge, and this is why the spans never
+overlap. With bias_dist and the two channels of ip/channel_pair.sp on
+transistors (benches/crosstalk.sp, both arrays extracted, the controls
+from bench sources), the near channel's sink turning on 10 us into the far
+channel's cathodic phase adds 0.68% to that phase's charge at tt, and
+0.58% to 0.78% over tt, ss_cold and ff_hot. Its source turning on in the
+anodic phase adds 0.32% to 0.33%. Both are above the 0.2% that the
+sub-step trim is held to. When the same DAC turns off again inside the
+phase, the off edge gives nearly all of it back (0.006% to 0.022% net),
+but a pulse started inside another channel's phase leaves its edges
+unpaired. These figures are from `make crosstalk` at commit 70ceefb, at
+tt, ss_cold and ff_hot (doc/crosstalk.md).
+
 **Recalibration.** The search trims the balance at start-up only, and
 what moves after it is the balance's dependence on supply and temperature.
 The host knows where a pulse train ends, so a rising edge on recal
