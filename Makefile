@@ -10,7 +10,8 @@ CROSSINGS = $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' benche
 CROSSING_BENCHES := unit bias switching comparator compliance trim startup array sink_array
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl arrays layout system model logic flow crossings mc-balance model-mc four pair-mc kit-rules test \
+.PHONY: all rtl arrays layout system model logic flow crossings mc-balance model-mc four pair-mc crosstalk \
+	kit-rules test \
 	test-rtl test-generated test-tools test-layout test-kit-rules test-rail-drop test-array-benches test-flow signoff clean
 
 all: rtl layout
@@ -99,6 +100,16 @@ pair-mc: rtl layout
 	python3 tools/pair_mc_table.py build/pair-mc/spec/values.csv "$$(git rev-parse --short HEAD)" || status=$$?; \
 	exit $$status
 
+# channel 1's DACs switching inside channel 0's phases, idle and kicked
+# runs in one deck, at the three corners outside CI (doc/crosstalk.md);
+# the table is printed even when a run stopped, and a stopped run fails
+# the target
+crosstalk: rtl layout
+	@status=0; signoff sim benches/crosstalk.toml crosstalk --corner tt,ss_cold,ff_hot -j 3 \
+	  --out build/crosstalk || status=$$?; \
+	cat build/crosstalk/spec/table.md || status=1; \
+	exit $$status
+
 # the project's own measurement of LU.b and the wide-line spaces
 kit-rules: layout
 	@set -e; for gds in $(GDS); do $(PYTHON_EXE) tools/kit_rules.py $$gds; done
@@ -122,6 +133,7 @@ test-tools:
 	python3 tests/tools/test_plots.py
 	python3 tests/tools/test_channels_ctl.py
 	python3 tests/tools/test_pair_mc_table.py
+	python3 tests/tools/test_crosstalk_ctl.py
 
 # the flow bench's report reader
 test-flow:
