@@ -89,9 +89,10 @@ model-mc: rtl layout
 	exit $$status
 
 # the four-channel top at the three corners, outside CI (doc/four.md): each
-# run is four channels for 320 us, about 60 CPU minutes
+# run of four is four channels for 320 us, about 67 CPU minutes, and the
+# bias's start-up with four channels (startup4) takes 3 to 11 minutes a ramp
 four: rtl layout
-	signoff sim benches/four.toml four --corner tt,ss_cold,ff_hot -j 3 --out build/four
+	signoff sim benches/four.toml four startup4 --corner tt,ss_cold,ff_hot -j 4 --out build/four
 
 # the pair bench over 4 mismatch seeds at typical, channel 0 searching beside
 # channel 1 and held off, outside CI (doc/pair_mc.md); misses are in the table

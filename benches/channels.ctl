@@ -21,12 +21,13 @@ let first_decision_us = (t_dec1 - t90) * 1e6
 echo "first_decision_us = $&first_decision_us"
 
 * bias rails as the first window opens, against their idle values
-* Idle: the bias up and every DAC still off, the microsecond before channel
-* 0's DACs turn on in the settle wait (it is the first to turn on).
+* Idle: every DAC and comparator off since the search's end, the 0.5 us
+* before the stim edge. The decks give the stim 8 us after cal_done, so that
+* the search's turn-off kick has gone; the microsecond before the first
+* turn-on would do only if the bias had settled from power-up by then.
 meas tran t_window when v(c0_rst)=$&half fall=1
-meas tran t_turn_on when v(c0_snk4)=$&half rise=1
-let idle0 = t_turn_on - 1.1u
-let idle1 = t_turn_on - 0.1u
+let idle0 = tstim_cs - 0.6u
+let idle1 = tstim_cs - 0.1u
 foreach rail vbn vcn vbp vcp
   unlet at_window idle
   meas tran at_window find v({$rails_at}$rail) at=$&t_window
@@ -68,7 +69,7 @@ foreach c $channels
 
   * phases from the channel's electrode switch control
   unlet t_cat_on t_cat_off t_an_on t_an_off q_cat q_an i_cat i_an t_dump
-  unlet charge_error_pct settled_imbalance_pct wait_cycles
+  unlet charge_error_pct settled_imbalance_pct latency_cycles
   meas tran t_cat_on when v(c{$c}_el)=$&half rise=1
   meas tran t_cat_off when v(c{$c}_el)=$&half fall=1
   meas tran t_an_on when v(c{$c}_el)=$&half rise=2
@@ -90,14 +91,33 @@ foreach c $channels
   meas tran i_an avg i(vsense{$c}) from=$&s0 to=$&s1
   let settled_imbalance_pct = (abs(i_an) - abs(i_cat)) / abs(i_cat) * 100
 
-  * wait: clock cycles from the stim edge to the first dump cycle
+  * latency: clock cycles from the stim edge to the first dump cycle
   meas tran t_dump when v(c{$c}_snk4)=$&half rise=1 td=$&t_stim
-  let wait_cycles = floor((t_dump - t_stim) / 1u + 0.5)
+  unlet latency_{$c}
+  let latency_cycles = floor((t_dump - t_stim) / 1u + 0.5)
+  let latency_{$c} = latency_cycles
 
   echo "trim_code_{$c} = $&trim_code"
   echo "trim_frac_{$c} = $&trim_frac"
   echo "charge_error_pct_{$c} = $&charge_error_pct"
   echo "settled_imbalance_pct_{$c} = $&settled_imbalance_pct"
+  echo "latency_cycles_{$c} = $&latency_cycles"
+end
+
+* wait: each channel's latency beyond the shortest, the cycles it was held
+* while other channels' spans ran
+let shortest = 1e9
+foreach c $channels
+  unlet this
+  let this = latency_{$c}
+  if this lt shortest
+    let shortest = this
+  end
+end
+foreach c $channels
+  unlet this wait_cycles
+  let this = latency_{$c}
+  let wait_cycles = this - shortest
   echo "wait_cycles_{$c} = $&wait_cycles"
 end
 .endc

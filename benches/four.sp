@@ -4,6 +4,8 @@ four: benstim4 calibrated in lockstep, then all four stims at one edge
 * another, the last waiting for three spans. Iq is read between pulses, once
 * channel 3's shorting phase has ended.
 .include benches/supplies.inc
+* the stim 8 us after cal_done: the rails' idle values are read as it rises
+.param stim_delay=8.2
 .include ip/benstim4.sp
 .param tstop={tstim1 + (3 * span_cycles + pulse_cycles + 12) * 1u}
 .csparam tstop_cs = {tstop}

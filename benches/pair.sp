@@ -5,6 +5,8 @@ pair: two star-fed channels on one bias, calibrated in lockstep, then two stims 
 * weaker source, 3 always the stronger) and their controls go nowhere.
 * Both stims rise at one edge: channel 0's pulse runs, channel 1's waits.
 .include benches/supplies.inc
+* the stim 8 us after cal_done: the rails' idle values are read as it rises
+.param stim_delay=8.2
 .include ip/channel_pair.sp
 .param tstop={tstim1 + (span_cycles + pulse_cycles - short_cycles + 6.8) * 1u}
 .csparam tstop_cs = {tstop}

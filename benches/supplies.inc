@@ -13,14 +13,15 @@ XMB2 iref bref vdd vdd sg13_hv_pmos w=40u l=4u ng=4
 
 * clock, reset, stim and fine, through 1 kOhm
 * Stim rises 3.7 us after cal_done at VDD = 3.0 V, where reset is released
-* last; the logic's own counts (build/rtl/counts.inc, from make rtl) give the
-* search's and the pulse's lengths. A deck that sets pulses to 2 or 3 gets a
-* stim edge 5 us after each pulse ends. fine rises at tfine; by default it is
-* set from the start.
+* last, or later with a longer stim_delay; the logic's own counts
+* (build/rtl/counts.inc, from make rtl) give the search's and the pulse's
+* lengths. A deck that sets pulses to 2 or 3 gets a stim edge 5 us after
+* each pulse ends. fine rises at tfine; by default it is set from the start.
 .include $ROOT/build/rtl/counts.inc
 .param pulses=1
 .param tfine=1n
-.param tstim1={tramp + (search_cycles + 3.2) * 1u}
+.param stim_delay=3.2
+.param tstim1={tramp + (search_cycles + stim_delay) * 1u}
 .param tstim2={tstim1 + (pulse_cycles + 5) * 1u}
 .param tstim3={tstim2 + (pulse_cycles + 5) * 1u}
 .param tstim2_at={pulses >= 2 ? tstim2 : 1}

@@ -58,14 +58,17 @@ check("known: channel 1 charge error 0.9/180", near(figures, "charge_error_pct_1
 check("known: settled imbalance keeps its sign",
       near(figures, "settled_imbalance_pct_0", 0.10753, 2e-4)
       and near(figures, "settled_imbalance_pct_1", -0.5, 2e-4), figures)
-check("known: waits 3 and 53 cycles",
-      near(figures, "wait_cycles_0", 3, 0) and near(figures, "wait_cycles_1", 53, 0), figures)
+check("known: latencies 3 and 53 cycles from the stim edge",
+      near(figures, "latency_cycles_0", 3, 0) and near(figures, "latency_cycles_1", 53, 0), figures)
+check("known: waits 0 and 50 cycles beyond the shortest latency",
+      near(figures, "wait_cycles_0", 0, 0) and near(figures, "wait_cycles_1", 50, 0), figures)
 
 # the channels listed the other way round: the same figure under each name
 result, swapped = run(known.replace("set channels = ( 0 1 )", "set channels = ( 1 0 )"))
 check("order: each channel keeps its figures",
       all(swapped.get(name) == figures.get(name)
-          for name in ("charge_error_pct_0", "charge_error_pct_1", "wait_cycles_0", "wait_cycles_1")),
+          for name in ("charge_error_pct_0", "charge_error_pct_1", "latency_cycles_0", "latency_cycles_1",
+                 "wait_cycles_0", "wait_cycles_1")),
       swapped)
 
 # channel 1's phases missing: no figure of channel 0 may stand in for it
@@ -75,5 +78,12 @@ check("missing: channel 1 gets no charge error",
       not near(missing, "charge_error_pct_1", 0.10753, 1) and not near(missing, "charge_error_pct_1", 0.5, 1),
       missing)
 check("missing: channel 0 still measured", near(missing, "charge_error_pct_0", 0.10753, 2e-4), missing)
+
+# channel 1's dump missing after the stim: no latency, and no wait of channel 0's
+result, no_dump = run(re.sub(r"^Vsnk1 .*$", "Vsnk1 c1_snk4 0 pwl(0 0 20.5u 0 20.502u 1.2 85.5u 1.2 85.502u 0)",
+                             known, flags=re.MULTILINE))
+check("no dump: channel 1 gets no latency", "latency_cycles_1" in no_dump
+      and not near(no_dump, "latency_cycles_1", 3, 100), no_dump)
+check("no dump: channel 1 gets no wait", not near(no_dump, "wait_cycles_1", 0, 100), no_dump)
 
 finish()

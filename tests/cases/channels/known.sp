@@ -1,12 +1,13 @@
 channels.ctl on stand-in waveforms of known figures
 * Two channels: channel 0 at code 16 + 6/8, 0.2 uA strong in its anodic
-* phase (charge error 0.2/186 = 0.10753%), waiting 3 cycles; channel 1 at
-* 15 + 3/8, 0.9 uA weak (0.5%), waiting 53. Search from release at 9.09 us
+* phase (charge error 0.2/186 = 0.10753%), its dump 3 cycles after the
+* stim; channel 1 at 15 + 3/8, 0.9 uA weak (0.5%), its dump 53 cycles after
+* the stim, so held 50. Search from release at 9.09 us
 * to cal_done at 85.504 us: 77 cycles; first decision 24.5 us after VDD's
-* 90%; rails at the window (32.5 us) against idle (the microsecond before
-* channel 0's turn-on at 18.5 us): +0.05, -1, +0.02 and +0.7 mV, a step after
-* the stim that neither window sees. Each channel's SNK4 is on through the
-* search as well as in its dump.
+* 90%; rails at the window (32.5 us) against idle (the 0.5 us before the
+* stim at 88.7 us): +0.05, -1, +0.02 and +0.7 mV; VBN's start-up tail before
+* the first turn-on and its step after the stim are in neither. Each
+* channel's SNK4 is on through the search as well as in its dump.
 .csparam tstim_cs = 88.7e-6
 .csparam tstop_cs = 250e-6
 Vddl vddl 0 1.2
@@ -15,7 +16,7 @@ Vrst rst_n 0 pwl(0 0 9.09u 0 9.092u 1.2)
 Vdone cal_done 0 pwl(0 0 85.504u 0 85.506u 1.2)
 Vclk c0_cmpclk 0 pwl(0 0 33.5u 0 33.502u 1.2 34u 1.2 34.002u 0)
 Vwin c0_rst 0 pwl(0 1.2 32.5u 1.2 32.502u 0)
-Vbn vbn 0 pwl(0 0.8 32u 0.8 32.4u 0.80005 32.6u 0.80005 33u 0.8 88.8u 0.8 88.9u 0.9)
+Vbn vbn 0 pwl(0 0.83 17u 0.81 20u 0.8 32u 0.8 32.4u 0.80005 32.6u 0.80005 33u 0.8 88.8u 0.8 88.9u 0.9)
 Vcn vcn 0 pwl(0 1.1 32u 1.1 32.4u 1.099 32.6u 1.099 33u 1.1)
 Vbp vbp 0 pwl(0 2.3 32u 2.3 32.4u 2.30002 32.6u 2.30002 33u 2.3)
 Vcp vcp 0 pwl(0 2.0 32u 2.0 32.4u 2.0007 32.6u 2.0007 33u 2.0)
