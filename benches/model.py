@@ -11,9 +11,10 @@ $SIGNOFF_NETLIST (the blocks, the source array extracted):
     circuit with the logic in d_cosim; the code and fraction that their
     search kept.
  2. benches/model_blocks.sp, its tcode set to that code: each group's current,
-    the output current against the electrode voltage, the shorting switch and
-    the calibration node's capacitance; and the transistors' full-scale
-    currents at their code.
+    the output current against the electrode voltage, the shorting switch,
+    the calibration node's capacitance and the charge of a trim step by one
+    code across each carry; and the transistors' full-scale currents at their
+    code.
  3. benches/comparator.sp: the comparator's threshold (offset_mv).
  4. model_params.txt from these, then model/balance_tb.sv in Icarus: the logic,
     unchanged, calibrates against model/benstim_rnm.sv and runs two full-scale
@@ -43,7 +44,9 @@ Prints figures as 'name = number' (signoff reads them as model.NAME):
   and the parameters: isnk_fs_ua, isrc_fs_ua (trim 10000, CTR on),
   c_caln_pf, v_os_mv, g_snk_pct_per_v, g_src_pct_per_v, vk_snk_v, vk_src_v,
   r_sh_ohm, settle_pct (the largest change of a state's current over its
-  last microsecond), and cpu_s (this run's simulators' CPU time).
+  last microsecond), step_up0_fc .. step_up4_fc and step_dn0_fc ..
+  step_dn4_fc (a step's charge over its two microseconds, by the carry's
+  length), and cpu_s (this run's simulators' CPU time).
 Exits non-zero when a simulation fails or a figure is missing or garbled.
 
 With --blocks-only (the bench model_alone, and make model-mc) step 1 is left
@@ -69,6 +72,8 @@ FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 PARAMETER_NAMES = ["vdd", "i_n0", "i_n1", "i_n2", "i_n3", "i_n4", "i_ctr", "i_p0", "i_p1",
                    "i_p2", "i_p3", "i_p4", "i_t0", "i_t1", "i_t2", "i_t3", "i_t4", "g_snk",
                    "g_src", "vk_snk", "vk_src", "c_caln", "v_os", "r_sh"]
+PARAMETER_NAMES += [f"q_{direction}{j}{part}" for direction in ("up", "dn")
+                    for part in ("", "_next") for j in range(5)]
 # the compliance fit and knee: the linear part over VMID +- 0.6 V (the main
 # compliance row's span); a knee where the current is 1% below that line,
 # which knee(x) = 1 - (1 - x)^2 reaches at x = 0.9
@@ -216,7 +221,40 @@ def swing(sweep, vdd, column, where):
     return b / a, headroom / KNEE_X
 
 
-def model_parameters(vdd, g, snk, src, blocks, offset_v):
+def carry(code):
+    """trailing ones of a code: the carry's length of a step from it up by one"""
+    j = 0
+    while j < 5 and code >> j & 1:
+        j += 1
+    return j
+
+
+def trim_steps(steps, where):
+    """each step's charge beyond the settled current in its first and second
+    microsecond, {(direction, j): (first, second)} with direction "up" or
+    "dn" and j the carry's length, from the rows 'from to q_first q_second
+    q_settled' (C, each over one microsecond); steps of none or of more than
+    one code settle the bench and are passed over"""
+    found = {}
+    for before, after, first, second, settled in steps:
+        if before != round(before) or after != round(after) or not 0 <= min(before, after) \
+                or max(before, after) > 31:
+            raise BenchError(f"{where}: a step from {before:g} to {after:g}")
+        before, after = round(before), round(after)
+        if abs(after - before) != 1:
+            continue
+        key = ("up" if after > before else "dn", carry(min(before, after)))
+        if key in found:
+            raise BenchError(f"{where}: two steps {key[0]} with a carry of {key[1]}")
+        found[key] = (first - settled, second - settled)
+    missing = [f"{direction} {j}" for direction in ("up", "dn") for j in range(5)
+               if (direction, j) not in found]
+    if missing:
+        raise BenchError(f"{where}: no step with the carry {', '.join(missing)}")
+    return found
+
+
+def model_parameters(vdd, g, snk, src, blocks, offset_v, steps):
     """the parameter file's values, by name"""
     values = {"vdd": vdd, "i_ctr": g["i_ctr"], "g_snk": snk[0], "vk_snk": snk[1],
               "g_src": src[0], "vk_src": src[1], "c_caln": blocks["c_caln"],
@@ -225,6 +263,9 @@ def model_parameters(vdd, g, snk, src, blocks, offset_v):
         values[f"i_n{k}"] = g["i_n"][k]
         values[f"i_p{k}"] = g["i_p"][k]
         values[f"i_t{k}"] = g["i_t"][k]
+    for (direction, j), (first, second) in steps.items():
+        values[f"q_{direction}{j}"] = first
+        values[f"q_{direction}{j}_next"] = second
     return values
 
 
@@ -396,13 +437,14 @@ def main(blocks_only):
     blocks = figures(text, ["r_sh", "c_caln"], "model_blocks")
     if blocks["r_sh"] <= 0 or blocks["c_caln"] <= 0:
         raise BenchError(f"model_blocks: r_sh {blocks['r_sh']:g}, c_caln {blocks['c_caln']:g}")
+    steps = trim_steps(rows(text, "step", 5, "model_blocks"), "model_blocks")
 
     # 3. the comparator's threshold
     text = ngspice(folder, "comparator", deck_text("benches/comparator.sp", header, netlist))
     offset_v = figures(text, ["offset_mv"], "comparator")["offset_mv"] * 1e-3
 
     # 4. the model
-    values = model_parameters(vdd, g, snk, src, blocks, offset_v)
+    values = model_parameters(vdd, g, snk, src, blocks, offset_v, steps)
     parameters = folder / "model_params.txt"
     write_parameters(parameters, values, f"corner {corner}, mismatch seed {seed}, "
                      f"VDD {vdd:g} V")
@@ -428,6 +470,8 @@ def main(blocks_only):
         "vk_src_v": values["vk_src"],
         "r_sh_ohm": values["r_sh"],
         "settle_pct": g["settle_pct"],
+        **{f"step_{direction}{j}_fc": (first + second) * 1e15
+           for (direction, j), (first, second) in sorted(steps.items())},
         "cpu_s": cpu.ru_utime + cpu.ru_stime,
     }
     if blocks_only:

@@ -18,14 +18,20 @@ model_blocks: the real-number model's figures from the blocks
 * back to VMID; so each side reaches its knee from the working side, as an
 * electrode's voltage does in a phase (swept the other way, from a crushed
 * output, the sink read 3% high near 0.25 V while its mid nodes recharged). Then the shorting
-* switch alone, with ELEC at VMID + 0.1 V and VMID - 0.1 V. Last, both DACs
+* switch alone, with ELEC at VMID + 0.1 V and VMID - 0.1 V. Then both DACs
 * at full scale (trim 10000, CTR) into CALN through the calibration switch,
 * the comparator enabled, while the reset switches open for 1 us and then
-* again until the run ends, with
+* again for 0.5 us, with
 * a bench current Itest of +20 uA, then -20 uA, into CALN; each window's
 * slope is read from VMID + 0.1 V to VMID + 0.5 V (and the mirror image), so
 * the DACs' own imbalance and output conductance cancel:
 *   C_caln = 40 uA / (slope+ - slope-)
+* Last, both DACs at full scale into ELEC at VMID again while the trim steps
+* by one code, 4 us a step: up and down across each carry, from bit 0
+* (16-17-16) to bit 4 (16-15-16), the other codes reached in a settling
+* step. Each step prints the charge into ELEC in its first and second
+* microsecond and over its last one, the settled current:
+*   step: from to q_first q_second q_settled
 .include ip/ndac.sp
 .include ip/pdac.sp
 .param tcode=16
@@ -53,17 +59,23 @@ Xcmp vdd vss vbp caln refn vss cmpen cmpo comparator
 .param t0=12u ts=5u tsw={t0 + 19 * ts + 2u} tout=3u tacross=15u tr=20n
 .param tside={2 * tout + tacross + 3u}
 .param tsh={tsw + 2 * tside} tcal={tsh + 2u}
+.param tstep={tcal + 7.5u} tk=4u
 * segments g: 0-18 the states, 19 idle, 20 sink sweep, 21 source sweep,
-* 22 shorting switch, 23 CALN windows; each DAC line goes from its level in
-* segment g - 1 to its level in g over the first tr of g
-.func seg(t) {t < t0 ? -1 : (t < t0 + 19 * ts ? floor((t - t0) / ts) : (t < tsw ? 19 : (t < tsw + tside ? 20 : (t < tsh ? 21 : (t < tcal ? 22 : 23)))))}
-.func segstart(g) {g < 18.5 ? t0 + g * ts : (g < 19.5 ? t0 + 19 * ts : (g < 20.5 ? tsw : (g < 21.5 ? tsw + tside : (g < 22.5 ? tsh : tcal))))}
+* 22 shorting switch, 23 CALN windows, 24-37 trim steps; each DAC line goes
+* from its level in segment g - 1 to its level in g over the first tr of g
+.func seg(t) {t < t0 ? -1 : (t < t0 + 19 * ts ? floor((t - t0) / ts) : (t < tsw ? 19 : (t < tsw + tside ? 20 : (t < tsh ? 21 : (t < tcal ? 22 : (t < tstep ? 23 : 24 + floor((t - tstep) / tk)))))))}
+.func segstart(g) {g < 18.5 ? t0 + g * ts : (g < 19.5 ? t0 + 19 * ts : (g < 20.5 ? tsw : (g < 21.5 ? tsw + tside : (g < 22.5 ? tsh : (g < 23.5 ? tcal : tstep + (g - 24) * tk)))))}
 .func edge(t) {min(1, max(0, (t - segstart(seg(t))) / tr))}
 .func bit(code, k) {floor(code / pwr(2, k)) - 2 * floor(code / pwr(2, k + 1))}
-.func ncode(g) {g > -0.5 && g < 4.5 ? pwr(2, g) : (abs(g - 16) < 0.5 || abs(g - 20) < 0.5 || abs(g - 23) < 0.5 ? 31 : 0)}
-.func ccode(g) {abs(g - 5) < 0.5 || abs(g - 17) < 0.5 || abs(g - 18) < 0.5 || abs(g - 23) < 0.5 ? 1 : 0}
-.func pcode(g) {g > 5.5 && g < 10.5 ? pwr(2, g - 6) : (abs(g - 17) < 0.5 || abs(g - 18) < 0.5 || abs(g - 21) < 0.5 || abs(g - 23) < 0.5 ? 31 : 0)}
-.func qcode(g) {g > 10.5 && g < 15.5 ? pwr(2, g - 11) : (abs(g - 17) < 0.5 || abs(g - 21) < 0.5 || abs(g - 23) < 0.5 ? 16 : (abs(g - 18) < 0.5 ? tcode : 0))}
+* trim steps: two settling steps at 16, then 17 18 17 16 15 16 (bits 0, 1, 4),
+* 19 20 19 (bit 2) and 23 24 23 (bit 3)
+.func stepcode(h) {h < 1.5 ? 16 : (h < 2.5 ? 17 : (h < 3.5 ? 18 : (h < 4.5 ? 17 : (h < 5.5 ? 16 : (h < 6.5 ? 15 : (h < 7.5 ? 16 : (h < 8.5 ? 19 : (h < 9.5 ? 20 : (h < 10.5 ? 19 : (h < 11.5 ? 23 : (h < 12.5 ? 24 : 23)))))))))))}
+.func ncode(g) {g > -0.5 && g < 4.5 ? pwr(2, g) : (abs(g - 16) < 0.5 || abs(g - 20) < 0.5 || g > 22.5 ? 31 : 0)}
+.func ccode(g) {abs(g - 5) < 0.5 || abs(g - 17) < 0.5 || abs(g - 18) < 0.5 || g > 22.5 ? 1 : 0}
+.func pcode(g) {g > 5.5 && g < 10.5 ? pwr(2, g - 6) : (abs(g - 17) < 0.5 || abs(g - 18) < 0.5 || abs(g - 21) < 0.5 || g > 22.5 ? 31 : 0)}
+* ngspice finds no user function inside a ternary's branch, so stepcode is
+* added outside one
+.func qcode(g) {(g > 10.5 && g < 15.5 ? pwr(2, g - 11) : (abs(g - 17) < 0.5 || abs(g - 21) < 0.5 || abs(g - 23) < 0.5 ? 16 : (abs(g - 18) < 0.5 ? tcode : 0))) + (g > 23.5 ? 1 : 0) * stepcode(g - 24)}
 .func nline(t, k) {bit(ncode(seg(t) - 1), k) + (bit(ncode(seg(t)), k) - bit(ncode(seg(t) - 1), k)) * edge(t)}
 .func cline(t) {ccode(seg(t) - 1) + (ccode(seg(t)) - ccode(seg(t) - 1)) * edge(t)}
 .func pline(t, k) {bit(pcode(seg(t) - 1), k) + (bit(pcode(seg(t)), k) - bit(pcode(seg(t) - 1), k)) * edge(t)}
@@ -80,7 +92,14 @@ Vbrk brk 0 pwl(0 0 {t0} 0 {t0 + tr} 1 {t0 + 1 * ts} 1 {t0 + 1 * ts + tr} 0 {t0 +
 + {t0 + 14 * ts + tr} 1 {t0 + 15 * ts} 1 {t0 + 15 * ts + tr} 0 {t0 + 16 * ts} 0
 + {t0 + 16 * ts + tr} 1 {t0 + 17 * ts} 1 {t0 + 17 * ts + tr} 0 {t0 + 18 * ts} 0
 + {t0 + 18 * ts + tr} 1 {t0 + 19 * ts} 1 {t0 + 19 * ts + tr} 0 {tsw} 0 {tsw + tr} 1 {tsw + tside} 1
-+ {tsw + tside + tr} 0 {tsh} 0 {tsh + tr} 1 {tcal} 1 {tcal + tr} 0)
++ {tsw + tside + tr} 0 {tsh} 0 {tsh + tr} 1 {tcal} 1 {tcal + tr} 0
++ {tstep} 0 {tstep + tr} 1 {tstep + 1 * tk} 1 {tstep + 1 * tk + tr} 0 {tstep + 2 * tk} 0
++ {tstep + 2 * tk + tr} 1 {tstep + 3 * tk} 1 {tstep + 3 * tk + tr} 0 {tstep + 4 * tk} 0
++ {tstep + 4 * tk + tr} 1 {tstep + 5 * tk} 1 {tstep + 5 * tk + tr} 0 {tstep + 6 * tk} 0
++ {tstep + 6 * tk + tr} 1 {tstep + 7 * tk} 1 {tstep + 7 * tk + tr} 0 {tstep + 8 * tk} 0
++ {tstep + 8 * tk + tr} 1 {tstep + 9 * tk} 1 {tstep + 9 * tk + tr} 0 {tstep + 10 * tk} 0
++ {tstep + 10 * tk + tr} 1 {tstep + 11 * tk} 1 {tstep + 11 * tk + tr} 0 {tstep + 12 * tk} 0
++ {tstep + 12 * tk + tr} 1 {tstep + 13 * tk} 1 {tstep + 13 * tk + tr} 0)
 Rbrk brk 0 1Meg
 * DAC controls at 3.3 V levels through 1 kOhm
 Bn0 n0s 0 v = v(vdd) * nline(time, 0)
@@ -99,15 +118,15 @@ Bq1 q1s 0 v = v(vdd) * qline(time, 1)
 Bq2 q2s 0 v = v(vdd) * qline(time, 2)
 Bq3 q3s 0 v = v(vdd) * qline(time, 3)
 Bq4 q4s 0 v = v(vdd) * qline(time, 4)
-* switch controls: EL on until tsh, SH on from tsh to tcal, CAL and the
-* comparator's enable on from tcal, RST on but for the two CALN windows
-* (tcal + 4 us for 1 us, and from tcal + 7 us to the end)
-Vel els 0 pwl(0 0 10u {vdd} {tsh} {vdd} {tsh + tr} 0)
+* switch controls: EL on until tsh and from tstep, SH on from tsh to tcal,
+* CAL and the comparator's enable on from tcal to tstep, RST on but for the
+* two CALN windows (tcal + 4 us for 1 us, and tcal + 7 us for 0.5 us)
+Vel els 0 pwl(0 0 10u {vdd} {tsh} {vdd} {tsh + tr} 0 {tstep} 0 {tstep + tr} {vdd})
 Vsh shs 0 pwl(0 0 {tsh} 0 {tsh + tr} {vdd} {tcal} {vdd} {tcal + tr} 0)
-Vcal cals 0 pwl(0 0 {tcal} 0 {tcal + tr} {vdd})
-Ven cmpens 0 pwl(0 0 {tcal} 0 {tcal + tr} {vdd})
+Vcal cals 0 pwl(0 0 {tcal} 0 {tcal + tr} {vdd} {tstep} {vdd} {tstep + tr} 0)
+Ven cmpens 0 pwl(0 0 {tcal} 0 {tcal + tr} {vdd} {tstep} {vdd} {tstep + tr} 0)
 Vrst rsts 0 pwl(0 0 10u {vdd} {tcal + 4u} {vdd} {tcal + 4u + tr} 0 {tcal + 5u} 0 {tcal + 5u + tr} {vdd}
-+ {tcal + 7u} {vdd} {tcal + 7u + tr} 0)
++ {tcal + 7u} {vdd} {tcal + 7u + tr} 0 {tstep} 0 {tstep + tr} {vdd})
 Rn0 n0s n0 1k
 Rn1 n1s n1 1k
 Rn2 n2s n2 1k
@@ -137,7 +156,8 @@ Rrst rsts rst 1k
 Rrstb rstbs rstb 1k
 Erstb rstbs 0 vdd rsts 1
 Ren cmpens cmpen 1k
-Itest 0 caln pwl(0 0 {tcal + 3u} 0 {tcal + 3.02u} 20u {tcal + 6u} 20u {tcal + 6.02u} -20u)
+Itest 0 caln pwl(0 0 {tcal + 3u} 0 {tcal + 3.02u} 20u {tcal + 6u} 20u {tcal + 6.02u} -20u
++ {tstep} -20u {tstep + tr} 0)
 
 * electrode: VMID through the states; each sweep out to the side's easy end,
 * across, and back; VMID +- 0.1 V for the shorting switch; VMID through the windows
@@ -152,12 +172,13 @@ Velec elec 0 pwl(0 0 10u {vdd/2} {tsw} {vdd/2}
 * KLU solver: less CPU time than with ngspice's default, SPARSE 1.3 (DR9);
 * a 100 ns step limit, the control edges being PWL corners: every block
 * figure within 0.2% of the 50 ns run's at the three corners, and the
-* model's codes, fractions and imbalances within 0.001 pp (doc/failures.md)
+* model's codes, fractions and imbalances within 0.001 pp (doc/failures.md);
+* the trim steps' charges within 36 fC of a 20 ns run's at tt
 .option method=gear reltol=1e-4 klu
-.tran 100n {tcal + 7.5u}
+.tran 100n {tstep + 14 * tk}
 
 .control
-save i(velec) v(elec) v(vdd) v(vmid) v(caln)
+save i(velec) v(elec) v(vdd) v(vmid) v(caln) v(q0) v(q1) v(q2) v(q3) v(q4)
 run
 * times as the deck sets them
 let t0 = 12u
@@ -222,5 +243,45 @@ let c_caln = 40u / (slope_up - slope_down)
 echo "slope_up = $&slope_up"
 echo "slope_down = $&slope_down"
 echo "c_caln = $&c_caln"
+
+* trim steps: "step: from to q_first q_second q_settled", the codes read
+* from the trim lines half a microsecond either side of the step
+let tstep = tcal + 7.5u
+let tk = 4u
+let half = vdd_v / 2
+let h = 1
+while h lt 14
+  let te = tstep + h * tk
+  let before = 0
+  let after = 0
+  let k = 0
+  while k lt 5
+    let tb = te - 0.5u
+    unlet lb
+    meas tran lb find v(q$&k) at=$&tb
+    if lb gt half
+      let before = before + 2 ^ k
+    end
+    let tb = te + 0.5u
+    unlet la
+    meas tran la find v(q$&k) at=$&tb
+    if la gt half
+      let after = after + 2 ^ k
+    end
+    let k = k + 1
+  end
+  let ta = te + 1u
+  let tb = te + 2u
+  unlet qa
+  meas tran qa integ i(velec) from=$&te to=$&ta
+  unlet qb
+  meas tran qb integ i(velec) from=$&ta to=$&tb
+  let ta = te + tk - 1.05u
+  let tb = te + tk - 0.05u
+  unlet qs
+  meas tran qs integ i(velec) from=$&ta to=$&tb
+  echo "step: $&before $&after $&qa $&qb $&qs"
+  let h = h + 1
+end
 .endc
 .end

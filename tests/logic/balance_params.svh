@@ -1,7 +1,8 @@
 // A parameter file of the real-number model for the logic benches (included
 // inside a module): its source groups put the balance point B between two
 // codes, sum I_p + t I_u - I_ctr = sum I_n + (t - B) I_u, with I_u = unit,
-// and its slopes are the transistors' at tt.
+// its slopes are the transistors' at tt, and a trim step moves no charge of
+// its own, so the search's fraction is where B lies.
 
 task automatic write_balance_params(input string path, input string title, input real point,
                                     input real unit);
@@ -29,5 +30,11 @@ task automatic write_balance_params(input string path, input string title, input
   $fdisplay(fd, "c_caln 3e-12    # F");
   $fdisplay(fd, "v_os 0          # decisions rest on the current's sign");
   $fdisplay(fd, "r_sh 2000       # Ohm");
+  for (int j = 0; j < 5; j++) begin
+    $fdisplay(fd, "q_up%0d 0", j);
+    $fdisplay(fd, "q_up%0d_next 0", j);
+    $fdisplay(fd, "q_dn%0d 0", j);
+    $fdisplay(fd, "q_dn%0d_next 0", j);
+  end
   $fclose(fd);
 endtask

@@ -3,13 +3,16 @@
 
 Run from the project's root: python3 tests/tools/test_model_bench.py
 Each case prints 'ok' or 'FAIL'; the exit status is the count of failures.
-Inputs: tests/cases/model_bench/ (typed out by its make_cases.py) and
-sweeps drawn here from the model's own equations with known g and knees.
+Inputs: tests/cases/model_bench/ (typed out by its make_cases.py), sweeps
+drawn here from the model's own equations with known g and knees, and the
+model's trim steps run alone in Icarus (step_tb.sv) on a parameter file
+written here.
 """
 import importlib.util
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -75,6 +78,77 @@ fails("groups: a missing state fails", lambda: bench.groups(
       bench.rows(case("blocks_missing_state.log"), "state", 3, "m"), "missing"), "states 0 to 18")
 fails("groups: a source group that sinks fails", lambda: bench.groups(
       bench.rows(case("blocks_wrong_sign.log"), "state", 3, "w"), "sign"), "state 8")
+
+# ---- trim steps: each step's charge beyond the settled current ----
+check("carry: 16 0, 17 1, 19 2, 23 3, 15 4, 0 0",
+      [bench.carry(code) for code in (16, 17, 19, 23, 15, 0)] == [0, 1, 2, 3, 4, 0], "")
+steps = bench.trim_steps(bench.rows(text, "step", 5, "blocks_good"), "blocks_good")
+known = {("up", 0): (200, 20), ("up", 1): (-170, 40), ("up", 2): (-190, 50),
+         ("up", 3): (-220, 60), ("up", 4): (-300, 80), ("dn", 0): (-210, 5),
+         ("dn", 1): (120, 30), ("dn", 2): (110, 45), ("dn", 3): (85, 75), ("dn", 4): (70, 100)}
+check("steps: the ten steps, the settling ones passed over", set(steps) == set(known), steps)
+check("steps: known charges, first and second microsecond not swapped, signs kept",
+      all(abs(steps[key][0] - first * 1e-15) < 1e-20 and abs(steps[key][1] - second * 1e-15) < 1e-20
+          for key, (first, second) in known.items()),
+      {key: tuple(round(q * 1e15, 3) for q in value) for key, value in steps.items()})
+fails("steps: a missing step fails", lambda: bench.trim_steps(bench.rows(
+      case("blocks_no_step.log"), "step", 5, "no step"), "no step"), "no step with the carry up 3")
+fails("steps: a step measured twice fails", lambda: bench.trim_steps(bench.rows(
+      case("blocks_step_twice.log"), "step", 5, "twice"), "twice"), "two steps up with a carry of 0")
+fails("steps: a code that is not whole fails", lambda: bench.trim_steps(bench.rows(
+      case("blocks_step_between.log"), "step", 5, "between"), "between"), "from 16 to 17.5")
+fails("steps: a short step row fails", lambda: bench.rows(case("blocks_step_short.log"), "step", 5,
+      "short"), "4 numbers")
+
+# ---- the parameter file and the model's steps in Icarus ----
+values = {"vdd": 3.3, "i_ctr": 24e-6, "g_snk": 0.0, "g_src": 0.0, "vk_snk": 0.3, "vk_src": 0.3,
+          "c_caln": 2e-12, "v_os": 0.0, "r_sh": 1000.0}
+for k, (sink, trim) in enumerate(zip([6e-6, 12e-6, 24e-6, 48e-6, 96e-6],
+                                     [1e-15, 4e-6, 8e-6, 12e-6, 24e-6])):
+    values.update({f"i_n{k}": sink, f"i_p{k}": sink, f"i_t{k}": trim})
+parameters = bench.model_parameters(
+    3.3, {"i_ctr": 24e-6, "i_n": [values[f"i_n{k}"] for k in range(5)],
+          "i_p": [values[f"i_p{k}"] for k in range(5)], "i_t": [values[f"i_t{k}"] for k in range(5)]},
+    (0.0, 0.3), (0.0, 0.3), {"c_caln": 2e-12, "r_sh": 1000.0}, 0.0, steps)
+check("parameters: every name of the file, q_up4 and q_dn0_next from the steps",
+      set(parameters) == set(bench.PARAMETER_NAMES) and abs(parameters["q_up4"] + 300e-15) < 1e-20
+      and abs(parameters["q_dn0_next"] - 5e-15) < 1e-20, sorted(parameters))
+folder = Path(tempfile.mkdtemp(prefix="step_tb_"))
+compiled = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "step_tb.vvp"), "-s", "step_tb",
+                           str(ROOT / "model" / "benstim_rnm.sv"), str(CASES / "step_tb.sv")],
+                          capture_output=True, text=True)
+check("step_tb: compiles", compiled.returncode == 0, compiled.stdout + compiled.stderr)
+
+
+def step_run(name, values):
+    bench.write_parameters(folder / name, values, "test_model_bench")
+    result = subprocess.run(["vvp", "-n", str(folder / "step_tb.vvp"), f"+benstim_params={folder / name}"],
+                            capture_output=True, text=True, timeout=60)
+    return result.stdout
+
+
+output = step_run("steps.txt", parameters)
+found = bench.figures(output, ["up0_half_mv", "up0_first_mv", "up0_both_mv", "dn0_first_mv",
+                               "dn0_both_mv", "dn4_first_mv", "dn4_both_mv", "up4_first_mv",
+                               "up4_both_mv", "elec_up0_ua", "elec_up0_next_ua", "elec_settled_ua"],
+                      "step_tb")
+# 200 fC into 2 pF is 100 mV
+expected = {"up0_half_mv": 50, "up0_first_mv": 100, "up0_both_mv": 110, "dn0_first_mv": 5,
+            "dn0_both_mv": 7.5, "dn4_first_mv": 35, "dn4_both_mv": 85, "up4_first_mv": -65,
+            "up4_both_mv": -25, "elec_up0_ua": 0.2, "elec_up0_next_ua": 0.02, "elec_settled_ua": 0}
+check("step_tb: CALN and ELEC by the steps' known charges",
+      all(abs(found[name] - value) < 0.01 for name, value in expected.items()),
+      {name: found[name] for name, value in expected.items() if abs(found[name] - value) >= 0.01})
+missing = {name: value for name, value in parameters.items() if name != "q_dn4_next"}
+lines = "\n".join(f"{name} {value:.9e}" for name, value in missing.items())
+(folder / "missing.txt").write_text(lines + "\n")
+result = subprocess.run(["vvp", "-n", str(folder / "step_tb.vvp"), f"+benstim_params={folder / 'missing.txt'}"],
+                        capture_output=True, text=True, timeout=60)
+check("step_tb: a missing step charge stops the model", "q_dn4_next is missing" in result.stdout
+      and "up0_half_mv" not in result.stdout, result.stdout)
+output = step_run("femto.txt", {**parameters, "q_up2": 200.0})
+check("step_tb: a charge in fC, not C, stops the model",
+      "beyond" in output and "up0_half_mv" not in output, output)
 
 # ---- the swing: g and the knees from a sweep drawn with the model's equations ----
 def knee(x):

@@ -7,6 +7,10 @@ Group currents (A): sink 6, 12, 24, 48, 96 u; centring cell 24 u; source
 6.1, 12.2, 24.4, 48.8, 97.6 u; trim 1.5, 3, 6, 12, 24 u; sink at full scale
 186 u; source at full scale 189.1 u at trim 10000 and 187.6 u at the code.
 State 16 changes by 0.01% over its last microsecond, the largest change.
+Trim steps, each step's charge beyond the settled current in its first and
+second microsecond (fC): up with the carry 0 to 4: +200 +20, -170 +40,
+-190 +50, -220 +60, -300 +80; down: -210 +5, +120 +30, +110 +45, +85 +75,
++70 +100; the settled current is 0.2 uA + 1.5 uA a code above 16.
 The model's balance run: code 15, frac 6, -0.5% with fine clear and
 -0.08% with fine set. Over the offsets the worst imbalance with fine clear is
 -1.1% at +3% with +0.9% at -4% (the largest magnitude is negative and comes
@@ -30,7 +34,29 @@ before = list(current)
 before[16] = -186.0186e-6
 blocks = ["mi                  =  -6.000000e-06", "r_sh = 350", "c_caln = 2.5e-12"]
 blocks += [f"state: {s} {a:.6e} {b:.6e}" for s, (a, b) in enumerate(zip(current, before))]
-write("blocks_good.log", "model_blocks output, known group currents", blocks)
+# trim steps: (from, to, first, second) in fC; 16-16, 16-19 and 19-23 settle
+STEPS = [(16, 16, 0, 0), (16, 17, 200, 20), (17, 18, -170, 40), (18, 17, 120, 30),
+         (17, 16, -210, 5), (16, 15, 70, 100), (15, 16, -300, 80), (16, 19, 900, 10),
+         (19, 20, -190, 50), (20, 19, 110, 45), (19, 23, 700, 20), (23, 24, -220, 60),
+         (24, 23, 85, 75)]
+
+
+def step_line(before, after, first, second):
+    settled = 0.2e-12 + 1.5e-12 * (after - 16)
+    return f"step: {before} {after} {settled + first * 1e-15:.9e} " \
+           f"{settled + second * 1e-15:.9e} {settled:.9e}"
+
+
+blocks += [step_line(*step) for step in STEPS]
+write("blocks_good.log", "model_blocks output, known group currents and trim steps", blocks)
+write("blocks_no_step.log", "the step up with the carry 3 missing",
+      [line for line in blocks if not line.startswith("step: 23 24 ")])
+write("blocks_step_twice.log", "the step 16 to 17 twice", blocks + [step_line(16, 17, 200, 20)])
+write("blocks_step_between.log", "a step to a code that is not whole",
+      [line.replace("step: 16 17 ", "step: 16 17.5 ") for line in blocks])
+write("blocks_step_short.log", "a step row with four numbers",
+      [line if not line.startswith("step: 17 18 ") else line.rsplit(" ", 1)[0]
+       for line in blocks])
 write("blocks_short_row.log", "a state row with two numbers",
       [line if not line.startswith("state: 1 ") else "state: 1 -1.2e-05" for line in blocks])
 write("blocks_garbled.log", "a state row that is not numbers",
