@@ -40,6 +40,7 @@ model_blocks: the real-number model's figures from the blocks
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vss vss 0 0
 Vmid vmid 0 pwl(0 0 10u {vdd/2})
+Vddl vddl 0 pwl(0 0 5u {vddl})
 
 * reference current: bench pmos mirror with real compliance
 Iref0 bref 0 6u
@@ -53,10 +54,21 @@ Xsrc vdd vss vbp vcp p0 p1 p2 p3 p4 q0 q1 q2 q3 q4 out pdac
 Xsw vdd vss out elec vmid caln refn el elb sh shb cal calb rst rstb switches
 Xcmp vdd vss vbp caln refn vss cmpen cmpo comparator
 
+* trim lines through the IP's own level shifters, from 1.2 V edges of 1 ns
+* through 500 Ohm as the logic drives them: the shifters' rising and falling
+* delays differ, and a step across a carry moves about 25% less charge than
+* from lines that all cross together (doc/failures.md)
+Xlstrm0 vddl vdd vss q0l q0 q0b lshift
+Xlstrm1 vddl vdd vss q1l q1 q1b lshift
+Xlstrm2 vddl vdd vss q2l q2 q2b lshift
+Xlstrm3 vddl vdd vss q3l q3 q3b lshift
+Xlstrm4 vddl vdd vss q4l q4 q4b lshift
+
 * timeline: states from t0, ts each; sweeps from tsw, 15 us across and 3 us
-* out and back; shorting switch from tsh; CALN windows from tcal. Every
-* control moves in a 20 ns linear edge (tr) at the start of a segment.
-.param t0=12u ts=5u tsw={t0 + 19 * ts + 2u} tout=3u tacross=15u tr=20n
+* out and back; shorting switch from tsh; CALN windows from tcal; trim
+* steps from tstep. Every control moves in a 20 ns linear edge (tr) at the
+* start of a segment, the trim lines in 1 ns (trq).
+.param t0=12u ts=5u tsw={t0 + 19 * ts + 2u} tout=3u tacross=15u tr=20n trq=1n
 .param tside={2 * tout + tacross + 3u}
 .param tsh={tsw + 2 * tside} tcal={tsh + 2u}
 .param tstep={tcal + 7.5u} tk=4u
@@ -79,7 +91,8 @@ Xcmp vdd vss vbp caln refn vss cmpen cmpo comparator
 .func nline(t, k) {bit(ncode(seg(t) - 1), k) + (bit(ncode(seg(t)), k) - bit(ncode(seg(t) - 1), k)) * edge(t)}
 .func cline(t) {ccode(seg(t) - 1) + (ccode(seg(t)) - ccode(seg(t) - 1)) * edge(t)}
 .func pline(t, k) {bit(pcode(seg(t) - 1), k) + (bit(pcode(seg(t)), k) - bit(pcode(seg(t) - 1), k)) * edge(t)}
-.func qline(t, k) {bit(qcode(seg(t) - 1), k) + (bit(qcode(seg(t)), k) - bit(qcode(seg(t) - 1), k)) * edge(t)}
+.func edgeq(t) {min(1, max(0, (t - segstart(seg(t))) / trq))}
+.func qline(t, k) {bit(qcode(seg(t) - 1), k) + (bit(qcode(seg(t)), k) - bit(qcode(seg(t) - 1), k)) * edgeq(t)}
 * breakpoints at the start and end of every DAC edge: the lines are functions
 * of time, which ngspice steps over blindly; from a step across an edge some
 * mismatch samples stopped with the time step too small
@@ -101,7 +114,7 @@ Vbrk brk 0 pwl(0 0 {t0} 0 {t0 + tr} 1 {t0 + 1 * ts} 1 {t0 + 1 * ts + tr} 0 {t0 +
 + {tstep + 10 * tk + tr} 1 {tstep + 11 * tk} 1 {tstep + 11 * tk + tr} 0 {tstep + 12 * tk} 0
 + {tstep + 12 * tk + tr} 1 {tstep + 13 * tk} 1 {tstep + 13 * tk + tr} 0)
 Rbrk brk 0 1Meg
-* DAC controls at 3.3 V levels through 1 kOhm
+* DAC controls at 3.3 V levels through 1 kOhm, the trim at 1.2 V
 Bn0 n0s 0 v = v(vdd) * nline(time, 0)
 Bn1 n1s 0 v = v(vdd) * nline(time, 1)
 Bn2 n2s 0 v = v(vdd) * nline(time, 2)
@@ -113,11 +126,11 @@ Bp1 p1s 0 v = v(vdd) * pline(time, 1)
 Bp2 p2s 0 v = v(vdd) * pline(time, 2)
 Bp3 p3s 0 v = v(vdd) * pline(time, 3)
 Bp4 p4s 0 v = v(vdd) * pline(time, 4)
-Bq0 q0s 0 v = v(vdd) * qline(time, 0)
-Bq1 q1s 0 v = v(vdd) * qline(time, 1)
-Bq2 q2s 0 v = v(vdd) * qline(time, 2)
-Bq3 q3s 0 v = v(vdd) * qline(time, 3)
-Bq4 q4s 0 v = v(vdd) * qline(time, 4)
+Bq0 q0s 0 v = v(vddl) * qline(time, 0)
+Bq1 q1s 0 v = v(vddl) * qline(time, 1)
+Bq2 q2s 0 v = v(vddl) * qline(time, 2)
+Bq3 q3s 0 v = v(vddl) * qline(time, 3)
+Bq4 q4s 0 v = v(vddl) * qline(time, 4)
 * switch controls: EL on until tsh and from tstep, SH on from tsh to tcal,
 * CAL and the comparator's enable on from tcal to tstep, RST on but for the
 * two CALN windows (tcal + 4 us for 1 us, and tcal + 7 us for 0.5 us)
@@ -138,11 +151,11 @@ Rp1 p1s p1 1k
 Rp2 p2s p2 1k
 Rp3 p3s p3 1k
 Rp4 p4s p4 1k
-Rq0 q0s q0 1k
-Rq1 q1s q1 1k
-Rq2 q2s q2 1k
-Rq3 q3s q3 1k
-Rq4 q4s q4 1k
+Rq0 q0s q0l 500
+Rq1 q1s q1l 500
+Rq2 q2s q2l 500
+Rq3 q3s q3l 500
+Rq4 q4s q4l 500
 Rel els el 1k
 Relb elbs elb 1k
 Eelb elbs 0 vdd els 1

@@ -463,14 +463,33 @@ logic; its equations:
     I_snk(V) = (sum_k SNK[k] I_n,k + CTR I_ctr) (1 + g_snk (V - VMID)) knee(V / V_k,snk)
     I_src(V) = (sum_k SRC[k] I_p,k + sum_k TRM[k] I_t,k) (1 + g_src (V - VMID)) knee((VDD - V) / V_k,src)
     knee(x)  = 1 - (1 - x)^2 below x = 1
-    dV_caln/dt = (I_src - I_snk) / C_caln  while CAL is on, within 0..VDD; RST sets VMID
+    i_step(t) = q_s / T_s for T_s after a trim step s, then q'_s / T_s for T_s more (T_s = 1 us)
+    dV_caln/dt = (I_src - I_snk + i_step) / C_caln  while CAL is on, within 0..VDD; RST sets VMID
+    i_elec = EL (I_src - I_snk + i_step) - SH (V_elec - VMID) / R_sh
     CMPO = V_caln - V_refn > V_os  at CMPCLK rising
+
+A trim step is TRM moving by one code with SRC unchanged, k to k + 1 (up)
+or back (down). Its charges q and q' are those of a step up or down whose
+carry has the length j of the trailing ones of k (bit j turns on or off
+against bits 0 to j - 1), so ten pairs cover every step: q_up,j, q'_up,j,
+q_dn,j and q'_dn,j. The fingers that turn on or off move the source's bias
+rails, and with them every source finger, for about a microsecond. In the
+search's fraction windows the trim steps to k + 1 and back inside the
+window, and the last step back falls on the comparator's clock, after the
+decision, so a window of trial share x carries one more step's charge than
+its static currents. At bit 0 that is about +0.2 pC, an eighth of a step's
+charge over a cycle, so where the balance lies within an eighth above a
+fraction threshold the search reads the eighth below it.
 
 The model bench (`model`, benches/model.py) measures every parameter on the
 transistors at the corner of its run: each of the six sink and ten source
 groups alone with ELEC at VMID, each side's current across the electrode
 voltage, the shorting switch, C_caln with both DACs attached (from two
-windows with a bench current of +-20 uA), and the comparator's threshold.
+windows with a bench current of +-20 uA), the comparator's threshold, and
+the step charges: both DACs at full scale into ELEC at VMID while the trim
+steps 16-17-18-17-16-15-16, 19-20-19 and 23-24-23, 4 us a step, each
+step's charge in its first and second microsecond less the settled
+current's.
 The logic then calibrates against the model, and the model's
 post-calibration imbalance is compared with the transistors' own: their
 search in the whole circuit (d_cosim), their full-scale currents at the code
@@ -488,16 +507,23 @@ electrical table):
 | comparator threshold V_os (mV) | -0.15 | -0.05 | -0.15 |
 | shorting switch R_sh (Ohm) | 349 | 498 | 302 |
 | largest change of a group's current over its state's last microsecond (%) | 0.017 | 0.047 | 0.005 |
+| step up at bit 0, q + q' (fC) | +216.9 | +222.4 | +212.4 |
+| step down at bit 0, q + q' (fC) | -208.3 | -217.7 | -199.9 |
+| step up with the carry into bit 4 (15 to 16), q + q' (fC) | -224.4 | -303.6 | -159.3 |
+| step down from bit 4 (16 to 15), q + q' (fC) | +169.5 | +169.8 | +165.4 |
 | model: trim code, fraction, imbalance at the code with fine clear (%) | 16, 6/8, +0.105 | 16, 7/8, +0.068 | 16, 5/8, +0.237 |
 | transistors: trim code, fraction, imbalance at the code (%) | 16, 6/8, +0.106 | 16, 7/8, +0.068 | 16, 5/8, +0.228 |
 | agreement, model.agree_pp (pp; row at most 0.5) | 0.0016 | 0.0004 | 0.0084 |
-| model: phase-average imbalance with fine set (%; row at most 0.2) | -0.057 | +0.027 | -0.005 |
-| model's worst over pre-trim offsets -10% .. +10%, fine clear (%; row at most 1.5) | 0.386 | 0.386 | 0.386 |
-| the same with fine set (%; row at most 0.2) | 0.080 | 0.075 | 0.079 |
+| model: phase-average imbalance with fine set (%; row at most 0.2) | -0.052 | +0.030 | -0.001 |
+| model's worst over pre-trim offsets -10% .. +10%, fine clear (%; row at most 1.5) | 0.458 | 0.456 | 0.465 |
+| the same with fine set (%; row at most 0.2) | 0.104 | 0.098 | 0.106 |
 
-Source: the model bench's command.log at each corner in the CI run named in
-the electrical table (`signoff run signoff/benstim.toml`, bench `model`;
-`signoff sim signoff/benstim.toml model --corner tt` repeats one corner).
+Source: the model bench's command.log at each corner, `signoff sim
+signoff/benstim.toml model --corner tt` (and ss_cold, ff_hot) at commit
+35a3f7d; every figure above the step charges is as in the CI run named in
+the electrical table, whose model figures without the step charges were
+-0.057%, +0.027% and -0.005% with fine set, and 0.386% and 0.075% to 0.080%
+over the offsets.
 The transistors' imbalance is their full-scale currents at the code their
 search kept, with ELEC at VMID, measured in the block deck; the balance
 bench's first pulse at the same code reads +0.106%, +0.071% and +0.228%
@@ -505,11 +531,14 @@ bench's first pulse at the same code reads +0.106%, +0.071% and +0.228%
 figure that only the model reaches in CI time: 21 calibrations a corner,
 each a 1% step of the source's bit groups, each followed by a pulse with
 fine clear and one with fine set. With fine clear every one ends within
-half a step of zero, as rounding puts it; with fine set within 0.081%.
+0.47%: rounding puts the code within half a step (0.40%) of the static
+balance, and the step charges move the fraction by up to an eighth, as
+they do the transistors' (at +6% the model keeps code 8 with 3/8 and ends
+at -0.458% at tt). With fine set every one ends within 0.106%.
 The model's charge with fine set sums its electrode current once a cycle,
-which is exact for a model that holds its currents through a cycle; the
-transistors' own figure is the balance bench's second pulse (row
-imbalance_fine).
+which is exact for a model whose currents are constant through each cycle,
+as the step's current is; the transistors' own figure is the balance
+bench's second pulse (row imbalance_fine).
 
 Under mismatch, `make model-mc` repeats the block runs and the model's
 search for 20 fixed seeds at each corner (doc/model_mc.md, at commit
