@@ -186,7 +186,8 @@ Velec elec 0 pwl(0 0 10u {vdd/2} {tsw} {vdd/2}
 * a 100 ns step limit, the control edges being PWL corners: every block
 * figure within 0.2% of the 50 ns run's at the three corners, and the
 * model's codes, fractions and imbalances within 0.001 pp (doc/failures.md);
-* the trim steps' charges within 36 fC of a 20 ns run's at tt
+* with the trim lines driven directly, the trim steps' charges lay within
+* 36 fC of a 20 ns run's at tt
 .option method=gear reltol=1e-4 klu
 .tran 100n {tstep + 14 * tk}
 
