@@ -188,23 +188,34 @@ from pre-trim imbalances of -1.99% to +2.52% (doc/mismatch.md, the
 seed-by-seed table).
 
 The real-number model (model/benstim_rnm.sv) takes its parameters from
-block runs at the corner of each run (benches/model.py). In the CI run
-above, the logic calibrated against the model keeps code 16 with the
-transistors' own fraction at tt, ss_cold and ff_hot (6/8, 7/8, 5/8), ends at
-+0.105%, +0.068% and +0.237% with fine clear against the transistors'
-+0.106%, +0.068% and +0.228% (model.agree_pp 0.0016, 0.0004 and 0.0084
-percentage points, row at most 0.5), and with fine set its phase-average
-imbalance is -0.057%, +0.027% and -0.005% (row model_charge, at most 0.2).
-Over pre-trim offsets of -10% to +10% the model's rounded code ends within
-0.39% (row model_sweep) and its charge with fine set within 0.081% (row
-model_sweep_charge, at most 0.2). Under mismatch, `make model-mc` ran the
-block runs and the model's search for 20 seeds at each corner (commit
-c1b9b5f): every seed within -0.41% to +0.37% at its rounded code and within
-0.083% with fine set; at tt 19 seeds lie within 0.002 pp of the
-transistors' static imbalance, and one, whose balance sits at a rounding
-threshold, rounds to the next code up where the transistors keep the one
-below, and misses by 0.82 pp (doc/model_mc.md, listed in signoff/pending).
-doc/datasheet.md has the model's parameters at each corner.
+block runs at the corner of each run (benches/model.py), among them the
+charge that a step of the trim by one code moves beyond the static
+currents: the fingers that turn on or off move the source's bias rails for
+about a microsecond, and the search's fraction windows step the trim
+inside the window. In the CI run above, the logic calibrated against the
+model keeps code 16 with the transistors' own fraction at tt, ss_cold and
+ff_hot (6/8, 7/8, 5/8), ends at +0.105%, +0.068% and +0.237% with fine
+clear against the transistors' +0.106%, +0.068% and +0.228% (model.agree_pp
+0.0016, 0.0004 and 0.0084 percentage points, row at most 0.5), and with
+fine set its phase-average imbalance is -0.057%, +0.027% and -0.005% (row
+model_charge, at most 0.2). Over pre-trim offsets of -10% to +10% the
+model's rounded code ends within 0.39% (row model_sweep) and its charge
+with fine set within 0.081% (row model_sweep_charge, at most 0.2). With
+the step charges (`signoff sim signoff/benstim.toml model --corner tt`,
+ss_cold and ff_hot at commit 706bb39, and model_alone's nominal runs in
+the model-mc record at b124810, the same deck but for a comment) the
+codes, fractions and agreement stay as they were, the phase-average
+imbalance reads -0.053%, +0.030% and -0.001%, and the offsets end within
+0.47% and 0.107%. Under mismatch, `make model-mc` ran the block runs and the
+model's search for 20 seeds at each corner (commit b124810): every seed
+ends within 0.49% at its rounded code and within 0.123% with fine set, and
+at tt every seed keeps the transistors' code and lies within 0.002 pp of
+their static imbalance, 18 of 20 with their fraction as well
+(doc/model_mc.md). The record before the step charges (commit c1b9b5f)
+missed at tt sample 1 by 0.82 pp, where the model's fraction read the
+static balance and the transistors' an eighth lower
+(doc/attempts/model_agreement_mc.md). doc/datasheet.md has the model's
+parameters at each corner.
 
 The CI run above took 33 min 5 s of wall time and 211 CPU minutes on the
 8-core machine (`bash .ci/run` on a clean clone, HOME unset, timed by

@@ -489,7 +489,10 @@ windows with a bench current of +-20 uA), the comparator's threshold, and
 the step charges: both DACs at full scale into ELEC at VMID while the trim
 steps 16-17-18-17-16-15-16, 19-20-19 and 23-24-23, 4 us a step, each
 step's charge in its first and second microsecond less the settled
-current's.
+current's. The trim lines reach the source through the IP's own level
+shifters from 1.2 V edges of 1 ns, as the logic drives them, because the
+charge of a step across a carry depends on the shifters' rising and
+falling delays.
 The logic then calibrates against the model, and the model's
 post-calibration imbalance is compared with the transistors' own: their
 search in the whole circuit (d_cosim), their full-scale currents at the code
@@ -507,21 +510,23 @@ electrical table):
 | comparator threshold V_os (mV) | -0.15 | -0.05 | -0.15 |
 | shorting switch R_sh (Ohm) | 349 | 498 | 302 |
 | largest change of a group's current over its state's last microsecond (%) | 0.017 | 0.047 | 0.005 |
-| step up at bit 0, q + q' (fC) | +216.9 | +222.4 | +212.4 |
-| step down at bit 0, q + q' (fC) | -208.3 | -217.7 | -199.9 |
-| step up with the carry into bit 4 (15 to 16), q + q' (fC) | -224.4 | -303.6 | -159.3 |
-| step down from bit 4 (16 to 15), q + q' (fC) | +169.5 | +169.8 | +165.4 |
+| step up at bit 0, q + q' (fC) | +228.6 | +234.6 | +222.8 |
+| step down at bit 0, q + q' (fC) | -221.6 | -228.6 | -214.4 |
+| step up with the carry into bit 4 (15 to 16), q + q' (fC) | -182.7 | -262.8 | -125.2 |
+| step down from bit 4 (16 to 15), q + q' (fC) | +146.6 | +139.3 | +147.9 |
 | model: trim code, fraction, imbalance at the code with fine clear (%) | 16, 6/8, +0.105 | 16, 7/8, +0.068 | 16, 5/8, +0.237 |
 | transistors: trim code, fraction, imbalance at the code (%) | 16, 6/8, +0.106 | 16, 7/8, +0.068 | 16, 5/8, +0.228 |
 | agreement, model.agree_pp (pp; row at most 0.5) | 0.0016 | 0.0004 | 0.0084 |
-| model: phase-average imbalance with fine set (%; row at most 0.2) | -0.052 | +0.030 | -0.001 |
+| model: phase-average imbalance with fine set (%; row at most 0.2) | -0.053 | +0.030 | -0.001 |
 | model's worst over pre-trim offsets -10% .. +10%, fine clear (%; row at most 1.5) | 0.458 | 0.456 | 0.465 |
-| the same with fine set (%; row at most 0.2) | 0.104 | 0.098 | 0.106 |
+| the same with fine set (%; row at most 0.2) | 0.104 | 0.099 | 0.106 |
 
-Source: the model bench's command.log at each corner, `signoff sim
-signoff/benstim.toml model --corner tt` (and ss_cold, ff_hot) at commit
-35a3f7d; every figure above the step charges is as in the CI run named in
-the electrical table, whose model figures without the step charges were
+Source: at commit b124810, the nominal runs of model_alone at each corner
+in the `make model-mc` record (doc/model_mc.md) for the step charges and
+the model's own figures, and `signoff sim signoff/benstim.toml model
+--corner tt` (and ss_cold, ff_hot) at commit 706bb39, the same deck but for
+a comment, for the transistors' code, fraction and the agreement. Every other figure is as in the CI run named in the
+electrical table, whose model figures without the step charges were
 -0.057%, +0.027% and -0.005% with fine set, and 0.386% and 0.075% to 0.080%
 over the offsets.
 The transistors' imbalance is their full-scale currents at the code their
@@ -542,13 +547,13 @@ bench's second pulse (row imbalance_fine).
 
 Under mismatch, `make model-mc` repeats the block runs and the model's
 search for 20 fixed seeds at each corner (doc/model_mc.md, at commit
-c1b9b5f, both arrays extracted): every seed ends within -0.41% to +0.37%
-at its rounded code and within 0.083% with fine set. At tt 19 seeds lie
-within 0.002 pp of the transistors' static imbalance (doc/mismatch.md); in
-one, whose balance sits at the rounding threshold, the model's fraction
-reads one eighth higher and it rounds to the code above, 0.82 pp from the
-transistors' figure. That miss of the record is listed in
-signoff/pending.
+b124810, both arrays extracted): every seed ends within -0.49% to +0.49%
+at its rounded code and within 0.123% with fine set. At tt every seed keeps
+the transistors' code and lies within 0.002 pp of their static imbalance
+(doc/mismatch.md), 18 of 20 with their fraction as well. Before the model
+carried the trim steps' charge (commit c1b9b5f) one seed, whose balance
+lay 0.56 of a step above its code, rounded up where the transistors kept
+the code below, 0.82 pp from their figure.
 
 ![Model under mismatch](model_mc.png)
 
@@ -611,7 +616,8 @@ signoff runs it once a corner.
 - The model's post-calibration imbalance is compared with the transistors'
   at the three corners in CI and under mismatch at tt (doc/model_mc.md);
   its pulse shapes, the electrode's charge and the switches' edges are not
-  modelled.
+  modelled, and its trim steps' charges are those of steps by one code at
+  full scale, with the trim lines' edges of the block deck.
 - The anodic time trim (fine set) runs on the transistors at full scale
   only (system and balance benches). Below full scale its scaling is
   checked in the logic's benches, cycle by cycle, and not on the

@@ -289,6 +289,29 @@ value, so the model bench printed search_cycles_model = 72 where the logic
 bench and the system bench find 71 (the CI run at commit b2147fe). Fix: it
 counts falling edges, half a cycle after the edge that sets cal_done.
 
+**Model's fraction an eighth high under mismatch.** In `make model-mc` at
+commit c1b9b5f the model kept code 15 with 4/8 at tt sample 1 where the
+transistors kept 14 with 3/8, 0.821 pp apart against the agreement row's
+0.5. Cause: a step of the trim by one code moves the source's bias rails
+(VBP and VCP), and with them every source finger, for about a
+microsecond. Bit 0's step up moves about +0.2 pC beyond the static
+currents, an eighth of a step's charge over a cycle, and a step across a
+carry about -0.2 pC. A fraction window steps the trim up inside the window
+and back on the comparator's clock, after the decision, so each window
+carries one step's charge more than its static currents. The model had
+none of it. Fix: the block deck measures each step's charge in its first
+and second microsecond by direction and carry, and the model adds it to
+OUT after each step (doc/attempts/model_agreement_mc.md).
+
+**Model's step across a carry too strong.** The first step charges came
+from trim lines that all crossed together and moved about 25% more charge
+across a carry than the whole circuit, whose level shifters rise and fall
+with different delays; the model then read tt sample 5 an eighth high
+(0.850 pp from the transistors). Fix: the block deck drives the trim lines
+through the IP's own level shifters from 1 ns edges, as the logic does.
+The carry's charge depends on the shifters' delays, and so on the skew of
+the logic's trim bits.
+
 **Whole-circuit runs over their CPU budget.** With the extracted source array
 (about 640 devices in the whole circuit, 110 of them dummies) a system or
 balance run took 5.7 to 7.0 CPU minutes at one corner against DR9's 6, and
