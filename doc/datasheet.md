@@ -496,8 +496,8 @@ falling delays.
 The logic then calibrates against the model, and the model's
 post-calibration imbalance is compared with the transistors' own: their
 search in the whole circuit (d_cosim), their full-scale currents at the code
-it kept. Parameters and figures at each corner (the CI run named in the
-electrical table):
+it kept. Parameters and figures at each corner (the runs are named below
+the table):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -524,11 +524,11 @@ electrical table):
 Source: at commit b124810, the nominal runs of model_alone at each corner
 in the `make model-mc` record (doc/model_mc.md) for the step charges and
 the model's own figures, and `signoff sim signoff/benstim.toml model
---corner tt` (and ss_cold, ff_hot) at commit 706bb39, the same deck but for
-a comment, for the transistors' code, fraction and the agreement. Every other figure is as in the CI run named in the
-electrical table, whose model figures without the step charges were
--0.057%, +0.027% and -0.005% with fine set, and 0.386% and 0.075% to 0.080%
-over the offsets.
+--corner tt` (and ss_cold, ff_hot) at commit 706bb39, the same deck but
+for a comment, for the transistors' code, fraction and the agreement.
+Every other figure is as in the CI run named in the electrical table,
+whose model figures without the step charges were -0.057%, +0.027% and
+-0.005% with fine set, and 0.386% and 0.075% to 0.080% over the offsets.
 The transistors' imbalance is their full-scale currents at the code their
 search kept, with ELEC at VMID, measured in the block deck; the balance
 bench's first pulse at the same code reads +0.106%, +0.071% and +0.228%
