@@ -353,14 +353,15 @@ def spiceinit(folder):
 
 def deck_text(deck, header, netlist, replace=None):
     """the run's deck: title, header, netlist, then the bench deck with its
-    bench includes written in and $ROOT given"""
+    bench includes written in, theirs too, and $ROOT given"""
     text = (ROOT / deck).read_text()
     title, body = text.split("\n", 1)
 
     def include(match):
         path = match.group(1)
         if path.startswith("benches/"):
-            return (ROOT / path).read_text()
+            return re.sub(r"^\.include (\S+)$", include, (ROOT / path).read_text(),
+                          flags=re.MULTILINE)
         return match.group(0)
 
     body = re.sub(r"^\.include (\S+)$", include, body, flags=re.MULTILINE)

@@ -238,6 +238,8 @@ fails("deck: a missing tcode line fails", lambda: bench.deck_text(
 deck = bench.deck_text("benches/model_cal.sp", "h.spice", "n.spice")
 check("deck: the harness is written in, $ROOT given",
       ".include benches/harness.inc" not in deck and "$ROOT" not in deck and str(ROOT) in deck, "")
+check("deck: the harness's own bench includes are written in too",
+      ".include benches/" not in deck and "Rrecal recal 0 1k" in deck and "actrl [" in deck, "")
 check("deck: model_cal's stop and read times come from the logic's counts",
       "search_cycles" in deck and "74u" not in deck and "73.9u" not in deck and "71u" not in deck, "")
 check("deck: header and netlist follow the title",
