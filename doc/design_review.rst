@@ -15,8 +15,13 @@ and DR19 on the four channels. DR23 to DR27 came from a reading of the
 four channels on one engine and the recalibration against the built
 design. The four-channel logic is built (lockstep search, request stage and
 arbiter, recal with working copies), so DR19, DR25 and DR26 are met in
-logic and DR18 and DR23 in the logic's share; their transistor benches
-(pair, recal, make four) are not built yet.
+logic and DR18 and DR23 in the logic's share. The four-channel top is
+built in transistors (ip/channel.sp, ip/channel_pair.sp, ip/benstim4.sp)
+with its pair bench in CI; the recal bench is not built yet. DR28 to DR33
+came from a reading of the drawn channel's plan (step 8) against the whole
+plan, the kit's netgen setup and DRC decks and the netlists of the blocks
+it draws; DR28 bears on the four-channel top and is met, the others on
+blocks not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -312,6 +317,55 @@ logic and DR18 and DR23 in the logic's share; their transistor benches
        seeds and the crosstalk are records outside CI; the new planted
        faults aim at the logic bench.
      - The timed CI run (doc/attempts/ci_wall_time.md).
+   * - DR28
+     - The sink's supply path carries 210 uA in the search, 186 uA in the
+       cathodic and 24 uA in the anodic phase, so each ohm from the sink's
+       sources to the star is about 0.038% of charge error by hand.
+     - medium
+     - The whole path, strap and branch, held to 0.5 Ohm (0.02%), carried
+       as Rparasitic in ip/channel_pair.sp; the rail-drop deck solves it in
+       the three states.
+     - Row sink_path_charge (signoff/ndac_array.toml); the pair bench's
+       charge rows with the branches.
+   * - DR29
+     - A drawn macro judged only at DC, with its wire loads gone, leaves its
+       drawn wiring out of every transient, since extraction is capacitance
+       only.
+     - high
+     - ip/channel.sp keeps its wire loads between blocks, re-sized from the
+       macro's extraction; the macro's row is a transient on the extracted
+       channel.
+     - Not built (step 8b).
+   * - DR30
+     - Four cap_cmim units against one device fail the kit's netgen setup,
+       which adds area and perimeter; the bias's 82 um caps break MIM.g.
+     - medium
+     - Schematics hold each capacitor as the units drawn, one instance
+       each.
+     - Not built (step 8).
+   * - DR31
+     - CALN carries OUT's drains (about 3.4 pF) and REFN about 1.2 pF, so
+       equal injection still leaves a difference and a 2 mV replica row
+       fails a correct layout.
+     - medium
+     - The row states the threshold current, (V_REFN - V_CALN) C_CALN / W,
+       at most 20 nA, with both extracted arrays on OUT.
+     - Not built (step 8a).
+   * - DR32
+     - SH and RST as copies of lshift fail the macro's LVS, and a netlist
+       edited to match powers them up open.
+     - medium
+     - lshift_on becomes a flat leaf of its own, drawn and listed.
+     - Not built (step 8b).
+   * - DR33
+     - The source array's own rail drop is 0.72 mV at full scale and 0.37
+       mV at code 16, so the source runs about 0.28% stronger at code 16
+       than where it was trimmed, which no transient sees.
+     - high
+     - The source array's straps redrawn like the sink's, for a mean drop
+       of at most 0.06 mV at full scale; a row at 0.05% of charge at codes
+       31, 16, 8, 4 and 1.
+     - Not built (step 8a).
 
 Status today
 ------------
@@ -327,7 +381,11 @@ has the sub-step trim since b7b02e5. The four-channel logic came at
 same figures but for the charge errors of the system bench (0.008%, 0.084%
 and 0.041% at tt, ss_cold and ff_hot, against 0.007%, 0.083% and 0.042%)
 and the logic's rows; the rows DR18, DR19 and DR23 to DR27 quote that
-run.
+run. The four-channel top in transistors came at 18decb4 to bc9e5a9; the
+rows DR18, DR19, DR23, DR24, DR27 and DR28 quote the CI run at a7871ea
+(SIGNOFF PASS on all three configurations, every other figure as before),
+the records make four, make pair-mc and make crosstalk, and the drawn sink
+array's configuration.
 
 .. list-table::
    :header-rows: 1
@@ -447,14 +505,20 @@ run.
      - Met in logic: no two spans overlap and no EL is on while another
        channel switches, in every cycle of the engine bench (no failed check
        of 7441 over the logic bench); with the arbiter one cycle early the
-       bench fails 297 checks. The crosstalk record on transistors is not
-       made (signoff/pending).
+       bench fails 297 checks. On transistors (make crosstalk at 70ceefb):
+       one channel's sink turning on 10 us into another's cathodic phase
+       adds 0.58 to 0.78% to that phase's charge, its source in the anodic
+       phase 0.32 to 0.33%, above the 0.2% row, and its off edge gives most
+       of it back (doc/crosstalk.md). In the pair bench channel 1's pulse
+       runs after channel 0's span, 50 cycles held, with charge errors of
+       0.018 to 0.094%.
    * - DR19
      - logic bench (every code 0 to 31 and both range ends over four
        channels); pair bench
      - Met in logic: four channels at different balance points keep the
-       single channel's codes and fractions, cal_done at cycle 77. The pair
-       bench on transistors is not built (signoff/pending).
+       single channel's codes and fractions, cal_done at cycle 77. Met on
+       transistors: the pair bench's search ends at cycle 77 at every
+       corner, and so does make four's with four channels.
    * - DR20
      - system, balance and model benches at every corner
      - Met: stim and stop times come from build/rtl/counts.inc; every
@@ -482,11 +546,21 @@ run.
        The single channel's DACs now turn on at settle cycle 15 instead of
        20; the system bench at tt keeps search_cycles 77, the first
        decision at 24.5 us and a charge error of 0.0078% (0.0074% before).
-       The rails at the first window with two channels (pair) are not
-       built.
+       Met with two channels: as the first window opens the pair bench's
+       VBN and VBP lie within 0.031 mV of their idle values and VCN and VCP
+       within 0.031 mV (rows at 0.1 and 5 mV). Missed with four (make four
+       at 127a7ff): VBN +0.285 and VBP -0.431 mV at ss_cold, VBP -0.138 mV
+       at tt, because the bias's 6 uA legs recover slowly from four
+       channels' load; the same load slows the bias's start-up past the
+       10 us row (doc/four.md, signoff/pending).
    * - DR24
      - pair bench, make pair-mc
-     - Open: ip/benstim4.sp, the pair bench and the record are not built.
+     - Met: each channel of ip/benstim4.sp is fed from the star by a
+       branch of its own. The pair bench's charge errors with the branches
+       are 0.012 to 0.094% at the three corners (row 0.2%), make four's
+       0.010 to 0.123% over four channels, and in make pair-mc (4 seeds at
+       tt) channel 1's balance point with channel 0 searching beside it
+       lies within 1/8 step of the point it finds alone (doc/pair_mc.md).
    * - DR25
      - logic bench (balances moved between start-up and recal); fault
        recal_stale
@@ -507,8 +581,20 @@ run.
        output that any bench could see.
    * - DR27
      - the timed CI run
-     - See doc/attempts/ci_wall_time.md: the new logic benches and faults
-       are in CI, the pair and recal benches are not built yet.
+     - Missed: the CI run at a7871ea, with the pair bench at three
+       corners (21 to 22 minutes a run), took 55 min 40 s and 284 CPU
+       minutes (doc/attempts/ci_wall_time.md). The recal bench is not built
+       yet.
+   * - DR28
+     - row sink_path_charge (bench rail_drop of signoff/ndac_array.toml);
+       pair bench
+     - Met: the drawn VSS rail and the far channel's branch (XRVSSF, 0.31
+       Ohm as written) in the search, cathodic and anodic states give a
+       charge error of +0.0148, +0.0190 and +0.0108% at tt, ss_cold and
+       ff_hot (limit 0.02%), the path 0.29 to 0.47 Ohm as one resistance.
+   * - DR29 to DR33
+     - the channel drawn (step 8)
+     - Open: not built.
 
 Bench times
 -----------
@@ -529,6 +615,14 @@ extracted in every bench that holds a DAC.
      - runs
      - minutes a run
      - minutes in all
+   * - pair
+     - bias_dist and two star-fed channels with the four-channel logic:
+       ramp, lockstep search, both stims at one edge, channel 1's pulse
+       after channel 0's span (201 us); KLU, 200 ns step. Times from the CI
+       run at a7871ea
+     - 3
+     - 21 to 22
+     - 64
    * - balance
      - whole circuit with d_cosim: calibration, then two pulses at
        mid-supply, fine clear and set (220 us); KLU, 200 ns step
@@ -602,6 +696,11 @@ In the CI run at 2a84ef3, with the four-channel logic, the logic bench took
 and the flow bench 4.8 to 4.9 minutes a run (the four-channel logic, one
 shared anodic trim unit); the other benches took what the table gives,
 within the machine's spread, and the seven planted faults 390 s.
+In the CI run at a7871ea the pair bench took 21 to 22 minutes a run, the
+system bench 8, the balance bench 10 and the model bench 11 (its block
+runs now step the trim through the level shifters), and the seven planted
+faults 667 s; the spec check took 2547 s, because signoff starts the pair
+runs after the locked rows' runs, about 20 minutes in.
 
 The budget is at most 6 CPU minutes for a whole-circuit run at one corner
 (DR9), and the whole CI run at most 25 minutes. With the sink array

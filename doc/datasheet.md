@@ -197,10 +197,39 @@ carries or compares its own current: both DAC arrays, the switches, its
 calibration node pair and comparator, its level shifters, and in the logic
 its trim, fraction and pulse sequencer. The bias rails are gate lines, so
 they are shared, and so are the reference current and the search's
-sequence. The channel split of the netlists (ip/channel.sp, ip/benstim4.sp)
-and the benches of two and four channels in transistors are not built yet
-(signoff/pending); what follows is the logic, checked around four
-real-number model channels.
+sequence.
+
+In transistors, ip/channel.sp is one channel without its bias, and
+ip/benstim.sp, the single channel of every locked row, is bias_dist with
+one channel. ip/benstim4.sp is the product: bias_dist beside a star node
+fed from the VDD and VSS pads, two channels on its left and two on its
+right (ip/channel_pair.sp, one side), each channel's VDD and VSS a branch
+of its own from the star, and the four rails run past the channels. The
+wiring is estimated, as the kit's Rparasitic and cparasitic:
+
+| path | estimate | resistance |
+|---|---|---|
+| pads to star, VDD and VSS each | TopMetal2, 200 x 50 um, shared | 0.044 Ohm |
+| star to the near channel (1, 2), VDD and VSS each | TopMetal2 125 x 20 um, TopMetal1 strap 100 x 20 um, vias | 0.17 Ohm |
+| star to the far channel (0, 3), VDD and VSS each | TopMetal2 375 x 20 um, the same strap | 0.31 Ohm |
+| each rail, star to the near channel, then on to the far one | Metal4 2 um wide, 125 um and 250 um, 0.12 fF/um | 5.5 and 11 Ohm, 15 and 30 fF |
+
+With a branch of its own, a channel's rails move with its own current
+only, so the search and its pulses see the same supply drop on the source
+side. The sink's branch carries 210 uA in the search, 186 uA in the
+cathodic phase and 24 uA in the anodic one, so its resistance is a charge
+error; it is held under 0.5 Ohm (DR28, "The sink's path to the star"
+below).
+
+The pins of `benstim4` are those of `benstim` with one ELEC and one set of
+the 22 controls and CMPO a channel:
+
+| pin | function |
+|---|---|
+| VDD, VDDL, VSS, IREF, VMID | as benstim's, one each |
+| ELEC0 to ELEC3 | each channel's electrode |
+| Cc_SNK[4:0] ... Cc_CMPEN | channel c's 22 controls, as benstim's |
+| Cc_CMPO | channel c's comparator output, to cmp[c] |
 
 **Lockstep search.** One search calibrates every channel at once (DR19):
 the same settle wait, resets, windows and comparator cycles on every
@@ -219,7 +248,9 @@ bias's own too (DR23).
 The channels' DACs therefore turn on one at a time, 2 cycles apart
 (TURN_ON_SPACING), in the settle wait, the last 8 cycles (TURN_ON_LEAD)
 before the first window, into the dump path with RST holding CALN. The
-pair bench, not built yet, is to measure the rails at the first window.
+pair bench measures the rails as the first window opens against their idle
+values: within 0.031 mV at every corner with two channels (the CI run at
+a7871ea).
 
 | CHANNELS | DACs on at start-up (settle cycle) | DACs on in a recal (settle cycle) |
 |---|---|---|
@@ -259,6 +290,38 @@ but a pulse started inside another channel's phase leaves its edges
 unpaired. These figures are from `make crosstalk` at commit 70ceefb, at
 tt, ss_cold and ff_hot (doc/crosstalk.md).
 
+**Two and four channels in transistors.** The pair bench, in every CI
+run, calibrates channels 0 and 1 of benstim4 with the four-channel logic
+in d_cosim, then raises both stims at one edge. The four-channel record
+(`make four`, doc/four.md) runs the whole top. From the CI run at a7871ea
+and make four at 127a7ff:
+
+| figure | pair: tt / ss_cold / ff_hot | four: tt / ss_cold / ff_hot |
+|---|---|---|
+| search cycles | 77 / 77 / 77 | 77 / 77 / 77 |
+| codes and fractions | 16 + 6/8 / 16 + 7/8 / 16 + 5/8 and 6/8 | 16 + 7/8 / 16 + 7/8 / 16 + 6/8 |
+| charge error, each channel | 0.038, 0.031 / 0.012, 0.018 / 0.014, 0.094% | 0.010 to 0.026 / 0.104 to 0.123 / 0.031 to 0.040% |
+| rails at the first window against idle, largest | 0.022 / 0.031 / 0.031 mV | 0.29 / 0.91 / 0.11 mV |
+| cycles the last channel is held | 50 | 150 |
+| Iq between pulses | | 24.6 / 24.5 / 24.6 uA |
+
+Four channels load the shared rails with twice the gate capacitance of
+two, through the same 6 uA legs, so the rails recover more slowly from a
+channel's turn-on: at ss_cold VBN and VBP lie 0.29 and 0.43 mV from their
+idle values at the first window (0.1 mV allowed, as for two channels),
+and each phase's edge charge grows, so the charge errors reach 0.12%. The
+same load slows the bias's start-up: after a 1 us VDD ramp the rails of
+benstim4 come within 1% of their final values in 15.9, 18.0 and 13.8 us
+(tt, ss_cold, ff_hot) against the specification's 10 us, which one channel
+meets; after a 100 us ramp in 9.3 to 9.4 us. The search is not disturbed,
+because its first decision comes 23.5 to 25.5 us after VDD reaches 90%,
+but the start-up row is missed for four channels (signoff/pending,
+doc/attempts/startup_four.md). With each channel's supply a branch of its
+own, a channel's trim does not depend on its neighbour's current: over 4
+mismatch seeds (`make pair-mc`, doc/pair_mc.md) channel 1 finds its
+balance point within 1/8 step with channel 0 searching beside it and
+alone.
+
 **Recalibration.** The search trims the balance at start-up only, and
 what moves after it is the balance's dependence on supply and temperature.
 The host knows where a pulse train ends, so a rising edge on recal
@@ -284,7 +347,7 @@ model, the logic in Icarus, or the routed logic. "met on the schematic" is
 signoff's word for a bench that holds any block not drawn.
 
 <!-- results: generated by tools/results_table.py, do not edit by hand -->
-Run: `bash .ci/run` (`signoff run signoff/benstim.toml`) at commit 2a84ef3, verdict SIGNOFF PASS; the table is signoff's own (spec/table.md of that run).
+Run: `bash .ci/run` (`signoff run signoff/benstim.toml`) at commit a7871ea, verdict SIGNOFF PASS; the table is signoff's own (spec/table.md of that run).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Made on |
 |---|---|---|---|---|---|---|---|---|
@@ -315,6 +378,15 @@ Run: `bash .ci/run` (`signoff run signoff/benstim.toml`) at commit 2a84ef3, verd
 | Worst setup or hold slack of the routed logic at the kit's fast corner, 5% derate | at least 0 | 0.1318 | ns | tt | 0.1318 | 0.1318 | met | routed logic |
 | Area of the drawn PMOS source array with its trim cells and dummies (reported) | no limit | 11893 | um2 | the bounding box of pdac_array | 11893 | 11893 | measured (stretch) | drawn source array |
 | Core area of the routed logic (reported) | no limit | 38874 | um2 | tt | 38874 | 38874 | measured (stretch) | routed logic |
+| Clock cycles from reset release until the lockstep search of two star-fed channels ends, the four-channel logic in d_cosim (pair, DR19) | at most 120 | 77 | cycles | tt | 77 | 77 | met on the schematic | transistors, both arrays extracted |
+| Time from VDD reaching 90% to the lockstep search's first decision, two channels' DACs turned on in the settle wait (pair) | at least 10 | 23.504 | us | ff_hot | 23.504 | 25.504 | met on the schematic | transistors, both arrays extracted |
+| VBN as the first window opens against its idle value, two channels' DACs turned on one at a time in the settle wait (pair, DR23) | at least -0.1, at most 0.1 | 0.0308 | mV | ff_hot | 0.0207 | 0.0308 | met on the schematic | transistors, both arrays extracted |
+| VBP as the first window opens against its idle value (pair, DR23) | at least -0.1, at most 0.1 | -0.022 | mV | ss_cold | -0.022 | -0.019 | met on the schematic | transistors, both arrays extracted |
+| VCN as the first window opens against its idle value (pair, DR23) | at least -5, at most 5 | 0.031 | mV | ss_cold | 0.021 | 0.031 | met on the schematic | transistors, both arrays extracted |
+| VCP as the first window opens against its idle value (pair, DR23) | at least -5, at most 5 | -0.027 | mV | ss_cold | -0.027 | -0.018 | met on the schematic | transistors, both arrays extracted |
+| Charge error of channel 0's first full-scale pulse after the lockstep calibration, into its own Randles electrode, its supply a branch of its own from the star (pair, DR24, DR28) | at most 0.2 | 0.038281 | % | tt | 0.012267 | 0.038281 | met on the schematic | transistors, both arrays extracted |
+| Charge error of channel 1's first full-scale pulse, its stim at the same edge as channel 0's, so that it runs after channel 0's span (pair, DR18, DR24) | at most 0.2 | 0.093649 | % | ff_hot | 0.018478 | 0.093649 | met on the schematic | transistors, both arrays extracted |
+| Clock cycles that channel 1's stim is held, its stim at the same edge as channel 0's: its latency from the stim edge to its first dump cycle less channel 0's, the request stage's own (pair, DR18: at most three spans) | at most 150 | 50 | cycles | tt | 50 | 50 | met on the schematic | transistors, both arrays extracted |
 | Wrong comparator decisions with CALN at 0, 0.3 V, VMID -+ 25 mV, VDD - 0.3 V and VDD, REFN at VMID (DR1) | at most 0 | 0 | decisions | tt | 0 | 0 | met on the schematic | transistors, schematic |
 | Systematic comparator threshold against REFN (DR1 budget: 20 mV) | at least -20, at most 20 | -0.14649 | mV | tt | -0.14649 | -0.048828 | met on the schematic | transistors, schematic |
 | Wrong comparator decisions with CALN at either rail and near VMID, REFN at VMID, over 20 mismatch seeds (DR1) | at most 0 | 0 | decisions | tt sample 1 | 0 | 0 | met on the schematic | transistors, schematic |
@@ -336,9 +408,9 @@ Run: `bash .ci/run` (`signoff run signoff/benstim.toml`) at commit 2a84ef3, verd
 | \|Q_anodic - Q_cathodic\| / Q_cathodic of a full-scale pulse with fine set, both outputs at mid-supply (balance bench, second pulse) | at most 0.2 | 0.068529 | % | tt | 0.0030516 | 0.068529 | met on the schematic | transistors, both arrays extracted |
 | Post-calibration imbalance at the code rounded by the fraction search, fine clear: at most half the largest trim step under mismatch (0.48%) | at most 0.5 | 0.22755 | % | ff_hot | 0.070649 | 0.22755 | met on the schematic | transistors, both arrays extracted |
 | Post-calibration imbalance of the real-number model, its parameters from the block runs at the corner: the logic calibrates against the model, then one full-scale pulse at VMID (DR15) | at most 1.5 | 0.23664 | % | ff_hot | 0.067636 | 0.23664 | met on the schematic | model |
-| Worst post-calibration imbalance of the real-number model over pre-trim offsets of -10% to +10% in 1% steps, the source's bit groups scaled (DR15) | at most 1.5 | 0.38614 | % | ss_cold | 0.38561 | 0.38614 | met on the schematic | model |
-| Phase-average imbalance of the real-number model with fine set: the logic calibrates against the model, then a full-scale pulse at VMID carries the fraction in time, anodic against cathodic charge | at most 0.2 | 0.056575 | % | tt | 0.00494 | 0.056575 | met on the schematic | model |
-| Worst phase-average imbalance of the real-number model with fine set over pre-trim offsets of -10% to +10% in 1% steps, the source's bit groups scaled | at most 0.2 | 0.080419 | % | tt | 0.074738 | 0.080419 | met on the schematic | model |
+| Worst post-calibration imbalance of the real-number model over pre-trim offsets of -10% to +10% in 1% steps, the source's bit groups scaled (DR15) | at most 1.5 | 0.46482 | % | ff_hot | 0.4555 | 0.46482 | met on the schematic | model |
+| Phase-average imbalance of the real-number model with fine set: the logic calibrates against the model, then a full-scale pulse at VMID carries the fraction in time, anodic against cathodic charge | at most 0.2 | 0.052654 | % | tt | 0.000989 | 0.052654 | met on the schematic | model |
+| Worst phase-average imbalance of the real-number model with fine set over pre-trim offsets of -10% to +10% in 1% steps, the source's bit groups scaled | at most 0.2 | 0.10647 | % | ff_hot | 0.098503 | 0.10647 | met on the schematic | model |
 <!-- end of results -->
 
 ## Unit sizing

@@ -70,6 +70,20 @@ copy of the start-up deck run with ngspice, not kept): the
 NMOS and 16 um PMOS halves; the electrode is then 4.7 mV from VMID at tt
 (row electrode_vmid_powerup, at most 50 mV, in the CI run at 021fca4).
 
+**The shared bias starts slowly with four channels.** The startup bench's
+1 us ramp on benstim4 (startup4 of `make four` at 127a7ff) settles the
+rails to 1% in 15.9, 18.0 and 13.8 us at tt, ss_cold and ff_hot, against
+10 us, where the single channel takes 5.3 to 9.4 us; the 100 us ramp
+meets it. IREF's 6 uA charges four channels' sink mirror gates on VBN while
+the reference's cascode (gate VCN) is still off, so VBN runs to 1.55 V at
+8 us against its 0.79 V and the other rails ring back from it. The same
+load slows the rails' recovery from a channel's turn-on: at ss_cold the
+four-channel top's cathodic charge is 0.16% above the pair bench's with
+the same settled current, and its charge errors 0.10 to 0.12% against
+0.01 to 0.02%. A start-up device of 2, 4 and 8 um in place of 0.5 um did
+not help (doc/attempts/startup_four.md). Not fixed: the bias must drive
+four channels' rails as fast as one channel's (signoff/pending).
+
 ## Logic
 
 **Search ended at cycle 81 under d_cosim.** An adc_bridge input inside its

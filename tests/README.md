@@ -34,7 +34,10 @@
   trim_lines_swapped, logic_wrong_sense, fraction_wraps, arbiter_early,
   recal_stale, recal_mid_pulse).
 - tools/: tests of the project's measurement, report and plot scripts
-  (benches/model.py, tools/*.py), run by `make test-tools`, and of
+  (benches/model.py, tools/*.py, and the control scripts of the
+  multi-channel and crosstalk decks, benches/channels.ctl and
+  benches/crosstalk.ctl, on stand-in decks of known figures), run by
+  `make test-tools`, and of
   tools/kit_rules.py (`make test-kit-rules`), of benches/rail_drop.py
   (`make test-rail-drop`) and of the array benches, the source array's
   trim steps and the sink array's DNL and INL, on stand-in arrays of known

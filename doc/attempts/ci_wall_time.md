@@ -76,3 +76,25 @@ shared between two benches, the same checks) gave the same table in
 30 min 35 s and 194 CPU minutes, the spec check 1367 s and the faults
 346 s: the machine's own spread is again about 3 minutes. No attempt at
 this miss is recorded yet, and the row stays in signoff/pending.
+
+## The four-channel top and the model's step charges (commit a7871ea)
+
+The pair bench (bias_dist and two star-fed channels with the four-channel
+logic in d_cosim, a ramp, the lockstep search and two pulses, 201 us) runs
+at the three corners in CI, and the model's block runs now step the trim
+through the level shifters. Measured in the CI run at a7871ea (`bash
+.ci/run` on a clean clone under /usr/bin/time, HOME unset): 55 min 40 s of
+wall time and 284 CPU minutes, SIGNOFF PASS on all three configurations;
+signoff's spec check 2547 s and its seven faults 667 s. From the run
+folders: a pair run 21 to 22 minutes (64 CPU minutes for the three), the
+model bench 11 minutes a run against 8.2 to 8.7, and the fault
+trim_lines_swapped, whose model_alone runs carry the step charges, 11.1
+minutes from its first file to its last, the other six 1.1 to 3.1. signoff starts the runs in the
+order in which the rows name their benches, the locked rows first, so the
+pair runs started about 20 minutes into the spec check and ended it. The
+miss against the specification's 30 minutes grows to 25 min 40 s. No
+attempt at it is recorded for this step: the ways left are the ones above
+(fewer devices in each whole-circuit run, the model bench's calibration
+shared with the balance bench) and a pair bench of fewer devices or a
+longer step limit, each checked against the figures it moves. The row
+stays in signoff/pending.
