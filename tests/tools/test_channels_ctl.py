@@ -5,38 +5,15 @@ Run from the project's root: python3 tests/tools/test_channels_ctl.py
 Each case prints 'ok' or 'FAIL'; the exit status is the count of failures.
 """
 import re
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from stand_in import near, run_deck as run  # noqa: E402
 from tally import check, finish  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 KNOWN = ROOT / "tests" / "cases" / "channels" / "known.sp"
-
-
-def run(text):
-    """ngspice on a stand-in deck, from the root so that it finds the script"""
-    with tempfile.TemporaryDirectory() as folder:
-        deck = Path(folder) / "deck.sp"
-        deck.write_text(text)
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True,
-                                text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        found = re.match(r"^(\w+) = (\S*)$", line)
-        if found:
-            figures[found.group(1)] = found.group(2)
-    return result, figures
-
-
-def near(figures, name, value, tolerance):
-    try:
-        return abs(float(figures[name]) - value) <= tolerance
-    except (KeyError, ValueError):
-        return False
 
 
 known = KNOWN.read_text()

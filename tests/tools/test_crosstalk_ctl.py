@@ -5,39 +5,15 @@ Run from the project's root: python3 tests/tools/test_crosstalk_ctl.py
 Each case prints 'ok' or 'FAIL'; the exit status is the count of failures.
 """
 import re
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from stand_in import near, number, run_deck as run  # noqa: E402
 from tally import check, finish  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 KNOWN = ROOT / "tests" / "cases" / "crosstalk" / "known.sp"
-
-
-def run(text):
-    """ngspice on a stand-in deck, from the root so that it finds the script"""
-    with tempfile.TemporaryDirectory() as folder:
-        deck = Path(folder) / "deck.sp"
-        deck.write_text(text)
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True,
-                                text=True, timeout=120)
-    figures = dict(re.findall(r"^(\w+) = (.*)$", result.stdout, re.M))
-    return result, figures
-
-
-def number(figures, name):
-    try:
-        return float(figures[name])
-    except (KeyError, ValueError):
-        return None
-
-
-def near(figures, name, value, tolerance):
-    measured = number(figures, name)
-    return measured is not None and abs(measured - value) <= tolerance
 
 
 known = KNOWN.read_text()

@@ -745,9 +745,13 @@ signoff runs it once a corner.
 - Only the two DAC arrays are drawn. The bias, the DACs' switches, the
   comparator, the switches and the level shifters are simulated as
   schematics with estimated wire loads of the routes between blocks
-  (ip/benstim.sp): OUT 50 fF from the arrays' buses to the switches, VBN and
+  (ip/channel.sp): OUT 50 fF from the arrays' buses to the switches, VBN and
   VBP 75 fF from the bias, VCN and VCP 150 fF along the cascode-gate
-  switches.
+  switches. The four-channel top's supply branches and the rails' run past
+  the channels are estimates too (ip/channel_pair.sp), and not drawn.
+- Four channels in transistors are judged in CI two at a time (the pair
+  bench, channels 0 and 1); the whole top runs in the record `make four`,
+  outside CI, without mismatch, and no recal runs on transistors yet.
 - The model's post-calibration imbalance is compared with the transistors'
   at the three corners in CI and under mismatch at tt (doc/model_mc.md);
   its pulse shapes, the electrode's charge and the switches' edges are not

@@ -46,5 +46,7 @@
 - tally.py: the Python tests' shared check: each case prints 'ok' or
   'FAIL' with its name, and a script's exit status is its count of
   failures.
+- stand_in.py: ngspice on a stand-in deck and the figures it prints, shared
+  by the tests of the decks' control scripts.
 - cases/: test inputs written for this project, one folder a script; where
   a script typed them out, it lies beside them and says so.
