@@ -180,12 +180,12 @@ after reset release, with both DACs on into the dump path from cycle 15
 (8 cycles before the first window, as each of the four channels' will be,
 DR23; at cycle 20 before, in the CI run at 861760a: charge errors 0.007%,
 0.083% and 0.042%, the same codes and fractions), ends at cycle 77 of the
-120 allowed, and its first
-decision comes more than twice the 10 us that the bias is allowed to settle
-(doc/design_review.rst, DR11). With VDDL absent the shorting and reset
-switches power up closed (DR17): from one full-scale phase's charge left on
-the electrode, the start-up bench finds the electrode 3.8 to 8.0 mV from
-VMID 40 us after a 1 us ramp. With the sink drawn as well the DC figures
+120 allowed, and, with rst_n released once VDD reaches 3.0 V as in every
+bench, its first decision comes more than twice the 10 us that the bias is
+allowed to settle (doc/design_review.rst, DR11). With VDDL absent the
+shorting and reset switches power up closed (DR17): from one full-scale
+phase's charge left on the electrode, the start-up bench finds the electrode
+3.8 to 8.0 mV from VMID 40 us after a 1 us ramp. With the sink drawn as well the DC figures
 kept at least three digits (the static imbalance, the full-scale currents
 and the compliance: the extraction adds wiring capacitance only), and the
 charge figures moved by a few hundredths of a percent at most.
