@@ -464,7 +464,7 @@ array's configuration.
      - Met with the 20-cycle wait: the search ends at cycle 77 of 120 (36%
        margin) and the first decision comes 23.5 to 25.5 us after VDD
        reaches 90% (limit at least 10 us). The datasheet's Sequences
-       state the condition: rst_n released once VDD is 3.0 V or more.
+       state when rst_n may be released.
    * - DR12
      - trim bench (imbalance_pre, mc_pretrim)
      - Met: pre-trim imbalance 0.08% to 0.25% over the corners and 2.53%

@@ -185,8 +185,8 @@ bench, its first decision comes more than twice the 10 us that the bias is
 allowed to settle (doc/design_review.rst, DR11). With VDDL absent the
 shorting and reset switches power up closed (DR17): from one full-scale
 phase's charge left on the electrode, the start-up bench finds the electrode
-3.8 to 8.0 mV from VMID 40 us after a 1 us ramp. With the sink drawn as well the DC figures
-kept at least three digits (the static imbalance, the full-scale currents
+3.8 to 8.0 mV from VMID 40 us after a 1 us ramp. With the sink drawn as
+well the DC figures kept at least three digits (the static imbalance, the full-scale currents
 and the compliance: the extraction adds wiring capacitance only), and the
 charge figures moved by a few hundredths of a percent at most.
 

@@ -107,10 +107,11 @@ give the same state: the shorting and reset switches power up closed and
 every other switch open.
 
 rst_n is released once VDD is in its range (3.0 V or more), as in every
-whole-circuit bench, so the search's first decision comes about 25 us later,
-after the 20-cycle settle wait, when the bias has settled (rows startup and
-first_decision). Released while VDD still ramps, the search may decide on an
-unsettled bias and keep wrong bits until a recal, and nothing reports them.
+whole-circuit bench, so the search's first decision comes about 25 cycles
+later (table below), when the bias has settled (rows startup, for ramps of
+1 to 100 us, and first_decision). Released while VDD still ramps, the
+search may decide on an unsettled bias and keep wrong bits until a recal,
+and nothing reports them.
 
 **Calibration**, from reset release (rtl/cal_sar.sv; the counts are its
 parameters):

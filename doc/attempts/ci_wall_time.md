@@ -98,3 +98,16 @@ attempt at it is recorded for this step: the ways left are the ones above
 shared with the balance bench) and a pair bench of fewer devices or a
 longer step limit, each checked against the figures it moves. The row
 stays in signoff/pending.
+
+## A document change (commit 3646ee6)
+
+With documents alone changed since a7871ea, `bash .ci/run` on a clean
+clone under `time` with HOME empty took 62 min 39 s of wall time and 306
+CPU minutes, SIGNOFF PASS on all three configurations; signoff's spec check
+2796 s (2547 at a7871ea) and its seven faults 844 s (667). With the same
+benches, limits and faults as at a7871ea, the run took 7 minutes longer.
+The clone lay outside the project's parent folder, so signoff
+found no lock and reported its comparison as not applicable; the limits
+file was compared with the lock's by `cmp` and is the same. The miss
+against the specification's 30 minutes is 32 min 39 s; the row stays in
+signoff/pending.
